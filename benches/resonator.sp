@@ -1,0 +1,64 @@
+resonator: resonator 1 rung alone at the mid code, with the input stage and dac 1 on its bus and the delay as its load
+
+.include ../cells/resonator.spice
+.include ../cells/delay.spice
+
+vdd vdd 0 pwl(0 0 100n {vdd})
+vddd vddd 0 pwl(0 0 100n {vdd_digital})
+iref vdd ref pwl(0 0 100n 10u)
+vclk clks 0 pulse(0 {vdd_digital} 0 100p 100p 12.4n 25n)
+rclk clks clk 50
+
+* mid code, half-step leg off, cleared until 300 ns, one kick at 350 ns
+vt0 t0 0 0
+vt1 t1 0 0
+vt2 t2 0 0
+vt3 t3 0 0
+vt4 t4 0 {vdd_digital}
+vhalf half 0 0
+vclear clear 0 pwl(0 {vdd_digital} 300n {vdd_digital} 300.1n 0)
+vkick kick 0 pwl(0 0 325n 0 325.1n {vdd_digital} 350n {vdd_digital} 350.1n 0)
+vdacen dac_en 0 0
+vmute mute 0 {vdd_digital}
+vkneg kneg 0 0
+vvout vout 0 0
+
+xclk clk p1 p1b p2 p2b p1e p1eb p2e p2eb lat latb vddd 0 clkgen
+xbias ref vcm vbj vbc vbl vbt dump ib1 ib2 ib3 ib4 vdd 0 bias
+xit0 t0b t0 vddd 0 sg13g2_inv_1
+xit1 t1b t1 vddd 0 sg13g2_inv_1
+xit2 t2b t2 vddd 0 sg13g2_inv_1
+xit3 t3b t3 vddd 0 sg13g2_inv_1
+xit4 t4b t4 vddd 0 sg13g2_inv_1
+xith halfb half vddd 0 sg13g2_inv_1
+xicl clearb clear vddd 0 sg13g2_inv_2
+
+* source at zero signal, 100 kohm on each side
+vsp srcp 0 0.35
+vsn srcn 0 0.35
+rsp srcp inp 100k
+rsn srcn inn 100k
+
+xin inp inn bus1p bus1n mute p1 dump ib1 vdd vddd 0 input
+xr1 bus1p bus1n r1p r1n t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb clear clearb
++ p1 p1b p2 p2b p1e p1eb p2e p2eb vcm vbj vbc vbl vbt dump vdd 0 resonator k=4 nff=60 nfb=59 nfbj=22 nout=5 noutj=2
+xd1 r1p r1n bus2p bus2n clear clearb p1 p1b p2 p2b p1e p1eb p2e p2eb vcm vbj vbc vbl vbt vdd 0 delay k=1
+xdac1 vout dac_en kick kneg p1 bus1p bus1n dump ib3 vdd vddd 0 dac step=2.66667
+
+.save v(xr1.g2p) v(xr1.g2n) v(bus1p) v(bus1n) v(dump)
+.tran 0.1n 1.3u 0 0.5n uic
+
+.control
+set num_threads=1
+stop when time > 400n
+run
+rusage all > rusage0.txt
+delete all
+resume
+rusage all > rusage1.txt
+echo "fs 40e6" > info.txt
+echo "t_ring 408e-9" >> info.txt
+echo "ring_samples 36" >> info.txt
+wrdata ring.txt v(xr1.g2p)-v(xr1.g2n)
+.endc
+.end
