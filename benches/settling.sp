@@ -9,6 +9,11 @@ rclk clks clk 50
 vclr clr 0 0
 vclrb clrb 0 {vdd_digital}
 xclk clk p1 p1b p2 p2b p1e p1eb p2e p2eb lat latb vddd 0 clkgen
+
+* bench gap phase, high while p1 and p2 are both low, until the clock generator provides it
+xgapn pg p1 p2 vddd 0 sg13g2_nor2_1
+xgapi pgb pg vddd 0 sg13g2_inv_1
+
 xbias ref vcm vbj vbc vbl vbt dump ib1 ib2 ib3 ib4 vdd 0 bias
 
 * step of 120 ua on each side, the largest state swing of a resonator 1 cell, steered into the driver in phase 2
@@ -26,17 +31,17 @@ xdpp sp p1b dump vdd sg13_lv_pmos w=8u l=0.13u
 xdnn sn p1 dump 0 sg13_lv_nmos w=4u l=0.13u
 xdnp sn p1b dump vdd sg13_lv_pmos w=8u l=0.13u
 
-xdrv dinp dinn drp drn gdp gdn rdp rdn rdp rdn cmd cmd p2 p2b p2e p2eb p1 p1b clr clrb vcm vbj vbc vbl vbt vdd 0 memcell k=4
+xdrv dinp dinn drp drn gdp gdn rdp rdn rdp rdn cmd cmd p2 p2b p2e p2eb p1 p1b pg pgb clr clrb vcm vbj vbc vbl vbt vdd 0 memcell k=4
 vinp drp dutp 0
 vinn drn dutn 0
-xdut dutp dutn outp outn gp gn rp rn rp rn cm cm p1 p1b p1e p1eb p2 p2b clr clrb vcm vbj vbc vbl vbt vdd 0 memcell k=4
+xdut dutp dutn outp outn gp gn rp rn rp rn cm cm p1 p1b p1e p1eb p2 p2b pg pgb clr clrb vcm vbj vbc vbl vbt vdd 0 memcell k=4
 voutp outp ldp 0
 voutn outn ldn 0
-xload ldp ldn lop lon glp gln rlp rln rlp rln cml cml p2 p2b p2e p2eb p1 p1b clr clrb vcm vbj vbc vbl vbt vdd 0 memcell k=4
+xload ldp ldn lop lon glp gln rlp rln rlp rln cml cml p2 p2b p2e p2eb p1 p1b pg pgb clr clrb vcm vbj vbc vbl vbt vdd 0 memcell k=4
 rlop lop dump 1meg
 rlon lon dump 1meg
 
-.save i(vinp) i(vinn) i(voutp) i(voutn)
+.save i(vinp) i(vinn) i(voutp) i(voutn) p1 p2 vddd xdut.dp xdut.dn
 .tran 0.1n 800n 0 0.5n uic
 
 .control
@@ -58,5 +63,30 @@ let error_final = out_final+in_final
 let error_pct = 100*abs(error_first-error_final)/abs(in_first-in_before)
 let static_pct = 100*abs(error_final)/abs(in_final)
 print step_ua error_pct static_pct
+
+* drain excursion through both gaps of the first period after the step and of the last one,
+* against the drain voltage at the end of sampling
+meas tran vdig find v(vddd) at=700n
+let vhalf = vdig/2
+let drain_excursion_v = 0
+foreach start 530n 730n
+  meas tran ts when v(p1)=$&vhalf fall=1 td=$start
+  meas tran tr2 when v(p2)=$&vhalf rise=1 td=$start
+  meas tran tf2 when v(p2)=$&vhalf fall=1 td=$start
+  meas tran tr1 when v(p1)=$&vhalf rise=1 td=$&tf2
+  foreach node xdut.dp xdut.dn
+    meas tran held find v($node) at=$&ts
+    meas tran high1 max v($node) from=$&ts to=$&tr2
+    meas tran low1 min v($node) from=$&ts to=$&tr2
+    meas tran high2 max v($node) from=$&tf2 to=$&tr1
+    meas tran low2 min v($node) from=$&tf2 to=$&tr1
+    foreach excursion high1-held held-low1 high2-held held-low2
+      if $excursion > drain_excursion_v
+        let drain_excursion_v = $excursion
+      end
+    end
+  end
+end
+print drain_excursion_v
 .endc
 .end
