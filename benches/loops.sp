@@ -13,7 +13,7 @@ xb1 ref1 vcm1 vbj1 vbc1 vbl1 vbt1 dump1 a11 a12 a13 a14 vdd 0 bias
 esrc1 src1 0 vcm1 0 1
 rs1p in1p src1 5k
 rs1n in1n src1 5k
-xs1 in1p in1n o1p o1n g1p g1n r1p r1n c1p c1n cm1 cm1 on off on off off on off on off on vcm1 vbj1 vbc1 vbl1 vbt1 vdd 0 memcell k=4
+xs1 in1p in1n o1p o1n g1p g1n r1p r1n c1p c1n cm1 cm1 on off on off off on off on off on vcm1 vbj1 vbc1 vbl1 vbt1 dump1 vdd 0 memcell k=4
 ro1p o1p src1 100k
 ro1n o1n src1 100k
 vreg1 r1p c1p dc 0 ac 0
@@ -29,8 +29,8 @@ rs2n in2n src2 5k
 vg2p g2p 0 0.6
 vg2n g2n 0 0.6
 vcg2 cg2 0 0.6
-xs2 in2p in2n o2p o2n g2p g2n r2p r2n c2p c2n cmx2 cg2 off on off on on off off on off on vcm2 vbj2 vbc2 vbl2 vbt2 vdd 0 memcell k=4
-xl2 o2p o2n x2p x2n h2p h2n q2p q2n q2p q2n w2 w2 on off on off off on off on off on vcm2 vbj2 vbc2 vbl2 vbt2 vdd 0 memcell k=4
+xs2 in2p in2n o2p o2n g2p g2n r2p r2n c2p c2n cmx2 cg2 off on off on on off off on off on vcm2 vbj2 vbc2 vbl2 vbt2 dump2 vdd 0 memcell k=4
+xl2 o2p o2n x2p x2n h2p h2n q2p q2n q2p q2n w2 w2 on off on off off on off on off on vcm2 vbj2 vbc2 vbl2 vbt2 dump2 vdd 0 memcell k=4
 rx2p x2p src2 100k
 rx2n x2n src2 100k
 vreg2 r2p c2p dc 0 ac 0
@@ -43,7 +43,7 @@ xb3 ref3 vcm3 vbj3 vbc3 vbl3 vbt3 dump3 a31 a32 a33 a34 vdd 0 bias
 esrc3 src3 0 vcm3 0 1
 rs3p in3p src3 5k
 rs3n in3n src3 5k
-xs3 in3p in3n o3p o3n g3p g3n r3p r3n r3p r3n cm3 cg3 on off on off off on off on off on vcm3 vbj3 vbc3 vbl3 vbt3 vdd 0 memcell k=4
+xs3 in3p in3n o3p o3n g3p g3n r3p r3n r3p r3n cm3 cg3 on off on off off on off on off on vcm3 vbj3 vbc3 vbl3 vbt3 dump3 vdd 0 memcell k=4
 ro3p o3p src3 100k
 ro3n o3n src3 100k
 vcmi3 cm3 cg3 dc 0 ac 0
@@ -55,7 +55,7 @@ xb4 ref4 vcm4 vbj4 vbc4 vbl4 vbt4 dump4 a41 a42 a43 a44 vdd 0 bias
 esrc4 src4 0 vcm4 0 1
 rs4p in4p src4 20k
 rs4n in4n src4 20k
-xs4 in4p in4n o4p o4n g4p g4n r4p r4n c4p c4n cm4 cm4 on off on off off on off on off on vcm4 vbj4 vbc4 vbl4 vbt4 vdd 0 memcell k=1
+xs4 in4p in4n o4p o4n g4p g4n r4p r4n c4p c4n cm4 cm4 on off on off off on off on off on vcm4 vbj4 vbc4 vbl4 vbt4 dump4 vdd 0 memcell k=1
 ro4p o4p src4 100k
 ro4n o4n src4 100k
 vreg4 r4p c4p dc 0 ac 0
@@ -70,8 +70,8 @@ rs5n in5n src5 20k
 vg5p g5p 0 0.6
 vg5n g5n 0 0.6
 vcg5 cg5 0 0.6
-xs5 in5p in5n o5p o5n g5p g5n r5p r5n c5p c5n cmx5 cg5 off on off on on off off on off on vcm5 vbj5 vbc5 vbl5 vbt5 vdd 0 memcell k=1
-xl5 o5p o5n x5p x5n h5p h5n q5p q5n q5p q5n w5 w5 on off on off off on off on off on vcm5 vbj5 vbc5 vbl5 vbt5 vdd 0 memcell k=1
+xs5 in5p in5n o5p o5n g5p g5n r5p r5n c5p c5n cmx5 cg5 off on off on on off off on off on vcm5 vbj5 vbc5 vbl5 vbt5 dump5 vdd 0 memcell k=1
+xl5 o5p o5n x5p x5n h5p h5n q5p q5n q5p q5n w5 w5 on off on off off on off on off on vcm5 vbj5 vbc5 vbl5 vbt5 dump5 vdd 0 memcell k=1
 rx5p x5p src5 100k
 rx5n x5n src5 100k
 vreg5 r5p c5p dc 0 ac 0
@@ -83,7 +83,7 @@ xb6 ref6 vcm6 vbj6 vbc6 vbl6 vbt6 dump6 a61 a62 a63 a64 vdd 0 bias
 esrc6 src6 0 vcm6 0 1
 rs6p in6p src6 20k
 rs6n in6n src6 20k
-xs6 in6p in6n o6p o6n g6p g6n r6p r6n r6p r6n cm6 cg6 on off on off off on off on off on vcm6 vbj6 vbc6 vbl6 vbt6 vdd 0 memcell k=1
+xs6 in6p in6n o6p o6n g6p g6n r6p r6n r6p r6n cm6 cg6 on off on off off on off on off on vcm6 vbj6 vbc6 vbl6 vbt6 dump6 vdd 0 memcell k=1
 ro6p o6p src6 100k
 ro6n o6n src6 100k
 vcmi6 cm6 cg6 dc 0 ac 0

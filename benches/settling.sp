@@ -31,13 +31,13 @@ xdpp sp p1b dump vdd sg13_lv_pmos w=8u l=0.13u
 xdnn sn p1 dump 0 sg13_lv_nmos w=4u l=0.13u
 xdnp sn p1b dump vdd sg13_lv_pmos w=8u l=0.13u
 
-xdrv dinp dinn drp drn gdp gdn rdp rdn rdp rdn cmd cmd p2 p2b p2e p2eb p1 p1b pg pgb clr clrb vcm vbj vbc vbl vbt vdd 0 memcell k=4
+xdrv dinp dinn drp drn gdp gdn rdp rdn rdp rdn cmd cmd p2 p2b p2e p2eb p1 p1b pg pgb clr clrb vcm vbj vbc vbl vbt dump vdd 0 memcell k=4
 vinp drp dutp 0
 vinn drn dutn 0
-xdut dutp dutn outp outn gp gn rp rn rp rn cm cm p1 p1b p1e p1eb p2 p2b pg pgb clr clrb vcm vbj vbc vbl vbt vdd 0 memcell k=4
+xdut dutp dutn outp outn gp gn rp rn rp rn cm cm p1 p1b p1e p1eb p2 p2b pg pgb clr clrb vcm vbj vbc vbl vbt dump vdd 0 memcell k=4
 voutp outp ldp 0
 voutn outn ldn 0
-xload ldp ldn lop lon glp gln rlp rln rlp rln cml cml p2 p2b p2e p2eb p1 p1b pg pgb clr clrb vcm vbj vbc vbl vbt vdd 0 memcell k=4
+xload ldp ldn lop lon glp gln rlp rln rlp rln cml cml p2 p2b p2e p2eb p1 p1b pg pgb clr clrb vcm vbj vbc vbl vbt dump vdd 0 memcell k=4
 rlop lop dump 1meg
 rlon lon dump 1meg
 
@@ -65,7 +65,7 @@ let static_pct = 100*abs(error_final)/abs(in_final)
 print step_ua error_pct static_pct
 
 * drain excursion through both gaps of the first period after the step and of the last one,
-* against the drain voltage at the end of sampling
+* against the drain voltage where each gap begins
 meas tran vdig find v(vddd) at=700n
 let vhalf = vdig/2
 let drain_excursion_v = 0
@@ -75,12 +75,13 @@ foreach start 530n 730n
   meas tran tf2 when v(p2)=$&vhalf fall=1 td=$start
   meas tran tr1 when v(p1)=$&vhalf rise=1 td=$&tf2
   foreach node xdut.dp xdut.dn
-    meas tran held find v($node) at=$&ts
+    meas tran held1 find v($node) at=$&ts
+    meas tran held2 find v($node) at=$&tf2
     meas tran high1 max v($node) from=$&ts to=$&tr2
     meas tran low1 min v($node) from=$&ts to=$&tr2
     meas tran high2 max v($node) from=$&tf2 to=$&tr1
     meas tran low2 min v($node) from=$&tf2 to=$&tr1
-    foreach excursion high1-held held-low1 high2-held held-low2
+    foreach excursion high1-held1 held1-low1 high2-held2 held2-low2
       if $excursion > drain_excursion_v
         let drain_excursion_v = $excursion
       end

@@ -1,13 +1,13 @@
 .subckt resonator inp inn outp outn t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb clr clrb
-+ p1 p1b p2 p2b p1e p1eb p2e p2eb vcm vbj vbc vbl vbt dump vdd vss k=1 nff=10 nfb=21 nfbj=8 nout=10 noutj=4
++ p1 p1b p2 p2b p1e p1eb p2e p2eb pg pgb vcm vbj vbc vbl vbt dump vdd vss k=1 nff=10 nfb=21 nfbj=8 nout=10 noutj=4
 
 * first integrator: a1 takes the input bus in phase 1, b1 returns its state in phase 1
-xa1 inp inn a1op a1on g1p g1n r1p r1n r1p r1n cma1 cma1 p1 p1b p1e p1eb p2 p2b clr clrb vcm vbj vbc vbl vbt vdd vss memcell k={k}
-xb1 a1op a1on inp inn h1p h1n s1p s1n s1p s1n cmb1 cmb1 p2 p2b p2e p2eb p1 p1b clr clrb vcm vbj vbc vbl vbt vdd vss memcell k={k}
+xa1 inp inn a1op a1on g1p g1n r1p r1n r1p r1n cma1 cma1 p1 p1b p1e p1eb p2 p2b pg pgb clr clrb vcm vbj vbc vbl vbt dump vdd vss memcell k={k}
+xb1 a1op a1on inp inn h1p h1n s1p s1n s1p s1n cmb1 cmb1 p2 p2b p2e p2eb p1 p1b pg pgb clr clrb vcm vbj vbc vbl vbt dump vdd vss memcell k={k}
 
 * second integrator: a2 takes the feedforward copy in phase 2
-xa2 bus2p bus2n a2op a2on g2p g2n r2p r2n r2p r2n cma2 cma2 p2 p2b p2e p2eb p1 p1b clr clrb vcm vbj vbc vbl vbt vdd vss memcell k={k}
-xb2 a2op a2on bus2p bus2n h2p h2n s2p s2n s2p s2n cmb2 cmb2 p1 p1b p1e p1eb p2 p2b clr clrb vcm vbj vbc vbl vbt vdd vss memcell k={k}
+xa2 bus2p bus2n a2op a2on g2p g2n r2p r2n r2p r2n cma2 cma2 p2 p2b p2e p2eb p1 p1b pg pgb clr clrb vcm vbj vbc vbl vbt dump vdd vss memcell k={k}
+xb2 a2op a2on bus2p bus2n h2p h2n s2p s2n s2p s2n cmb2 cmb2 p1 p1b p1e p1eb p2 p2b pg pgb clr clrb vcm vbj vbc vbl vbt dump vdd vss memcell k={k}
 
 * feedforward copy of a1, turned by a pmos mirror so the loop closes negative in both modes
 xffcp ffxp g1p vss vss sg13_lv_nmos w={0.15u*nff} l=0.5u ng={nff}
