@@ -1,19 +1,42 @@
-modulator: whole circuit, start-up calibration, then a -6 dBFS tone at 10.02 MHz
+modulator: whole circuit, warm start at mid code, then a -6 dBFS tone at 10.02 MHz
 
 .include ../cells/bpsdm.spice
 .include ../cells/resonator.spice
 .include ../cells/delay.spice
 .include notch_cal.inc
 
-* supplies from a ramp, reference current, clock through 50 ohm
+* record timing
+* done rises on the third clock edge after reset release, and the first sample is read 22 ns into the
+* period two periods later. The power and cost window starts on the clock edge before the first kept sample.
+.param period=25n trelease=312.5n skip=32 kept=128
+.param tdone={(floor(trelease/period)+3)*period}
+.param tfirst={tdone+2*period+22n}
+.param tstart={tfirst+skip*period-22n}
+.param tstop={tstart+kept*period}
+.param tend={tfirst+(skip+kept)*period}
+.csparam period={period} tdone={tdone} tfirst={tfirst} tstart={tstart} tstop={tstop} skip={skip} kept={kept}
+
+* analog supply from a ramp, one ammeter for each block group
 vdd vdd 0 pwl(0 0 200n {vdd})
+vres1 vdd vdd_res1 0
+vres2 vdd vdd_res2 0
+vinput vdd vdd_input 0
+vdac vdd vdd_dac 0
+vcomparator vdd vdd_comparator 0
+vbias vdd vdd_bias 0
+
+* digital supply, reference current, clock through 50 ohm, reset
 vddd vddd 0 pwl(0 0 200n {vdd_digital})
 iref vdd ref pwl(0 0 100n 10u)
-vclk clks 0 pulse(0 {vdd_digital} 0 100p 100p 12.4n 25n)
+vclk clks 0 pulse(0 {vdd_digital} 0 100p 100p {period/2-0.1n} {period})
 rclk clks clk 50
-vrst rstn 0 pwl(0 0 312.4n 0 312.5n {vdd_digital})
+vrst rstn 0 pwl(0 0 {trelease-0.1n} 0 {trelease} {vdd_digital})
 vtest test 0 0
 vsel test_sel 0 0
+
+* warm start at mid code: stored_trim 16, stored_balance 8
+vhigh high 0 pwl(0 0 200n {vdd_digital})
+vlow low 0 0
 
 * tone source: 20.05 ua of differential amplitude through 100 kohm on each side
 .param rs=100k ftone=10.02meg iamp=20.05u
@@ -22,38 +45,63 @@ vsn srcn 0 sin(0.35 {-iamp*rs/2} {ftone})
 rsp srcp inp {rs}
 rsn srcn inn {rs}
 
-xdut inp inn ref clk vout t0 t1 t2 t3 t4 half dac_en mute kick kick_sel kick_neg clear vdd vddd 0 bpsdm
-xcal clk rstn vout test test_sel t0 t1 t2 t3 t4 half b0 b1 b2 b3 dac_en mute kick kick_sel kick_neg clear done vddd 0 notch_cal_io
+xdut inp inn ref clk vout t0 t1 t2 t3 t4 half dac_en mute kick kick_sel kick_neg clear
++ vdd_res1 vdd_res2 vdd_input vdd_dac vdd_comparator vdd_bias vddd 0 bpsdm
+xcal clk rstn vout test test_sel high low low low low high low low low high
++ t0 t1 t2 t3 t4 half b0 b1 b2 b3 dac_en mute kick kick_sel kick_neg clear done vddd 0 notch_cal_io
 
-.save v(vout) v(done) i(vdd) i(vddd)
+.save v(vout) v(done) v(vdd) v(vddd) v(xdut.dump)
+.save i(vdd) i(vddd) i(vres1) i(vres2) i(vinput) i(vdac) i(vcomparator) i(vbias)
 .save v(xdut.xr1.g1p) v(xdut.xr1.g1n) v(xdut.xr1.h1p) v(xdut.xr1.h1n) v(xdut.xr1.g2p) v(xdut.xr1.g2n) v(xdut.xr1.h2p) v(xdut.xr1.h2n)
 .save v(xdut.xr2.g1p) v(xdut.xr2.g1n) v(xdut.xr2.h1p) v(xdut.xr2.h1n) v(xdut.xr2.g2p) v(xdut.xr2.g2n) v(xdut.xr2.h2p) v(xdut.xr2.h2n)
-.save v(xdut.xd1.gap) v(xdut.xd1.gan) v(xdut.xd1.gbp) v(xdut.xd1.gbn) v(xdut.gzp) v(xdut.gzn) v(xdut.vcm)
-.tran 0.1n 11.8u 0 0.5n uic
+.save v(xdut.xd1.gap) v(xdut.xd1.gan) v(xdut.xd1.gbp) v(xdut.xd1.gbn) v(xdut.gzp) v(xdut.gzn)
+.tran 0.1n {tend} 0 0.5n uic
 
 .control
 set num_threads=1
-run
 
-* calibration end and the conversion record
-meas tran tdone when v(done)=0.6 rise=1
-let tfirst = (floor(tdone/25e-9)+2)*25e-9+22e-9
-let tpower0 = tfirst-22e-9+32*25e-9
-let tpower1 = tpower0+200*25e-9
-meas tran vdd_run avg v(vdd) from=5u to=6u
-echo "fs 40e6" > info.txt
+* simulation cost over the kept record
+* A stop lands on the first time point past its time, and a stop left standing would halt every
+* later point, so each is deleted once reached.
+stop when time > $&tstart
+run
+rusage all > rusage_start.txt
+let tcost0 = time[length(time)-1]
+delete all
+stop when time > $&tstop
+resume
+rusage all > rusage_stop.txt
+let tcost1 = time[length(time)-1]
+delete all
+resume
+
+* psp instances of the simulated circuit
+show n : w > devices.txt
+
+* warm start and the kept record
+meas tran tdone_seen when v(done)=0.6 rise=1
+meas tran vdd_run avg v(vdd) from=$&tstart to=$&tstop
+meas tran vddd_run avg v(vddd) from=$&tstart to=$&tstop
+let fs = 1/period
+echo "fs $&fs" > info.txt
+echo "t_done $&tdone" >> info.txt
+echo "t_done_seen $&tdone_seen" >> info.txt
 echo "t_first $&tfirst" >> info.txt
 echo "f_tone 10.02e6" >> info.txt
 echo "amplitude 0.5012" >> info.txt
-echo "skip 32" >> info.txt
+echo "skip $&skip" >> info.txt
+echo "kept $&kept" >> info.txt
 echo "vdd $&vdd_run" >> info.txt
-echo "vddd $&vdd_run" >> info.txt
-echo "t_power_start $&tpower0" >> info.txt
-echo "t_power_stop $&tpower1" >> info.txt
+echo "vddd $&vddd_run" >> info.txt
+echo "t_power_start $&tstart" >> info.txt
+echo "t_power_stop $&tstop" >> info.txt
+echo "t_cost_start $&tcost0" >> info.txt
+echo "t_cost_stop $&tcost1" >> info.txt
 wrdata bits.txt v(vout)
-wrdata supply.txt i(vdd) i(vddd)
+wrdata supply.txt i(vdd) i(vddd) i(vres1) i(vres2) i(vinput) i(vdac) i(vcomparator) i(vbias)
+wrdata dump.txt v(xdut.dump)
 
-* peak differential memory-gate voltage of every cell during conversion, in mv
+* peak differential memory-gate voltage of every cell over the kept record, in mv
 let g11 = 1000*abs(v(xdut.xr1.g1p)-v(xdut.xr1.g1n))
 let g12 = 1000*abs(v(xdut.xr1.h1p)-v(xdut.xr1.h1n))
 let g13 = 1000*abs(v(xdut.xr1.g2p)-v(xdut.xr1.g2n))
@@ -65,16 +113,16 @@ let g24 = 1000*abs(v(xdut.xr2.h2p)-v(xdut.xr2.h2n))
 let gd1 = 1000*abs(v(xdut.xd1.gap)-v(xdut.xd1.gan))
 let gd2 = 1000*abs(v(xdut.xd1.gbp)-v(xdut.xd1.gbn))
 let gz = 1000*abs(v(xdut.gzp)-v(xdut.gzn))
-meas tran peak_r1_a1_mv max g11 from=$&tpower0 to=$&tpower1
-meas tran peak_r1_b1_mv max g12 from=$&tpower0 to=$&tpower1
-meas tran peak_r1_a2_mv max g13 from=$&tpower0 to=$&tpower1
-meas tran peak_r1_b2_mv max g14 from=$&tpower0 to=$&tpower1
-meas tran peak_r2_a1_mv max g21 from=$&tpower0 to=$&tpower1
-meas tran peak_r2_b1_mv max g22 from=$&tpower0 to=$&tpower1
-meas tran peak_r2_a2_mv max g23 from=$&tpower0 to=$&tpower1
-meas tran peak_r2_b2_mv max g24 from=$&tpower0 to=$&tpower1
-meas tran peak_d1_a_mv max gd1 from=$&tpower0 to=$&tpower1
-meas tran peak_d1_b_mv max gd2 from=$&tpower0 to=$&tpower1
-meas tran peak_z_mv max gz from=$&tpower0 to=$&tpower1
+meas tran peak_r1_a1_mv max g11 from=$&tstart to=$&tstop
+meas tran peak_r1_b1_mv max g12 from=$&tstart to=$&tstop
+meas tran peak_r1_a2_mv max g13 from=$&tstart to=$&tstop
+meas tran peak_r1_b2_mv max g14 from=$&tstart to=$&tstop
+meas tran peak_r2_a1_mv max g21 from=$&tstart to=$&tstop
+meas tran peak_r2_b1_mv max g22 from=$&tstart to=$&tstop
+meas tran peak_r2_a2_mv max g23 from=$&tstart to=$&tstop
+meas tran peak_r2_b2_mv max g24 from=$&tstart to=$&tstop
+meas tran peak_d1_a_mv max gd1 from=$&tstart to=$&tstop
+meas tran peak_d1_b_mv max gd2 from=$&tstart to=$&tstop
+meas tran peak_z_mv max gz from=$&tstart to=$&tstop
 .endc
 .end

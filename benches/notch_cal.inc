@@ -1,13 +1,20 @@
-.subckt notch_cal_io clk rst_n comp test test_sel trim0 trim1 trim2 trim3 trim4 half bal0 bal1 bal2 bal3
+.subckt notch_cal_io clk rst_n comp test test_sel warm stored_trim0 stored_trim1 stored_trim2 stored_trim3 stored_trim4
++ stored_balance0 stored_balance1 stored_balance2 stored_balance3 trim0 trim1 trim2 trim3 trim4 half bal0 bal1 bal2 bal3
 + dac_en mute kick kick_sel kick_neg clear done vddd vss
 
 * inputs
-asense [%vd(clk vss) %vd(rst_n vss) %vd(comp vss) %vd(test vss) %vd(test_sel vss)]
-+ [d_clk d_rst_n d_comp d_test d_test_sel] sense_bridge
+asense [%vd(clk vss) %vd(rst_n vss) %vd(comp vss) %vd(test vss) %vd(test_sel vss) %vd(warm vss)
++ %vd(stored_trim0 vss) %vd(stored_trim1 vss) %vd(stored_trim2 vss) %vd(stored_trim3 vss) %vd(stored_trim4 vss)
++ %vd(stored_balance0 vss) %vd(stored_balance1 vss) %vd(stored_balance2 vss) %vd(stored_balance3 vss)]
++ [d_clk d_rst_n d_comp d_test d_test_sel d_warm
++ d_stored_trim0 d_stored_trim1 d_stored_trim2 d_stored_trim3 d_stored_trim4
++ d_stored_balance0 d_stored_balance1 d_stored_balance2 d_stored_balance3] sense_bridge
 .model sense_bridge adc_bridge in_low={vdd_digital/2} in_high={vdd_digital/2}
 
 * logic, vectors listed msb first
-acore [d_clk d_rst_n d_comp d_test d_test_sel]
+acore [d_clk d_rst_n d_comp d_test d_test_sel d_warm
++ d_stored_trim4 d_stored_trim3 d_stored_trim2 d_stored_trim1 d_stored_trim0
++ d_stored_balance3 d_stored_balance2 d_stored_balance1 d_stored_balance0]
 + [d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_half d_bal3 d_bal2 d_bal1 d_bal0
 + d_dac_en d_mute d_kick d_kick_sel d_kick_neg d_clear d_done] core_model
 .model core_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/notch_cal.vvp"]

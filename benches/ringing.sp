@@ -23,8 +23,8 @@ vsn srcn 0 0.35
 rsp srcp inp 100k
 rsn srcn inn 100k
 
-xdut inp inn ref clk vout t0 t1 t2 t3 t4 half dac_en mute kick kick_sel kick_neg clear vdd vddd 0 bpsdm
-xcal clk rstn vout test test_sel t0 t1 t2 t3 t4 half b0 b1 b2 b3 dac_en mute kick kick_sel kick_neg clear done vddd 0 notch_cal_io
+xdut inp inn ref clk vout t0 t1 t2 t3 t4 half dac_en mute kick kick_sel kick_neg clear vdd vdd vdd vdd vdd vdd vddd 0 bpsdm
+xcal clk rstn vout test test_sel 0 0 0 0 0 0 0 0 0 0 t0 t1 t2 t3 t4 half b0 b1 b2 b3 dac_en mute kick kick_sel kick_neg clear done vddd 0 notch_cal_io
 
 .save v(done) v(kick) v(t0) v(t1) v(t2) v(t3) v(t4)
 .save v(xdut.xr1.g2p) v(xdut.xr1.g2n) v(xdut.xr2.g2p) v(xdut.xr2.g2n)

@@ -12,6 +12,9 @@ module notch_cal #(
   input  logic       comp,
   input  logic       test,
   input  logic       test_sel,
+  input  logic       warm,
+  input  logic [4:0] stored_trim,
+  input  logic [3:0] stored_balance,
   output logic [4:0] trim,
   output logic       half,
   output logic [3:0] balance,
@@ -30,6 +33,7 @@ module notch_cal #(
   localparam logic [4:0] LAST_CYCLE = 5'd31;
   localparam logic [4:0] RING_CYCLE = 5'd3;
   localparam logic [4:0] FIRST_BIT = 5'b10000;
+  localparam logic [3:0] BALANCE_MID = 4'd8;
 
   typedef enum logic [1:0] {
     MEASURE,
@@ -42,6 +46,8 @@ module notch_cal #(
   logic [4:0]        cycle, cycle_next;
   logic [4:0]        bit_mask, bit_mask_next;
   logic [4:0]        trim_next;
+  logic [3:0]        balance_next;
+  logic              started, warm_mode, warm_mode_next;
   logic signed [5:0] sum, sum_next, measured_sum;
   logic              kick_neg_next, kick_sel_next;
   logic              read_now, read_up, notch_high;
@@ -50,6 +56,17 @@ module notch_cal #(
   logic test_meta, test_sync, test_last;
   logic select_meta, select_sync;
   logic test_rise;
+
+  // warm request synchroniser
+  // These two flops have no reset and sample warm while reset is held, so the request is settled
+  // by the first edge after release and a cold start keeps its timing. The clock must run for
+  // at least two cycles while reset is held.
+  logic warm_meta, warm_sync;
+
+  always_ff @(posedge clk) begin
+    warm_meta <= warm;
+    warm_sync <= warm_meta;
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -86,13 +103,15 @@ module notch_cal #(
 
   // next state
   always_comb begin
-    state_next    = state;
-    cycle_next    = cycle;
-    bit_mask_next = bit_mask;
-    trim_next     = trim;
-    sum_next      = sum;
-    kick_neg_next = kick_neg;
-    kick_sel_next = kick_sel;
+    state_next     = state;
+    cycle_next     = cycle;
+    bit_mask_next  = bit_mask;
+    trim_next      = trim;
+    balance_next   = balance;
+    warm_mode_next = warm_mode;
+    sum_next       = sum;
+    kick_neg_next  = kick_neg;
+    kick_sel_next  = kick_sel;
 
     case (state)
       MEASURE: begin
@@ -135,6 +154,17 @@ module notch_cal #(
 
       default: state_next = IDLE;
     endcase
+
+    // warm start
+    // Taken only at the first edge after reset release. The stored code must be static by then,
+    // so it is not synchronised.
+    if (!started && warm_sync) begin
+      state_next     = SETTLE;
+      cycle_next     = '0;
+      trim_next      = stored_trim;
+      balance_next   = stored_balance;
+      warm_mode_next = 1'b1;
+    end
   end
 
   // control outputs
@@ -146,45 +176,48 @@ module notch_cal #(
     ringing_next = (state_next == MEASURE) || (state_next == TEST);
     clear_next   = (ringing_next && (cycle_next < CLEAR_CYCLES)) || (state_next == SETTLE);
     kick_next    = ringing_next && (cycle_next == KICK_CYCLE);
-    half_next    = (state_next == MEASURE) || (state_next == SETTLE);
-    mute_next    = half_next;
+    half_next    = (state_next == MEASURE) || (state_next == SETTLE && !warm_mode_next);
+    mute_next    = (state_next == MEASURE) || (state_next == SETTLE);
     dac_en_next  = (state_next == IDLE);
     done_next    = (state_next == IDLE) || (state_next == TEST);
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state    <= MEASURE;
-      cycle    <= '0;
-      bit_mask <= FIRST_BIT;
-      trim     <= FIRST_BIT;
-      sum      <= '0;
-      kick_neg <= 1'b0;
-      kick_sel <= 1'b0;
-      clear    <= 1'b1;
-      kick     <= 1'b0;
-      half     <= 1'b1;
-      mute     <= 1'b1;
-      dac_en   <= 1'b0;
-      done     <= 1'b0;
+      state     <= MEASURE;
+      cycle     <= '0;
+      bit_mask  <= FIRST_BIT;
+      trim      <= FIRST_BIT;
+      balance   <= BALANCE_MID;
+      started   <= 1'b0;
+      warm_mode <= 1'b0;
+      sum       <= '0;
+      kick_neg  <= 1'b0;
+      kick_sel  <= 1'b0;
+      clear     <= 1'b1;
+      kick      <= 1'b0;
+      half      <= 1'b1;
+      mute      <= 1'b1;
+      dac_en    <= 1'b0;
+      done      <= 1'b0;
     end else begin
-      state    <= state_next;
-      cycle    <= cycle_next;
-      bit_mask <= bit_mask_next;
-      trim     <= trim_next;
-      sum      <= sum_next;
-      kick_neg <= kick_neg_next;
-      kick_sel <= kick_sel_next;
-      clear    <= clear_next;
-      kick     <= kick_next;
-      half     <= half_next;
-      mute     <= mute_next;
-      dac_en   <= dac_en_next;
-      done     <= done_next;
+      state     <= state_next;
+      cycle     <= cycle_next;
+      bit_mask  <= bit_mask_next;
+      trim      <= trim_next;
+      balance   <= balance_next;
+      started   <= 1'b1;
+      warm_mode <= warm_mode_next;
+      sum       <= sum_next;
+      kick_neg  <= kick_neg_next;
+      kick_sel  <= kick_sel_next;
+      clear     <= clear_next;
+      kick      <= kick_next;
+      half      <= half_next;
+      mute      <= mute_next;
+      dac_en    <= dac_en_next;
+      done      <= done_next;
     end
   end
-
-  // balance at mid code
-  assign balance = 4'd8;
 
 endmodule

@@ -3,16 +3,16 @@
 // The d_cosim bridge maps its first listed node to the leftmost bit of each vector,
 // so the deck lists the pins in the order of the concatenations below.
 module notch_cal_cosim (
-  input  logic [4:0]  sense,
+  input  logic [14:0] sense,
   output logic [16:0] drive
 );
 
-  logic       clk, rst_n, comp, test, test_sel;
-  logic [4:0] trim;
-  logic [3:0] balance;
+  logic       clk, rst_n, comp, test, test_sel, warm;
+  logic [4:0] stored_trim, trim;
+  logic [3:0] stored_balance, balance;
   logic       half, dac_en, mute, kick, kick_sel, kick_neg, clear, done;
 
-  assign {clk, rst_n, comp, test, test_sel} = sense;
+  assign {clk, rst_n, comp, test, test_sel, warm, stored_trim, stored_balance} = sense;
 
   notch_cal core (
     .clk,
@@ -20,6 +20,9 @@ module notch_cal_cosim (
     .comp,
     .test,
     .test_sel,
+    .warm,
+    .stored_trim,
+    .stored_balance,
     .trim,
     .half,
     .balance,

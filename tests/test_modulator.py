@@ -102,9 +102,12 @@ def test_peak_without_full_scale_fails():
         worst_peak_ratio({"r2b": 10.0}, {"r1a": 200.0})
 
 
+CASES = Path(__file__).resolve().parent / "cases"
 T_FIRST = 2.1e-6 + 0.25 / FS
-T_POWER_START = T_FIRST + 32 / FS
-T_POWER_STOP = T_POWER_START + 200 / FS
+T_DONE = T_FIRST - 2 / FS - 22e-9
+T_POWER_START = T_FIRST + 32 / FS - 22e-9
+T_POWER_STOP = T_POWER_START + 128 / FS
+GROUP_MA = {"res1": 3.0, "res2": 1.2, "input": 0.2, "dac": 0.3, "comparator": 0.1, "bias": 0.2}
 
 
 def comparator_waveform(v, seed):
@@ -123,18 +126,32 @@ def write_vectors(path, time, *vectors):
     np.savetxt(path, np.column_stack(columns), fmt="% .8e")
 
 
+def ripple(time, phase):
+    return np.sin(2 * np.pi * FS * time + phase)
+
+
 def write_modulator_case(folder, scale=1.0):
     time, level = comparator_waveform(bandpass_modulator(tone(scale)), seed=8)
     write_vectors(folder / "bits.txt", time, level)
 
     time = nonuniform_grid(T_FIRST + 260 / FS, 30000, seed=9)
-    analog = -(5e-3 + 1e-3 * np.sin(2 * np.pi * FS * time))
-    digital = -(1e-4 + 5e-5 * np.sin(2 * np.pi * FS * time + 1.0))
-    write_vectors(folder / "supply.txt", time, analog, digital)
+    groups = [1e-3 * (value + 0.2 * ripple(time, index)) for index, value in enumerate(GROUP_MA.values())]
+    analog = -(sum(groups) + 10e-6)
+    digital = -(1e-4 + 5e-5 * ripple(time, 1.0))
+    write_vectors(folder / "supply.txt", time, analog, digital, *groups)
+
+    # 40 mv of swing in the window, a larger step before it
+    dump = 0.4 + 0.02 * np.sin(2 * np.pi * 0.37 * FS * time) + np.where(time < T_POWER_START - 5e-9, 0.1, 0.0)
+    write_vectors(folder / "dump.txt", time, dump)
+
+    for name in ("rusage_start.txt", "rusage_stop.txt", "devices.txt"):
+        (folder / name).write_text((CASES / name).read_text())
 
     (folder / "info.txt").write_text(
-        f"fs 4.0e+07\nt_first {T_FIRST:.8e}\nf_tone 1.002e+07\namplitude {AMPLITUDE}\nskip 32\n"
-        f"vdd 1.2\nvddd 1.2\nt_power_start {T_POWER_START:.8e}\nt_power_stop {T_POWER_STOP:.8e}\n"
+        f"fs 4.0e+07\nt_done {T_DONE:.8e}\nt_done_seen {T_DONE + 0.3e-9:.8e}\nt_first {T_FIRST:.8e}\n"
+        f"f_tone 1.002e+07\namplitude {AMPLITUDE}\nskip 32\nkept 128\nvdd 1.2\nvddd 1.2\n"
+        f"t_power_start {T_POWER_START:.8e}\nt_power_stop {T_POWER_STOP:.8e}\n"
+        f"t_cost_start {T_POWER_START + 0.2e-9:.8e}\nt_cost_stop {T_POWER_STOP + 0.1e-9:.8e}\n"
         "j_r1a 200\nj_r2a 50\n")
     (folder / "peaks.txt").write_text("r1a 150.0\nr2a 45.0\n")
 
@@ -154,9 +171,18 @@ def test_post_prints_gain_power_and_peaks(tmp_path, scale, expected_db):
     assert result.returncode == 0, result.stderr
     assert figures["gain_signed_db"] == pytest.approx(expected_db, abs=0.1)
     assert figures["gain_error_db"] == pytest.approx(abs(figures["gain_signed_db"]))
-    assert figures["power_analog_mw"] == pytest.approx(6.0, abs=0.005)
+    assert figures["power_analog_mw"] == pytest.approx(6.012, abs=0.005)
     assert figures["power_digital_mw"] == pytest.approx(0.12, abs=0.001)
-    assert figures["power_mw"] == pytest.approx(6.12, abs=0.005)
+    assert figures["power_mw"] == pytest.approx(6.132, abs=0.005)
+    assert figures["current_digital_ma"] == pytest.approx(0.1, abs=0.001)
+    for name, current in GROUP_MA.items():
+        assert figures[f"current_{name}_ma"] == pytest.approx(current, abs=0.002)
+        assert figures[f"power_{name}_mw"] == pytest.approx(1.2 * current, abs=0.003)
+    assert figures["dump_swing_mv"] == pytest.approx(40.0, abs=0.1)
+    assert figures["newton_per_period"] == pytest.approx(1650)
+    assert (figures["accepted_per_period"], figures["rejected_per_period"]) == (310, 110)
+    assert figures["devices"] == 7
+    assert figures["evaluations_per_period"] == 11550
     assert (figures["peak_r1a_ua"], figures["peak_r2a_ua"]) == (150.0, 45.0)
     assert figures["peak_worst_ratio"] == pytest.approx(0.9)
 
@@ -175,19 +201,53 @@ def replace_line(path, number, text):
     path.write_text("\n".join(lines) + "\n")
 
 
+def set_info(folder, name, text):
+    path = folder / "info.txt"
+    lines = [text if line.split()[0] == name else line for line in path.read_text().splitlines()]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def shorten(path, stop):
+    lines = [line for line in path.read_text().splitlines() if float(line.split()[0]) < stop]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def swap(first, second):
+    first_text = first.read_text()
+    first.write_text(second.read_text())
+    second.write_text(first_text)
+
+
 BAD_CASES = {
     "missing bits": (lambda folder: (folder / "bits.txt").unlink(), "bits.txt: file is missing"),
     "empty supply": (lambda folder: (folder / "supply.txt").write_text("\n"), "supply.txt: file is empty"),
     "word in bits": (lambda folder: replace_line(folder / "bits.txt", 40, " 1.0e-07 high"), "not a number"),
-    "nan in supply": (lambda folder: replace_line(folder / "supply.txt", 40, " 1e-07 nan 1e-07 -1e-04"), "not finite"),
+    "nan in supply": (lambda folder: replace_line(folder / "supply.txt", 40, " 1e-07 nan" + " 1e-07 -1e-04" * 7),
+                      "not finite"),
     "five columns": (lambda folder: replace_line(folder / "supply.txt", 0, " 0 1 0 1 0"), "5 columns"),
-    "one supply": (lambda folder: (folder / "supply.txt").write_text(" 0.0 -1e-3\n 1e-6 -1e-3\n"), "2 columns"),
-    "no tone": (lambda folder: replace_line(folder / "info.txt", 2, ""), "missing f_tone"),
-    "all skipped": (lambda folder: replace_line(folder / "info.txt", 4, "skip 250"), "samples"),
-    "part period": (lambda folder: replace_line(folder / "info.txt", 8, f"t_power_stop {T_POWER_STOP + 0.5 / FS:.8e}"),
+    "two supplies": (lambda folder: (folder / "supply.txt").write_text(" 0.0 -1e-3 -1e-4\n 1e-6 -1e-3 -1e-4\n"),
+                     "3 columns"),
+    "no tone": (lambda folder: set_info(folder, "f_tone", ""), "missing f_tone"),
+    "no kept count": (lambda folder: set_info(folder, "kept", ""), "missing kept"),
+    "all skipped": (lambda folder: set_info(folder, "skip", "skip 250"), "first kept sample"),
+    "short bits": (lambda folder: shorten(folder / "bits.txt", T_FIRST + 100 / FS), "32 dropped and 128 kept"),
+    "part period": (lambda folder: set_info(folder, "t_power_stop", f"t_power_stop {T_POWER_STOP + 0.5 / FS:.8e}"),
                     "whole number"),
-    "window past record": (lambda folder: replace_line(folder / "info.txt", 8, f"t_power_stop {T_POWER_STOP + 100 / FS:.8e}"),
-                           "outside the record"),
+    "window not kept": (lambda folder: set_info(folder, "t_power_stop", f"t_power_stop {T_POWER_STOP + 8 / FS:.8e}"),
+                        "128 samples are kept"),
+    "window past record": (lambda folder: shorten(folder / "supply.txt", T_POWER_STOP - 1 / FS), "outside the record"),
+    "late done": (lambda folder: set_info(folder, "t_done_seen", f"t_done_seen {T_DONE + 1 / FS:.8e}"), "done rose"),
+    "no done": (lambda folder: set_info(folder, "t_done_seen", ""), "missing t_done_seen"),
+    "no dump": (lambda folder: (folder / "dump.txt").unlink(), "dump.txt: file is missing"),
+    "missing rusage": (lambda folder: (folder / "rusage_stop.txt").unlink(), "rusage_stop.txt: file is missing"),
+    "garbled rusage": (lambda folder: (folder / "rusage_start.txt").write_text("Transient iterations = lots\n"),
+                       "not a number"),
+    "cut rusage": (lambda folder: (folder / "rusage_start.txt").write_text("Total elapsed time (seconds) = 1.0\n"),
+                   "no 'Transient iterations = N' line"),
+    "swapped rusage": (lambda folder: swap(folder / "rusage_start.txt", folder / "rusage_stop.txt"), "swapped"),
+    "late stop": (lambda folder: set_info(folder, "t_cost_stop", f"t_cost_stop {T_POWER_STOP + 5e-9:.8e}"), "stop taken"),
+    "no devices": (lambda folder: (folder / "devices.txt").write_text(" R3_CMC\n device n.xr1.nrppd\n"),
+                   "no sg13_lv_nmos instances"),
     "peak without j": (lambda folder: (folder / "peaks.txt").write_text("r1a 150.0\nr2b 10.0\n"), "j_r2b"),
     "empty peaks": (lambda folder: (folder / "peaks.txt").write_text(""), "peaks.txt: file is empty"),
 }
