@@ -75,8 +75,8 @@ let tcost1 = time[length(time)-1]
 delete all
 resume
 
-* psp instances of the simulated circuit
-show n : w > devices.txt
+* device count of the simulated circuit
+inventory > inventory.txt
 
 * warm start and the kept record
 meas tran tdone_seen when v(done)=0.6 rise=1

@@ -71,7 +71,7 @@ def dump_figures(folder, info):
 def cost_figures(folder, info):
     periods = window_periods(info["t_power_start"], info["t_power_stop"], info["fs"], info["t_cost_start"], info["t_cost_stop"])
     cost = cost_per_period(read_rusage(folder / "rusage_start.txt"), read_rusage(folder / "rusage_stop.txt"), periods,
-                           count_devices(folder / "devices.txt"))
+                           count_devices(folder / "inventory.txt"))
     return {
         "newton_per_period": (cost["newton_per_period"], 1),
         "accepted_per_period": (cost["accepted_per_period"], 1),

@@ -5,7 +5,7 @@ RUSAGE_NAMES = {
     "Accepted timepoints": "accepted",
     "Rejected timepoints": "rejected",
 }
-PSP_INSTANCES = {"nmos": "nsg13_lv_nmos", "pmos": "nsg13_lv_pmos"}
+PSP_TYPES = ("PSP103VA", "PSPNQS103VA")
 
 # a stop lands on the first time point past its time, which the maximum step of 0.5 ns bounds
 STOP_TOLERANCE = 0.05
@@ -30,19 +30,20 @@ def read_rusage(path):
 
 
 def count_devices(path):
-    # ngspice 'show n : w' lists instance names on lines that begin with 'device'
-    names = [name for _, fields in read_rows(path) if fields[0] == "device" for name in fields[1:]]
-    if not names:
-        raise RecordError(f"{path}: no device lines, not an ngspice show listing")
-    if len(set(names)) != len(names):
-        raise RecordError(f"{path}: an instance is listed twice")
-
+    # ngspice 'inventory' prints one 'type: count' line for each device type of the simulated circuit
+    rows = read_rows(path)
+    if " ".join(rows[0][1]) != "Circuit Inventory":
+        raise RecordError(f"{path}: no 'Circuit Inventory' heading, not an ngspice inventory")
     counts = {}
-    for kind, suffix in PSP_INSTANCES.items():
-        counts[kind] = sum(name.lower().endswith(suffix) for name in names)
-        if counts[kind] == 0:
-            raise RecordError(f"{path}: no sg13_lv_{kind} instances among {len(names)} devices")
-    return counts
+    for number, fields in rows[1:]:
+        if len(fields) != 2 or not fields[0].endswith(":"):
+            raise RecordError(f"{path}:{number}: expected 'type: count', found '{' '.join(fields)}'")
+        counts[fields[0][:-1]] = to_number(fields[1], f"{path}:{number}")
+
+    devices = sum(counts.get(name, 0) for name in PSP_TYPES)
+    if devices == 0:
+        raise RecordError(f"{path}: no PSP devices among {', '.join(counts) or 'no types'}")
+    return int(devices)
 
 
 def window_periods(start, stop, fs, stopped_start, stopped_stop):
@@ -66,11 +67,10 @@ def cost_per_period(first, last, periods, devices):
     if steps["newton"] == 0:
         raise RecordError("no Newton iterations inside the cost window")
 
-    total = sum(devices.values())
     return {
         "newton_per_period": steps["newton"],
         "accepted_per_period": steps["accepted"],
         "rejected_per_period": steps["rejected"],
-        "devices": total,
-        "evaluations_per_period": steps["newton"] * total,
+        "devices": devices,
+        "evaluations_per_period": steps["newton"] * devices,
     }

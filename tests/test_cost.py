@@ -13,10 +13,10 @@ STOP = START + 128 / FS
 
 def test_known_cost():
     periods = window_periods(START, STOP, FS, START + 0.2e-9, STOP + 0.4e-9)
-    devices = count_devices(CASES / "devices.txt")
+    devices = count_devices(CASES / "inventory.txt")
     cost = cost_per_period(read_rusage(CASES / "rusage_start.txt"), read_rusage(CASES / "rusage_stop.txt"), periods, devices)
     assert periods == 128
-    assert devices == {"nmos": 4, "pmos": 3}
+    assert devices == 7
     assert cost["newton_per_period"] == pytest.approx(1650, rel=1e-9)
     assert cost["accepted_per_period"] == pytest.approx(310, rel=1e-9)
     assert cost["rejected_per_period"] == pytest.approx(110, rel=1e-9)
@@ -26,8 +26,7 @@ def test_known_cost():
 
 def test_swapped_rusage_files_fail():
     with pytest.raises(RecordError, match="swapped"):
-        cost_per_period(read_rusage(CASES / "rusage_stop.txt"), read_rusage(CASES / "rusage_start.txt"), 128,
-                        {"nmos": 4, "pmos": 3})
+        cost_per_period(read_rusage(CASES / "rusage_stop.txt"), read_rusage(CASES / "rusage_start.txt"), 128, 7)
 
 
 @pytest.mark.parametrize("stop, stopped_start, stopped_stop, message", [
@@ -59,12 +58,19 @@ def test_garbled_rusage_fails(tmp_path, spoil, message):
 
 
 @pytest.mark.parametrize("spoil, message", [
-    (lambda text: text.replace("nsg13_lv_pmos", "nsg13_lv_pmosx"), "no sg13_lv_pmos instances"),
-    (lambda text: text.replace("device", "instance"), "no device lines"),
-    (lambda text: text + text, "listed twice"),
+    (lambda text: text.replace("PSP103VA: 7", "BSIM4: 7"), "no PSP devices"),
+    (lambda text: text.replace("PSP103VA: 7", "PSP103VA: 0"), "no PSP devices"),
+    (lambda text: text.replace("Circuit Inventory", "Circuit"), "not an ngspice inventory"),
+    (lambda text: text.replace("PSP103VA: 7", "PSP103VA 7"), "expected 'type: count'"),
+    (lambda text: text.replace("PSP103VA: 7", "PSP103VA: seven"), "not a number"),
 ])
-def test_bad_device_listing_fails(tmp_path, spoil, message):
-    path = tmp_path / "devices.txt"
-    path.write_text(spoil((CASES / "devices.txt").read_text()))
+def test_bad_inventory_fails(tmp_path, spoil, message):
+    path = tmp_path / "inventory.txt"
+    path.write_text(spoil((CASES / "inventory.txt").read_text()))
     with pytest.raises(RecordError, match=message):
         count_devices(path)
+
+
+def test_missing_inventory_fails(tmp_path):
+    with pytest.raises(RecordError, match="inventory.txt: file is missing"):
+        count_devices(tmp_path / "inventory.txt")

@@ -144,7 +144,7 @@ def write_modulator_case(folder, scale=1.0):
     dump = 0.4 + 0.02 * np.sin(2 * np.pi * 0.37 * FS * time) + np.where(time < T_POWER_START - 5e-9, 0.1, 0.0)
     write_vectors(folder / "dump.txt", time, dump)
 
-    for name in ("rusage_start.txt", "rusage_stop.txt", "devices.txt"):
+    for name in ("rusage_start.txt", "rusage_stop.txt", "inventory.txt"):
         (folder / name).write_text((CASES / name).read_text())
 
     (folder / "info.txt").write_text(
@@ -246,8 +246,9 @@ BAD_CASES = {
                    "no 'Transient iterations = N' line"),
     "swapped rusage": (lambda folder: swap(folder / "rusage_start.txt", folder / "rusage_stop.txt"), "swapped"),
     "late stop": (lambda folder: set_info(folder, "t_cost_stop", f"t_cost_stop {T_POWER_STOP + 5e-9:.8e}"), "stop taken"),
-    "no devices": (lambda folder: (folder / "devices.txt").write_text(" R3_CMC\n device n.xr1.nrppd\n"),
-                   "no sg13_lv_nmos instances"),
+    "no devices": (lambda folder: (folder / "inventory.txt").write_text("Circuit Inventory\n\nVsource: 2\n"),
+                   "no PSP devices"),
+    "missing inventory": (lambda folder: (folder / "inventory.txt").unlink(), "inventory.txt: file is missing"),
     "peak without j": (lambda folder: (folder / "peaks.txt").write_text("r1a 150.0\nr2b 10.0\n"), "j_r2b"),
     "empty peaks": (lambda folder: (folder / "peaks.txt").write_text(""), "peaks.txt: file is empty"),
 }
