@@ -23,7 +23,7 @@ vmute mute 0 {vdd_digital}
 vkneg kneg 0 0
 vvout vout 0 0
 
-xclk clk p1 p1b p2 p2b p1e p1eb p2e p2eb lat latb vddd 0 clkgen
+xclk clk p1 p1b p2 p2b p1e p1eb p2e p2eb pg pgb lat latb vddd 0 clkgen
 xbias ref vcm vbj vbc vbl vbt dump ib1 ib2 ib3 ib4 vdd 0 bias
 xit0 t0b t0 vddd 0 sg13g2_inv_1
 xit1 t1b t1 vddd 0 sg13g2_inv_1
@@ -41,8 +41,8 @@ rsn srcn inn 100k
 
 xin inp inn bus1p bus1n mute p1 dump ib1 vdd vddd 0 input
 xr1 bus1p bus1n r1p r1n t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb clear clearb
-+ p1 p1b p2 p2b p1e p1eb p2e p2eb vcm vbj vbc vbl vbt dump vdd 0 resonator k=4 nff=60 nfb=59 nfbj=22 nout=5 noutj=2
-xd1 r1p r1n bus2p bus2n clear clearb p1 p1b p2 p2b p1e p1eb p2e p2eb vcm vbj vbc vbl vbt vdd 0 delay k=1
++ p1 p1b p2 p2b p1e p1eb p2e p2eb pg pgb vcm vbj vbc vbl vbt dump vdd 0 resonator k=4 nff=60 nffj=24 nfb=59 nfbj=22 nout=5 noutj=2
+xd1 r1p r1n bus2p bus2n clear clearb p1 p1b p2 p2b p1e p1eb p2e p2eb pg pgb vcm vbj vbc vbl vbt dump vdd 0 delay k=1
 xdac1 vout dac_en kick kneg p1 bus1p bus1n dump ib3 vdd vddd 0 dac step=2.66667
 
 .save v(xr1.g2p) v(xr1.g2n) v(bus1p) v(bus1n) v(dump)

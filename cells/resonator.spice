@@ -1,5 +1,5 @@
 .subckt resonator inp inn outp outn t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb clr clrb
-+ p1 p1b p2 p2b p1e p1eb p2e p2eb pg pgb vcm vbj vbc vbl vbt dump vdd vss k=1 nff=10 nfb=21 nfbj=8 nout=10 noutj=4
++ p1 p1b p2 p2b p1e p1eb p2e p2eb pg pgb vcm vbj vbc vbl vbt dump vdd vss k=1 nff=10 nffj=4 nfb=21 nfbj=8 nout=10 noutj=4
 
 * first integrator: a1 takes the input bus in phase 1, b1 returns its state in phase 1
 xa1 inp inn a1op a1on g1p g1n r1p r1n r1p r1n cma1 cma1 p1 p1b p1e p1eb p2 p2b pg pgb clr clrb vcm vbj vbc vbl vbt dump vdd vss memcell k={k}
@@ -9,33 +9,25 @@ xb1 a1op a1on inp inn h1p h1n s1p s1n s1p s1n cmb1 cmb1 p2 p2b p2e p2eb p1 p1b p
 xa2 bus2p bus2n a2op a2on g2p g2n r2p r2n r2p r2n cma2 cma2 p2 p2b p2e p2eb p1 p1b pg pgb clr clrb vcm vbj vbc vbl vbt dump vdd vss memcell k={k}
 xb2 a2op a2on bus2p bus2n h2p h2n s2p s2n s2p s2n cmb2 cmb2 p1 p1b p1e p1eb p2 p2b pg pgb clr clrb vcm vbj vbc vbl vbt dump vdd vss memcell k={k}
 
-* feedforward copy of a1, turned by a pmos mirror so the loop closes negative in both modes
-xffcp ffxp g1p vss vss sg13_lv_nmos w={0.15u*nff} l=0.5u ng={nff}
-xffcn ffxn g1n vss vss sg13_lv_nmos w={0.15u*nff} l=0.5u ng={nff}
-xffkp ffdp r1p ffxp vss sg13_lv_nmos w={nff*0.8u} l=0.2u ng={nff/5}
-xffkn ffdn r1n ffxn vss sg13_lv_nmos w={nff*0.8u} l=0.2u ng={nff/5}
-xffdp ffep ffdp vdd vdd sg13_lv_pmos w={nff*1u} l=0.5u ng={nff/10}     $ cascoded mirror, pole above 1 ghz
-xffdn ffen ffdn vdd vdd sg13_lv_pmos w={nff*1u} l=0.5u ng={nff/10}
-xffep ffdp vbc ffep vdd sg13_lv_pmos w={nff*1u} l=0.3u ng={nff/10}
-xffen ffdn vbc ffen vdd sg13_lv_pmos w={nff*1u} l=0.3u ng={nff/10}
-xffmp ffgp ffdp vdd vdd sg13_lv_pmos w={nff*1u} l=0.5u ng={nff/10}
-xffmn ffgn ffdn vdd vdd sg13_lv_pmos w={nff*1u} l=0.5u ng={nff/10}
-xffgp ffop vbc ffgp vdd sg13_lv_pmos w={nff*1u} l=0.3u ng={nff/10}
-xffgn ffon vbc ffgn vdd sg13_lv_pmos w={nff*1u} l=0.3u ng={nff/10}
-xffbp ffyp g1p vss vss sg13_lv_nmos w={0.075u*nff} l=0.5u ng={nff/2}  $ half on each gate: the mean is taken back out, so no common mode
-xffcp2 ffyp g1n vss vss sg13_lv_nmos w={0.075u*nff} l=0.5u ng={nff/2} $ reaches a2 and the common-mode loop through both integrators stays open
-xffbn ffyn g1p vss vss sg13_lv_nmos w={0.075u*nff} l=0.5u ng={nff/2}
-xffcn2 ffyn g1n vss vss sg13_lv_nmos w={0.075u*nff} l=0.5u ng={nff/2}
-xffqp ffop r1p ffyp vss sg13_lv_nmos w={nff*0.8u} l=0.2u ng={nff/5}
-xffqn ffon r1n ffyn vss sg13_lv_nmos w={nff*0.8u} l=0.2u ng={nff/5}
-xffsp ffop p2b bus2p vdd sg13_lv_pmos w={2u*k} l=0.13u
-xffspt ffop p2 bus2p vss sg13_lv_nmos w={2u*k/2} l=0.13u
-xffsn ffon p2b bus2n vdd sg13_lv_pmos w={2u*k} l=0.13u
-xffsnt ffon p2 bus2n vss sg13_lv_nmos w={2u*k/2} l=0.13u
-xffup ffop p2 dump vdd sg13_lv_pmos w={2u*k} l=0.13u
-xffupt ffop p2b dump vss sg13_lv_nmos w={2u*k/2} l=0.13u
-xffun ffon p2 dump vdd sg13_lv_pmos w={2u*k} l=0.13u
-xffunt ffon p2b dump vss sg13_lv_nmos w={2u*k/2} l=0.13u
+* feedforward copy of a1, crossed so the loop closes negative
+* the pmos sources return the copy's standing current, so only the state reaches a2, and a
+* common-mode error of the copy is absorbed by a2's correction while it samples
+xffcp ffxp g1n vss vss sg13_lv_nmos w={0.15u*nff} l=0.5u ng={nff}
+xffcn ffxn g1p vss vss sg13_lv_nmos w={0.15u*nff} l=0.5u ng={nff}
+xffkp ffp r1n ffxp vss sg13_lv_nmos w={nff*0.8u} l=0.2u ng={nff/5}    $ shares a1's regulation, so the copy sees a1's drain voltage
+xffkn ffn r1p ffxn vss sg13_lv_nmos w={nff*0.8u} l=0.2u ng={nff/5}
+xffjp ffjp vbj vdd vdd sg13_lv_pmos w={5u*nffj} l=1u ng={nffj}        $ the copy's standing current at vcm
+xffjn ffjn vbj vdd vdd sg13_lv_pmos w={5u*nffj} l=1u ng={nffj}
+xffhp ffp vbc ffjp vdd sg13_lv_pmos w={5u*nffj} l=0.5u ng={nffj}
+xffhn ffn vbc ffjn vdd sg13_lv_pmos w={5u*nffj} l=0.5u ng={nffj}
+xffsp ffp p2b bus2p vdd sg13_lv_pmos w={2u*k} l=0.13u
+xffspt ffp p2 bus2p vss sg13_lv_nmos w={2u*k/2} l=0.13u
+xffsn ffn p2b bus2n vdd sg13_lv_pmos w={2u*k} l=0.13u
+xffsnt ffn p2 bus2n vss sg13_lv_nmos w={2u*k/2} l=0.13u
+xffup ffp p2 dump vdd sg13_lv_pmos w={2u*k} l=0.13u
+xffupt ffp p2b dump vss sg13_lv_nmos w={2u*k/2} l=0.13u
+xffun ffn p2 dump vdd sg13_lv_pmos w={2u*k} l=0.13u
+xffunt ffn p2b dump vss sg13_lv_nmos w={2u*k/2} l=0.13u
 
 * feedback copy of a2 with the trim split on its cascodes
 * the cascodes share one source and 0.15 um fingers, so their currents divide by finger count: a unit is 0.3 % of kfb
