@@ -1,105 +1,69 @@
-.subckt clkgen clk p1 p1b p2 p2b p1e p1eb p2e p2eb lat latb vddd vss
+.subckt clkgen clk p1 p1b p2 p2b p1e p1eb p2e p2eb pg pgb lat latb vddd vss
 
-* clock input
-xinput_b clkb clk vddd vss sg13g2_inv_2 $ light load on the 50 ohm clock line, drives the two core gates
-xinput_t clkt clkb vddd vss sg13g2_inv_2 $ as xinput_b
+* the 50 ohm clock line drives the core gates directly, with no input buffer
+xclkb clkb clk vddd vss sg13g2_inv_1 $ minimum, the complement for the phase 1 core gate
 
 * phase core
-* a phase starts only after the other late phase has fallen at its own pin, plus one
-* sd3 delay that keeps the non-overlap above 0.4 ns at the fast corner
-xcore_1 early1 clkb hold2 vddd vss sg13g2_nor2_1 $ minimum, drives one pair input and the delay cells
-xcore_2 early2 clkt hold1 vddd vss sg13g2_nor2_1 $ as xcore_1
-xhold_1 hold1 p1 vddd vss sg13g2_dlygate4sd3_1 $ longest delay cell, 0.25 ns at the fast corner
-xhold_2 hold2 p2 vddd vss sg13g2_dlygate4sd3_1 $ as xhold_1
+* an early phase starts only after the other phase has fallen at its own pin plus one sd2 delay
+xe1 e1 clkb h2 vddd vss sg13g2_nor2_1 $ minimum, drives a delay cell and two inv_1
+xe2 e2 clk h1 vddd vss sg13g2_nor2_1 $ as xe1
+xh1 h1 p1 vddd vss sg13g2_dlygate4sd2_1 $ keeps the non-overlap above 0.4 ns at the fast corner; sd3 gave 1.4 ns at the slow corners
+xh2 h2 p2 vddd vss sg13g2_dlygate4sd2_1 $ as xh1
 
-* late phases
-* a late phase rises with its early phase and falls one sd3 delay later
-xlate_delay1 delay1 early1 vddd vss sg13g2_dlygate4sd3_1 $ the shortest cell that keeps early_ns above 0.25 ns at the fast corner
-xlate_delay2 delay2 early2 vddd vss sg13g2_dlygate4sd3_1 $ as xlate_delay1
-xlate_1 late1b early1 delay1 vddd vss sg13g2_nor2_1 $ one stage, so p1 and p1e rise together
-xlate_2 late2b early2 delay2 vddd vss sg13g2_nor2_1 $ as xlate_1
+* late phases rise with the early phase and fall one sd3 delay after it
+xd1 d1 e1 vddd vss sg13g2_dlygate4sd3_1 $ the shortest cell that keeps early_ns above 0.25 ns at the fast corner
+xd2 d2 e2 vddd vss sg13g2_dlygate4sd3_1 $ as xd1
+xl1 l1b e1 d1 vddd vss sg13g2_nor2_1 $ minimum, low while p1 is high
+xl2 l2b e2 d2 vddd vss sg13g2_nor2_1 $ as xl1
+xe1b e1b e1 vddd vss sg13g2_inv_1 $ matches xl1, so p1e rises with p1
+xe2b e2b e2 vddd vss sg13g2_inv_1 $ as xe1b
 
-* latch pulse inside phase 2
-* the series pull-up of a nor4 charges decap cells slowly, so lat rises about 4 ns into
-* phase 2 with a third of the devices of a delay-cell chain, and it falls with early2
-xlat_inv early2b early2 vddd vss sg13g2_inv_1 $ minimum
-xlat_pull slow early2b early2b early2b early2b vddd vss sg13g2_nor4_1 $ four series pmos, the weakest pull-up in the library
-xlat_load1 slow vss sg13g2_decap_8 $ 16 cells, about 0.4 pF, set 4.2 ns at the typical corner
-xlat_load2 slow vss sg13g2_decap_8 $ as xlat_load1
-xlat_load3 slow vss sg13g2_decap_8 $ as xlat_load1
-xlat_load4 slow vss sg13g2_decap_8 $ as xlat_load1
-xlat_load5 slow vss sg13g2_decap_8 $ as xlat_load1
-xlat_load6 slow vss sg13g2_decap_8 $ as xlat_load1
-xlat_load7 slow vss sg13g2_decap_8 $ as xlat_load1
-xlat_load8 slow vss sg13g2_decap_8 $ as xlat_load1
-xlat_load9 slow vss sg13g2_decap_8 $ as xlat_load1
-xlat_load10 slow vss sg13g2_decap_8 $ as xlat_load1
-xlat_load11 slow vss sg13g2_decap_8 $ as xlat_load1
-xlat_load12 slow vss sg13g2_decap_8 $ as xlat_load1
-xlat_load13 slow vss sg13g2_decap_8 $ as xlat_load1
-xlat_load14 slow vss sg13g2_decap_8 $ as xlat_load1
-xlat_load15 slow vss sg13g2_decap_8 $ as xlat_load1
-xlat_load16 slow vss sg13g2_decap_8 $ as xlat_load1
-xlat_sharp slowb slow vddd vss sg13g2_inv_1 $ squares the slow edge
-xlat_gate latin slowb early2b vddd vss sg13g2_nor2_1 $ lat only while early2 is high
+* output pairs: each line of a pair from the same node, one side two stages and the other three,
+* with no keepers
+xa1_f a1_f l1b vddd vss sg13g2_inv_2 $ p1 pair: two-stage side, the weak inv_2 slows it to the three-stage side
+xa1_o p1b a1_f vddd vss sg13g2_inv_16 $ two inv_16: one gives 0.64 ns rises at ss_1p08V_85C into 0.6 pF
+xa1_o2 p1b a1_f vddd vss sg13g2_inv_16 $ as xa1_o
+xa1_s a1_s l1b vddd vss sg13g2_inv_1 $ three-stage side, minimum
+xa1_t a1_t a1_s vddd vss sg13g2_inv_4 $ drives the two inv_16 of the three-stage side
+xa1_ob p1 a1_t vddd vss sg13g2_inv_16 $ as xa1_o
+xa1_ob2 p1 a1_t vddd vss sg13g2_inv_16 $ as xa1_o
+xa2_f a2_f l2b vddd vss sg13g2_inv_2 $ p2 pair: two-stage side, the weak inv_2 slows it to the three-stage side
+xa2_o p2b a2_f vddd vss sg13g2_inv_16 $ two inv_16: one gives 0.64 ns rises at ss_1p08V_85C into 0.6 pF
+xa2_o2 p2b a2_f vddd vss sg13g2_inv_16 $ as xa2_o
+xa2_s a2_s l2b vddd vss sg13g2_inv_1 $ three-stage side, minimum
+xa2_t a2_t a2_s vddd vss sg13g2_inv_4 $ drives the two inv_16 of the three-stage side
+xa2_ob p2 a2_t vddd vss sg13g2_inv_16 $ as xa2_o
+xa2_ob2 p2 a2_t vddd vss sg13g2_inv_16 $ as xa2_o
+xb1_f b1_f e1b vddd vss sg13g2_inv_2 $ p1e pair: two-stage side, the weak inv_2 slows it to the three-stage side
+xb1_o p1eb b1_f vddd vss sg13g2_inv_16 $ two inv_16: one gives 0.64 ns rises at ss_1p08V_85C into 0.6 pF
+xb1_o2 p1eb b1_f vddd vss sg13g2_inv_16 $ as xb1_o
+xb1_s b1_s e1b vddd vss sg13g2_inv_1 $ three-stage side, minimum
+xb1_t b1_t b1_s vddd vss sg13g2_inv_4 $ drives the two inv_16 of the three-stage side
+xb1_ob p1e b1_t vddd vss sg13g2_inv_16 $ as xb1_o
+xb1_ob2 p1e b1_t vddd vss sg13g2_inv_16 $ as xb1_o
+xb2_f b2_f e2b vddd vss sg13g2_inv_2 $ p2e pair: two-stage side, the weak inv_2 slows it to the three-stage side
+xb2_o p2eb b2_f vddd vss sg13g2_inv_16 $ two inv_16: one gives 0.64 ns rises at ss_1p08V_85C into 0.6 pF
+xb2_o2 p2eb b2_f vddd vss sg13g2_inv_16 $ as xb2_o
+xb2_s b2_s e2b vddd vss sg13g2_inv_1 $ three-stage side, minimum
+xb2_t b2_t b2_s vddd vss sg13g2_inv_4 $ drives the two inv_16 of the three-stage side
+xb2_ob p2e b2_t vddd vss sg13g2_inv_16 $ as xb2_o
+xb2_ob2 p2e b2_t vddd vss sg13g2_inv_16 $ as xb2_o
 
-* output pairs
-* each pair splits into two rails kept in step by cross-coupled inv_1 keepers, and both
-* rails then see the same drivers, so the complements cross within 25 ps
-xp1_c p1_c late1b vddd vss sg13g2_inv_2 $ split, one stage
-xp1_a p1_a late1b vddd vss sg13g2_inv_1 $ split, two stages
-xp1_t p1_t p1_a vddd vss sg13g2_inv_2 $ as xp1_c
-xp1_kt p1_t p1_c vddd vss sg13g2_inv_1 $ keeper, weak against the split drivers
-xp1_kc p1_c p1_t vddd vss sg13g2_inv_1 $ as xp1_kt
-xp1_dc p1_dc p1_c vddd vss sg13g2_inv_8 $ fan-out of about 4 into the output drivers
-xp1_dt p1_dt p1_t vddd vss sg13g2_inv_8 $ as xp1_dc
-xp1_o p1 p1_dc vddd vss sg13g2_inv_16 $ two inv_16 keep a 0.6 pF edge under 0.4 ns at the slow corner
-xp1_o2 p1 p1_dc vddd vss sg13g2_inv_16 $ as xp1_o
-xp1_ob p1b p1_dt vddd vss sg13g2_inv_16 $ as xp1_o
-xp1_ob2 p1b p1_dt vddd vss sg13g2_inv_16 $ as xp1_o
+* guard phase: high while both phases are off; it falls on the early node l of the phase that
+* turns on and rises on the late node t of the phase that turns off
+xgu gu l1b l2b a1_t a2_t vddd vss sg13g2_nand4_1 $ minimum
+xpg pg gu vddd vss sg13g2_inv_8 $ about 0.15 pF of switch gates
+xgw gw gu vddd vss sg13g2_inv_2 $ complement side, drives one inv_8
+xpgb pgb gw vddd vss sg13g2_inv_8 $ as xpg
 
-xp2_c p2_c late2b vddd vss sg13g2_inv_2 $ split, one stage
-xp2_a p2_a late2b vddd vss sg13g2_inv_1 $ split, two stages
-xp2_t p2_t p2_a vddd vss sg13g2_inv_2 $ as xp2_c
-xp2_kt p2_t p2_c vddd vss sg13g2_inv_1 $ keeper, weak against the split drivers
-xp2_kc p2_c p2_t vddd vss sg13g2_inv_1 $ as xp2_kt
-xp2_dc p2_dc p2_c vddd vss sg13g2_inv_8 $ fan-out of about 4 into the output drivers
-xp2_dt p2_dt p2_t vddd vss sg13g2_inv_8 $ as xp2_dc
-xp2_o p2 p2_dc vddd vss sg13g2_inv_16 $ two inv_16 keep a 0.6 pF edge under 0.4 ns at the slow corner
-xp2_o2 p2 p2_dc vddd vss sg13g2_inv_16 $ as xp2_o
-xp2_ob p2b p2_dt vddd vss sg13g2_inv_16 $ as xp2_o
-xp2_ob2 p2b p2_dt vddd vss sg13g2_inv_16 $ as xp2_o
-
-xp1e_c p1e_c early1 vddd vss sg13g2_inv_2 $ split, one stage
-xp1e_a p1e_a early1 vddd vss sg13g2_inv_1 $ split, two stages
-xp1e_t p1e_t p1e_a vddd vss sg13g2_inv_2 $ as xp1e_c
-xp1e_kt p1e_t p1e_c vddd vss sg13g2_inv_1 $ keeper, weak against the split drivers
-xp1e_kc p1e_c p1e_t vddd vss sg13g2_inv_1 $ as xp1e_kt
-xp1e_dc p1e_dc p1e_c vddd vss sg13g2_inv_8 $ fan-out of about 4 into the output drivers
-xp1e_dt p1e_dt p1e_t vddd vss sg13g2_inv_8 $ as xp1e_dc
-xp1e_o p1e p1e_dt vddd vss sg13g2_inv_16 $ two inv_16 keep a 0.6 pF edge under 0.4 ns at the slow corner
-xp1e_o2 p1e p1e_dt vddd vss sg13g2_inv_16 $ as xp1e_o
-xp1e_ob p1eb p1e_dc vddd vss sg13g2_inv_16 $ as xp1e_o
-xp1e_ob2 p1eb p1e_dc vddd vss sg13g2_inv_16 $ as xp1e_o
-
-xp2e_c p2e_c early2 vddd vss sg13g2_inv_2 $ split, one stage
-xp2e_a p2e_a early2 vddd vss sg13g2_inv_1 $ split, two stages
-xp2e_t p2e_t p2e_a vddd vss sg13g2_inv_2 $ as xp2e_c
-xp2e_kt p2e_t p2e_c vddd vss sg13g2_inv_1 $ keeper, weak against the split drivers
-xp2e_kc p2e_c p2e_t vddd vss sg13g2_inv_1 $ as xp2e_kt
-xp2e_dc p2e_dc p2e_c vddd vss sg13g2_inv_8 $ fan-out of about 4 into the output drivers
-xp2e_dt p2e_dt p2e_t vddd vss sg13g2_inv_8 $ as xp2e_dc
-xp2e_o p2e p2e_dt vddd vss sg13g2_inv_16 $ two inv_16 keep a 0.6 pF edge under 0.4 ns at the slow corner
-xp2e_o2 p2e p2e_dt vddd vss sg13g2_inv_16 $ as xp2e_o
-xp2e_ob p2eb p2e_dc vddd vss sg13g2_inv_16 $ as xp2e_o
-xp2e_ob2 p2eb p2e_dc vddd vss sg13g2_inv_16 $ as xp2e_o
-
-* lat drives only the comparator, so its pair stops at inv_4
-xlat_c lat_c latin vddd vss sg13g2_inv_1 $ split, one stage
-xlat_a lat_a latin vddd vss sg13g2_inv_1 $ split, two stages
-xlat_t lat_t lat_a vddd vss sg13g2_inv_1 $ as xlat_c
-xlat_kt lat_t lat_c vddd vss sg13g2_inv_1 $ keeper
-xlat_kc lat_c lat_t vddd vss sg13g2_inv_1 $ keeper
-xlat_o lat lat_c vddd vss sg13g2_inv_4 $ a comparator clock input and some wire
-xlat_ob latb lat_t vddd vss sg13g2_inv_4 $ as xlat_o
+* latch pulse: an rc from the p2 pin rises about 4 ns into phase 2, and the pulse falls with clk
+* a poly resistor and a mim capacitor vary less over the corners (about 1.5) than any cell delay (2 to 2.3)
+xr p2 s vss rppd w=0.5e-6 l=39e-6 $ about 20 kohm, sets lat_delay_ns inside 3 to 6 ns at every corner
+xc s vss cap_cmim w=14e-6 l=14e-6 $ about 0.3 pF
+xsb sb s e2 vddd vss sg13g2_nand2_1 $ gated by e2, so the slow fall of s in phase 1 switches nothing
+xy y sb clk vddd vss sg13g2_nor2_1 $ lat ends with the clock edge, before p2e falls
+xyb yb y vddd vss sg13g2_inv_1 $ sharpens the edge before the split
+xlat lat yb vddd vss sg13g2_inv_2 $ a comparator clock input and some wire
+xyc yc yb vddd vss sg13g2_inv_1 $ complement side
+xlatb latb yc vddd vss sg13g2_inv_2 $ as xlat
 .ends clkgen
