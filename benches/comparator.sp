@@ -14,7 +14,7 @@ ireference refsupply ib pwl(0 0 2n 10u)
 * clock
 vsource clksource 0 pulse(0 {vdd_digital} {start} 100p 100p {period/2-100p} {period})
 rsource clksource clk 50
-xclock clk p1 p1b p2 p2b p1e p1eb p2e p2eb lat latb clocksupply 0 clkgen
+xclock clk p1 p1b p2 p2b p1e p1eb p2e p2eb pg pgb lat latb clocksupply 0 clkgen
 
 * memory-cell stand-ins
 * each side is a current source on a cell node that a kit PMOS switch puts onto the

@@ -22,27 +22,23 @@ acore [d_clk d_rst_n d_comp d_test d_test_sel d_warm
 * outputs
 adrive [d_trim0 d_trim1 d_trim2 d_trim3 d_trim4 d_half d_bal0 d_bal1 d_bal2 d_bal3
 + d_dac_en d_mute d_kick d_kick_sel d_kick_neg d_clear d_done]
-+ [a_trim0 a_trim1 a_trim2 a_trim3 a_trim4 a_half a_bal0 a_bal1 a_bal2 a_bal3
-+ a_dac_en a_mute a_kick a_kick_sel a_kick_neg a_clear a_done] drive_bridge
++ [a_trim0 a_trim1 a_trim2 a_trim3 a_trim4 a_half bal0 bal1 bal2 bal3
++ a_dac_en a_mute a_kick a_kick_sel a_kick_neg a_clear done] drive_bridge
 .model drive_bridge dac_bridge out_low=0 out_high={vdd_digital} t_rise=100p t_fall=100p
 
 * buffers
+* balance and done reach no pin of the circuit, so the bridge drives them directly
 xtrim0 trim0 a_trim0 vddd vss sg13g2_buf_2
 xtrim1 trim1 a_trim1 vddd vss sg13g2_buf_2
 xtrim2 trim2 a_trim2 vddd vss sg13g2_buf_2
 xtrim3 trim3 a_trim3 vddd vss sg13g2_buf_2
 xtrim4 trim4 a_trim4 vddd vss sg13g2_buf_2
 xhalf half a_half vddd vss sg13g2_buf_2
-xbal0 bal0 a_bal0 vddd vss sg13g2_buf_2
-xbal1 bal1 a_bal1 vddd vss sg13g2_buf_2
-xbal2 bal2 a_bal2 vddd vss sg13g2_buf_2
-xbal3 bal3 a_bal3 vddd vss sg13g2_buf_2
 xdac_en dac_en a_dac_en vddd vss sg13g2_buf_2
 xmute mute a_mute vddd vss sg13g2_buf_2
 xkick kick a_kick vddd vss sg13g2_buf_2
 xkick_sel kick_sel a_kick_sel vddd vss sg13g2_buf_2
 xkick_neg kick_neg a_kick_neg vddd vss sg13g2_buf_2
 xclear clear a_clear vddd vss sg13g2_buf_2
-xdone done a_done vddd vss sg13g2_buf_2
 
 .ends

@@ -8,11 +8,7 @@ vclk clks 0 pulse(0 {vdd_digital} 0 100p 100p 12.4n 25n)
 rclk clks clk 50
 vclr clr 0 0
 vclrb clrb 0 {vdd_digital}
-xclk clk p1 p1b p2 p2b p1e p1eb p2e p2eb lat latb vddd 0 clkgen
-
-* bench gap phase, high while p1 and p2 are both low, until the clock generator provides it
-xgapn pg p1 p2 vddd 0 sg13g2_nor2_1
-xgapi pgb pg vddd 0 sg13g2_inv_1
+xclk clk p1 p1b p2 p2b p1e p1eb p2e p2eb pg pgb lat latb vddd 0 clkgen
 
 xbias ref vcm vbj vbc vbl vbt dump ib1 ib2 ib3 ib4 vdd 0 bias
 

@@ -55,9 +55,10 @@ xsonn outn ph dn vss sg13_lv_nmos w={4u*k} l=0.13u
 xsopn outn phb dn vdd sg13_lv_pmos w={8u*k} l=0.13u
 
 * common-mode feedback on the memory gates
-* the correction reaches the signal node in every phase but hold, so a common-mode input is absorbed
-* while sampling and never passed on, and the drains keep their balance through the gaps. in hold it
-* is steered to the dump, so its node never slews to a rail.
+* the correction reaches the memory drain in every phase but hold, so a common-mode input is absorbed
+* while sampling and never passed on, and the drains keep their balance through the gaps. the memory
+* drain is held at the same voltage on both sides, so the correction's own conductance adds no
+* differential error. in hold it is steered to the dump, so its node never slews to a rail.
 xmcp sense gp tail vss sg13_lv_nmos w=8u l=1u                 $ gates sensed in parallel give their mean
 xmcn sense gn tail vss sg13_lv_nmos w=8u l=1u
 xmcr cm vcm tail vss sg13_lv_nmos w=16u l=1u
@@ -69,16 +70,14 @@ xmqp qp vbj vdd vdd sg13_lv_pmos w={5u*k} l=1u ng={k}         $ 12.5 ua standing
 xmqn qn vbj vdd vdd sg13_lv_pmos w={5u*k} l=1u ng={k}
 xmwp ccp vbc qp vdd sg13_lv_pmos w={10u*k} l=0.3u ng={2*k}        $ cascoded, else the signal swing leaks through it
 xmwn ccn vbc qn vdd sg13_lv_pmos w={10u*k} l=0.3u ng={2*k}
-xmkp ccp cmg vss vss sg13_lv_nmos w={4u*k} l=2u ng={k}          $ long instead of cascoded, the drain sits near the memory gate
+xmkp ccp cmg vss vss sg13_lv_nmos w={4u*k} l=2u ng={k}          $ long, its drain sits on the regulated memory drain
 xmkn ccn cmg vss vss sg13_lv_nmos w={4u*k} l=2u ng={k}
-xsqp ccp phb dp vss sg13_lv_nmos w={2u*k} l=0.13u            $ scaled with the correction range
-xsqpp ccp ph dp vdd sg13_lv_pmos w={4u*k} l=0.13u
-xsqn ccn phb dn vss sg13_lv_nmos w={2u*k} l=0.13u
-xsqnp ccn ph dn vdd sg13_lv_pmos w={4u*k} l=0.13u
-xsdp ccp ph dump vss sg13_lv_nmos w={2u*k} l=0.13u
-xsdpp ccp phb dump vdd sg13_lv_pmos w={4u*k} l=0.13u
-xsdn ccn ph dump vss sg13_lv_nmos w={2u*k} l=0.13u
-xsdnp ccn phb dump vdd sg13_lv_pmos w={4u*k} l=0.13u
+xsqp ccp phb xp vss sg13_lv_nmos w={1u*k} l=0.13u            $ onto the regulated memory drain, which sits near 0.35 v on both sides
+xsqn ccn phb xn vss sg13_lv_nmos w={1u*k} l=0.13u
+xsdp ccp ph dump vss sg13_lv_nmos w={1u*k} l=0.13u
+xsdpp ccp phb dump vdd sg13_lv_pmos w={2u*k} l=0.13u
+xsdn ccn ph dump vss sg13_lv_nmos w={1u*k} l=0.13u
+xsdnp ccn phb dump vdd sg13_lv_pmos w={2u*k} l=0.13u
 
 * wire loads
 cwgp gp vss 4f                                                 $ memory gate to switch and copies, 40 um
