@@ -14,16 +14,16 @@ xmo4 ib4 pd vdd vdd sg13_lv_pmos w=4u l=1u
 * half-size replica of a sampling memory cell, so vcm is the gate of a memory transistor at 50 ua
 * with its drain held where the regulated cascode holds it
 xmcs vcm pd vdd vdd sg13_lv_pmos w=10u l=1u                   $ 25 ua
-xmc2 vcm rr xr vss sg13_lv_nmos w=20u l=0.2u ng=4
+xmc2 vcm rr xr vss sg13_lv_nmos w=4u l=0.2u ng=1                  $ the cell's cascode density
 xmc1 xr vcm vss vss sg13_lv_nmos w=0.75u l=0.5u ng=5
 xmca rr xr vss vss sg13_lv_nmos w=4u l=1u ng=1
 xmcl rr vbl vdd vdd sg13_lv_pmos w=2u l=1u                  $ the cell's regulation load at half size
 
 * bias source gate, set by a second replica at the same gate and drain voltages
-xmj2 vbj rr xj vss sg13_lv_nmos w=20u l=0.2u ng=4
+xmj2 vbj rr xj vss sg13_lv_nmos w=4u l=0.2u ng=1
 xmj1 xj vcm vss vss sg13_lv_nmos w=0.75u l=0.5u ng=5
 xmjd jr vbj vdd vdd sg13_lv_pmos w=10u l=1u ng=2               $ half a unit bias source
-xmjh vbj vbc jr vdd sg13_lv_pmos w=20u l=0.3u ng=4              $ its cascode, so the replica sees the cell's drain voltage
+xmjh vbj vbc jr vdd sg13_lv_pmos w=10u l=0.5u ng=2              $ its cascode, so the replica sees the cell's drain voltage
 
 * regulation load and cmfb tail biases
 xmbl vbl vbt vss vss sg13_lv_nmos w=2.5u l=1u                 $ 5 ua

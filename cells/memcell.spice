@@ -7,8 +7,8 @@ xcgp gp vss cap_cmim w=7u l={6.2u*k}                          $ 0.3 pf per unit 
 xcgn gn vss cap_cmim w=7u l={6.2u*k}
 
 * regulated cascode
-xm2p dp cp xp vss sg13_lv_nmos w={40u*k} l=0.2u ng={8*k}        $ low vdsat, the drain sits only a vth above x
-xm2n dn cn xn vss sg13_lv_nmos w={40u*k} l=0.2u ng={8*k}
+xm2p dp cp xp vss sg13_lv_nmos w={8u*k} l=0.2u ng={2*k}         $ 4 um fingers at the current density of every copy cascode
+xm2n dn cn xn vss sg13_lv_nmos w={8u*k} l=0.2u ng={2*k}
 xmap rp xp vss vss sg13_lv_nmos w={8u*k} l=1u ng={2*k}         $ weak inversion at 5 ua holds x near 0.35 v
 xman rn xn vss vss sg13_lv_nmos w={8u*k} l=1u ng={2*k}
 xmlp rp vbl vdd vdd sg13_lv_pmos w={4u*k} l=1u ng={k}         $ 5 ua regulation load
@@ -19,8 +19,8 @@ xccn rn vss cap_cmim w=6u l={6u*k}
 * bias source j, held at the current that a memory transistor carries at vcm
 xmjp jp vbj vdd vdd sg13_lv_pmos w={20u*k} l=1u ng={4*k}      $ 5 um fingers, the unit of every bias copy
 xmjn jn vbj vdd vdd sg13_lv_pmos w={20u*k} l=1u ng={4*k}      $ gm2 is 0.43 to 0.47 of gm1 at the peak current at the slow corners
-xmhp dp vbc jp vdd sg13_lv_pmos w={40u*k} l=0.3u ng={8*k}      $ cascode, else the source's conductance costs 3 % a cell
-xmhn dn vbc jn vdd sg13_lv_pmos w={40u*k} l=0.3u ng={8*k}
+xmhp dp vbc jp vdd sg13_lv_pmos w={20u*k} l=0.5u ng={4*k}      $ cascode, else the source's conductance costs 3 % a cell
+xmhn dn vbc jn vdd sg13_lv_pmos w={20u*k} l=0.5u ng={4*k}
 
 * memory switch with half-size dummies
 xswnp dp pe gp vss sg13_lv_nmos w={0.6u*k} l=0.13u
@@ -59,19 +59,19 @@ xsopn outn phb dn vdd sg13_lv_pmos w={8u*k} l=0.13u
 * while sampling and never passed on, and the drains keep their balance through the gaps. the memory
 * drain is held at the same voltage on both sides, so the correction's own conductance adds no
 * differential error. in hold it is steered to the dump, so its node never slews to a rail.
-xmcp sense gp tail vss sg13_lv_nmos w=8u l=1u                 $ gates sensed in parallel give their mean
-xmcn sense gn tail vss sg13_lv_nmos w=8u l=1u
-xmcr cm vcm tail vss sg13_lv_nmos w=16u l=1u
+xmcp sense gp tail vss sg13_lv_nmos w=2u l=1u                 $ gates sensed in parallel give their mean, sized to keep the tail low
+xmcn sense gn tail vss sg13_lv_nmos w=2u l=1u
+xmcr cm vcm tail vss sg13_lv_nmos w=4u l=1u
 xmct tail vbt vss vss sg13_lv_nmos w=2u l=1u                  $ 4 ua tail
 xmcd sense sense vdd vdd sg13_lv_pmos w=2u l=1u
 xmco cm sense vdd vdd sg13_lv_pmos w=2u l=1u
 xccm cm vss cap_cmim w=5u l=5u                                $ dominant pole of the common-mode loop
-xmqp qp vbj vdd vdd sg13_lv_pmos w={5u*k} l=1u ng={k}         $ 12.5 ua standing, the correction range either way
-xmqn qn vbj vdd vdd sg13_lv_pmos w={5u*k} l=1u ng={k}
+xmqp qp cmg vdd vdd sg13_lv_pmos w={10u*k} l=1u ng={2*k}       $ controlled source, near the sink current in the middle of the amplifier range
+xmqn qn cmg vdd vdd sg13_lv_pmos w={10u*k} l=1u ng={2*k}
 xmwp ccp vbc qp vdd sg13_lv_pmos w={10u*k} l=0.3u ng={2*k}        $ cascoded, else the signal swing leaks through it
 xmwn ccn vbc qn vdd sg13_lv_pmos w={10u*k} l=0.3u ng={2*k}
-xmkp ccp cmg vss vss sg13_lv_nmos w={4u*k} l=2u ng={k}          $ long, its drain sits on the regulated memory drain
-xmkn ccn cmg vss vss sg13_lv_nmos w={4u*k} l=2u ng={k}
+xmkp ccp vbt vss vss sg13_lv_nmos w={6u*k} l=1u ng={3*k}       $ fixed sink of three tail units a k, the correction range either way
+xmkn ccn vbt vss vss sg13_lv_nmos w={6u*k} l=1u ng={3*k}
 xsqp ccp phb xp vss sg13_lv_nmos w={1u*k} l=0.13u            $ onto the regulated memory drain, which sits near 0.35 v on both sides
 xsqn ccn phb xn vss sg13_lv_nmos w={1u*k} l=0.13u
 xsdp ccp ph dump vss sg13_lv_nmos w={1u*k} l=0.13u
