@@ -55,7 +55,7 @@ xcal clk rstn vout test test_sel high low low low low high low low low high
 .save v(xdut.xr1.g1p) v(xdut.xr1.g1n) v(xdut.xr1.h1p) v(xdut.xr1.h1n) v(xdut.xr1.g2p) v(xdut.xr1.g2n) v(xdut.xr1.h2p) v(xdut.xr1.h2n)
 .save v(xdut.xr2.g1p) v(xdut.xr2.g1n) v(xdut.xr2.h1p) v(xdut.xr2.h1n) v(xdut.xr2.g2p) v(xdut.xr2.g2n) v(xdut.xr2.h2p) v(xdut.xr2.h2n)
 .save v(xdut.xd1.gap) v(xdut.xd1.gan) v(xdut.xd1.gbp) v(xdut.xd1.gbn) v(xdut.gzp) v(xdut.gzn)
-.tran 0.1n {tend} 0 0.5n uic
+.tran 0.1n {tend} 0 1n uic
 
 .control
 set num_threads=1

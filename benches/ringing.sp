@@ -28,7 +28,7 @@ xcal clk rstn vout test test_sel 0 0 0 0 0 0 0 0 0 0 t0 t1 t2 t3 t4 half b0 b1 b
 
 .save v(done) v(kick) v(t0) v(t1) v(t2) v(t3) v(t4)
 .save v(xdut.xr1.g2p) v(xdut.xr1.g2n) v(xdut.xr2.g2p) v(xdut.xr2.g2n)
-.tran 0.1n 7.0u 0 0.5n uic
+.tran 0.1n 7.0u 0 1n uic
 
 .control
 set num_threads=1

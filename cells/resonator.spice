@@ -1,5 +1,5 @@
 .subckt resonator inp inn outp outn t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb clr clrb
-+ p1 p1b p2 p2b p1e p1eb p2e p2eb pg pgb vcm vbj vbc vbl vbt dump vdd vss k=1 nff=10 nffj=4 nfb=21 nfbj=8 nout=10 noutj=4
++ p1 p1b p2 p2b p1e p1eb p2e p2eb pg pgb vcm vbj vbc vbl vbt dump vdd vss k=1 nff=10 nmean=5 nffd=4 nffj=4 nfb=21 nfbj=8 nout=10 noutj=4
 
 * first integrator: a1 takes the input bus in phase 1, b1 returns its state in phase 1
 xa1 inp inn a1op a1on g1p g1n r1p r1n r1p r1n cma1 cma1 p1 p1b p1e p1eb p2 p2b pg pgb clr clrb vcm vbj vbc vbl vbt dump vdd vss memcell k={k}
@@ -10,14 +10,19 @@ xa2 bus2p bus2n a2op a2on g2p g2n r2p r2n r2p r2n cma2 cma2 p2 p2b p2e p2eb p1 p
 xb2 a2op a2on bus2p bus2n h2p h2n s2p s2n s2p s2n cmb2 cmb2 p1 p1b p1e p1eb p2 p2b pg pgb clr clrb vcm vbj vbc vbl vbt dump vdd vss memcell k={k}
 
 * feedforward copy of a1, crossed so the loop closes negative
-* the pmos sources return the copy's standing current, so only the state reaches a2, and a
-* common-mode error of the copy is absorbed by a2's correction while it samples
+* the standing current is returned by a pmos mirror of a copy of both gates, so a common-mode
+* error of a1 cancels and only the state reaches a2. the mirror carries no differential signal.
 xffcp ffxp g1n vss vss sg13_lv_nmos w={0.15u*nff} l=0.5u ng={nff}
 xffcn ffxn g1p vss vss sg13_lv_nmos w={0.15u*nff} l=0.5u ng={nff}
 xffkp ffp r1n ffxp vss sg13_lv_nmos w={nff*0.8u} l=0.2u ng={nff/5}    $ shares a1's regulation, so the copy sees a1's drain voltage
 xffkn ffn r1p ffxn vss sg13_lv_nmos w={nff*0.8u} l=0.2u ng={nff/5}
-xffjp ffjp vbj vdd vdd sg13_lv_pmos w={5u*nffj} l=1u ng={nffj}        $ the copy's standing current at vcm
-xffjn ffjn vbj vdd vdd sg13_lv_pmos w={5u*nffj} l=1u ng={nffj}
+xffap ffxm g1p vss vss sg13_lv_nmos w={0.15u*nmean} l=0.5u ng={nmean}  $ mean copy, nmean fingers on each gate
+xffan ffxm g1n vss vss sg13_lv_nmos w={0.15u*nmean} l=0.5u ng={nmean}
+xffam ffdm r1p ffxm vss sg13_lv_nmos w={nmean*1.6u} l=0.2u ng={nmean*2/5}
+xffdc ffdm vbc ffdj vdd sg13_lv_pmos w={5u*nffd} l=0.5u ng={nffd}
+xffdj ffdj ffdm vdd vdd sg13_lv_pmos w={5u*nffd} l=1u ng={nffd}      $ cascoded diode, 5 um fingers as every bias copy
+xffjp ffjp ffdm vdd vdd sg13_lv_pmos w={5u*nffj} l=1u ng={nffj}
+xffjn ffjn ffdm vdd vdd sg13_lv_pmos w={5u*nffj} l=1u ng={nffj}
 xffhp ffp vbc ffjp vdd sg13_lv_pmos w={5u*nffj} l=0.5u ng={nffj}
 xffhn ffn vbc ffjn vdd sg13_lv_pmos w={5u*nffj} l=0.5u ng={nffj}
 xffsp ffp p2b bus2p vdd sg13_lv_pmos w={2u*k} l=0.13u
