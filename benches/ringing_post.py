@@ -4,7 +4,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from bpsdm.records import read_info, read_vectors, require, run_folder, sample_at, sample_instants, whole_number
-from bpsdm.ringing import fit_ringing, notch_error_pct, notch_frequency, worst_notch_pct
+from bpsdm.ringing import fit_ringing, notch_error_pct, notch_frequency, worst_notch_pct, worst_pole_radius
 
 CODE_TOP = 31
 BALANCE_TOP = 15
@@ -16,8 +16,8 @@ def ring_notch_pct(path, start, fs, count):
     if len(instants) < count:
         raise ValueError(f"{path} holds {len(instants)} ringing samples after {start:g} s, fewer than {count}")
     x = sample_at(time, gate, instants[:count])
-    theta, _ = fit_ringing(x)
-    return notch_error_pct(notch_frequency(theta, fs), fs)
+    theta, radius = fit_ringing(x)
+    return notch_error_pct(notch_frequency(theta, fs), fs), radius
 
 
 def main():
@@ -27,14 +27,17 @@ def main():
     fs = info["fs"]
     count = whole_number(info["ring_samples"], "ring_samples")
 
-    notch1 = ring_notch_pct(folder / "ring1.txt", info["t_ring1"], fs, count)
-    notch2 = ring_notch_pct(folder / "ring2.txt", info["t_ring2"], fs, count)
+    notch1, radius1 = ring_notch_pct(folder / "ring1.txt", info["t_ring1"], fs, count)
+    notch2, radius2 = ring_notch_pct(folder / "ring2.txt", info["t_ring2"], fs, count)
     code = whole_number(info["code"], "code")
     cycles = whole_number(info["cycles"], "cycles")
 
     print(f"notch1_pct = {notch1:.5f}")
     print(f"notch2_pct = {notch2:.5f}")
     print(f"notch_error_pct = {worst_notch_pct([notch1, notch2]):.5f}")
+    print(f"pole_radius1 = {radius1:.5f}")
+    print(f"pole_radius2 = {radius2:.5f}")
+    print(f"pole_radius = {worst_pole_radius([radius1, radius2]):.5f}")
     print(f"code = {code}")
     print(f"code_margin_low = {code}")
     print(f"code_margin_high = {CODE_TOP - code}")

@@ -55,3 +55,7 @@ def notch_error_pct(frequency, fs):
 
 def worst_notch_pct(errors):
     return max(abs(error) for error in errors)
+
+
+def worst_pole_radius(radii):
+    return min(radii)

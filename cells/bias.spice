@@ -32,7 +32,7 @@ xmbs vbt pd vdd vdd sg13_lv_pmos w=1.6u l=1u                  $ 4 ua
 xmbt vbt vbt vss vss sg13_lv_nmos w=2u l=1u
 
 * pmos cascode gate, a diode at five times the density of a bias source
-xmcb vbc vbc vdd vdd sg13_lv_pmos w=1u l=2u
+xmcb vbc vbc vdd vdd sg13_lv_pmos w=2u l=2u             $ a wide diode lifts vbc, so the cascode keeps its share of the headroom at ss hot
 xmcs2 vbc vbt vss vss sg13_lv_nmos w=2.5u l=1u                $ 5 ua
 
 * dump node for steered currents

@@ -33,4 +33,28 @@ xcmp zp zn lat vout voutb ib2 vdd_comparator vddd vss comparator
 * feedback dacs into both first integrators in phase 1
 xdac1 vout dac_en kick1 kick_neg p1 bus1p bus1n dump ib3 vdd_dac vddd vss dac step=2.66667
 xdac2 vout dac_en kick2 kick_neg p1 bus2p bus2n dump ib4 vdd_dac vddd vss dac step=1
+
+* wire loads
+cwp1 p1 vss 100f                                              $ phase lines across both resonators, about 1 mm each
+cwp1b p1b vss 100f
+cwp2 p2 vss 100f
+cwp2b p2b vss 100f
+cwp1e p1e vss 100f
+cwp1eb p1eb vss 100f
+cwp2e p2e vss 100f
+cwp2eb p2eb vss 100f
+cwpg pg vss 100f
+cwpgb pgb vss 100f
+cwlat lat vss 20f                                             $ clock generator to comparator, 200 um
+cwb1p bus1p vss 20f                                           $ input stage and dac 1 to resonator 1, 200 um
+cwb1n bus1n vss 20f
+cwb2p bus2p vss 20f                                           $ delay and dac 2 to resonator 2, 200 um
+cwb2n bus2n vss 20f
+cwr1p r1p vss 20f                                             $ resonator 1 to the delay, 200 um
+cwr1n r1n vss 20f
+cwr2p r2p vss 20f                                             $ resonator 2 to the last half delay, 200 um
+cwr2n r2n vss 20f
+cwzp zp vss 10f                                               $ last half delay to the comparator, 100 um
+cwzn zn vss 10f
+cwdump dump vss 50f                                           $ dump node to every steering switch, 500 um
 .ends

@@ -134,4 +134,16 @@ xoup ocp p1 dump vdd sg13_lv_pmos w=2u l=0.13u
 xoupt ocp p1b dump vss sg13_lv_nmos w=1u l=0.13u
 xoun ocn p1 dump vdd sg13_lv_pmos w=2u l=0.13u
 xount ocn p1b dump vss sg13_lv_nmos w=1u l=0.13u
+
+* wire loads
+cwa1p a1op vss 10f                                            $ integrator buses inside the resonator, 100 um each
+cwa1n a1on vss 10f
+cwa2p a2op vss 10f
+cwa2n a2on vss 10f
+cwb2p bus2p vss 10f
+cwb2n bus2n vss 10f
+cwffp ffp vss 10f                                             $ copy outputs to their switches, 100 um
+cwffn ffn vss 10f
+cwfbp fbp vss 20f                                             $ feedback copy and trim legs, 200 um
+cwfbn fbn vss 20f
 .ends

@@ -115,3 +115,107 @@ Untrimmed notch below the trim centre
 :Fix: Not made yet. The feedback copies must grow by about 3 % (two fingers of resonator 1's copy,
   one of resonator 2's), then be checked in the circuit.
 :Run: The ringing bench by hand at tt_1p20V_27C, first two calibration steps.
+
+Logic bridges cut the time-step tolerance
+-----------------------------------------
+
+:Symptom: The whole circuit took 1650 Newton iterations and 109 rejected time points a period,
+  three times as many as the same circuit with its control pins on static sources.
+:Cause: ngspice reduces trtol to 1 for the whole circuit as soon as one XSPICE device is present.
+  One adc_bridge on the clock, with nothing behind it, raised the first 300 ns of the modulator
+  bench from 5134 to 13008 iterations. The deck's trtol = 20 was silently overridden.
+:Fix: xtrtol = 20 beside trtol = 20 in the sign-off options, so the co-simulated decks keep the
+  tolerance of every other deck. The same 300 ns then took 5200 iterations.
+:Run: The first 300 ns of the modulator bench at tt_1p20V_27C, with and without a lone
+  adc_bridge, by hand.
+
+Correction switches sized for one cell
+--------------------------------------
+
+:Symptom: The common-mode correction of a resonator 1 cell sat 0.34 V above its drain node, and
+  the correction ran out of range.
+:Cause: The correction switches had a fixed width while the correction current scales with k.
+:Fix: The correction switches scale with k.
+:Run: Operating point of a k = 4 cell at ss_1p08V_m20C.
+
+Wide memory transistor in the switches' dead band
+-------------------------------------------------
+
+:Symptom: With a memory transistor eight times wider (80 fingers a k) the settling bench gave
+  10.6 % settling error and 12.9 % static error at ss_1p08V_m20C, worse than before.
+:Cause: The wide transistor brings the memory gate, and with it every signal node, to 0.45 to
+  0.55 V at ss_1p08V_m20C. A transmission gate of 2 um and 4 um has 18.7 kohm there against
+  1.4 kohm at 0.3 V, because the NMOS half loses its drive to the body effect and the PMOS half
+  is below its threshold. NMOS switches alone left the correction node at 1.0 V.
+:Fix: The memory transistor keeps 10 fingers a k, so the nodes sit above the dead band, and the
+  input and output switches are twice as wide.
+:Run: Settling bench at all four corners; on-resistance of a transmission gate against its node
+  voltage at each corner.
+
+Correction conductance on the signal node
+-----------------------------------------
+
+:Symptom: The static transmission error at tt_1p20V_27C grew from 0.002 % to 2.8 %. An ammeter
+  in each correction path read 33.9 uA and 35.8 uA, and the difference followed the signal.
+:Cause: The correction entered the drain node, which swings with the differential gate voltage,
+  and its sink lost its cascode, so its output conductance turned the swing into a differential
+  current.
+:Fix: The correction enters the memory transistor's drain, which the regulation loop holds at
+  the same voltage on both sides. The static error is 0.11 % at tt_1p20V_27C.
+:Run: Settling bench at tt_1p20V_27C by hand, with ammeters in the correction and bias paths.
+
+Copy cascodes at another density than the cell's
+------------------------------------------------
+
+:Symptom: Resonator 1 rang at -26 % of fs/4.
+:Cause: The cell's cascode was made five times wider without its copies, so each copy's cascode
+  left the copy transistor at a lower drain voltage than the memory transistor, and the copies
+  delivered far less than their ratio.
+:Fix: The cell's cascode is back at 4 um fingers and 0.16 um a microampere, the density of every
+  copy cascode.
+:Run: Resonator bench at tt_1p20V_27C.
+
+Common-mode amplifier out of its range
+--------------------------------------
+
+:Symptom: The common-mode loop had 0.7 to 13.6 dB of gain at 10 kHz and no unity-gain crossing
+  for the k = 1 cell at ss_1p08V_m20C.
+:Cause: The amplifier drove the gate of the correction sink, which needs about 0.42 V, while the
+  amplifier's reference device has its source at 0.38 V, so that device sat in triode.
+:Fix: The amplifier drives a PMOS correction source against a fixed sink of three tail units a
+  k, so its output sits near 0.65 V, and the sensing pair is narrower to keep the tail low. The
+  loop has 14 to 22 dB and 84 to 89 degrees at all four corners.
+:Run: Loops bench at all four corners.
+
+Feedforward copy against a fixed bias
+-------------------------------------
+
+:Symptom: With the feedforward copy's standing current returned by a fixed PMOS source,
+  resonator 1 rang at +10.6 % of fs/4 with a pole radius of 0.93, and at -19.6 % with 0.83
+  before the common-mode amplifier was fixed. A2's gate sat at 0.25 V while cleared.
+:Cause: A fixed source cancels the copy's standing current only while a1's gates sit exactly at
+  vcm. Any common-mode error of a1 reaches bus 2 at 1.5 times its current.
+:Fix: The standing current is returned by a PMOS mirror of a copy of both gates, so a
+  common-mode error of a1 cancels. The mirror carries no differential signal, and the copy
+  draws a third less than the earlier inverting mirror.
+:Run: Resonator bench at tt_1p20V_27C.
+
+Guard phase too late
+--------------------
+
+:Symptom: The gap phase from a four-input NAND rose 0.28 to 0.74 ns after a phase fell and never
+  reached full swing, so the drains were not held.
+:Cause: A slow gate that saw the phases at their loaded pins.
+:Fix: The gap phase comes from the late nodes one stage before the phase drivers, through a
+  NAND and a NOR of kit transistors and an inv_8, and rises within 23 ps of the later phase at
+  every corner.
+:Run: Clock generator bench at all four corners with a 10 ps step.
+
+Clock edges read at the whole-circuit step
+------------------------------------------
+
+:Symptom: An edge read 416 ps at ss_1p08V_85C.
+:Cause: At a 0.5 ns maximum step and trtol = 20 an edge spans two or three time points, so the
+  edge and the skews were interpolations. The same edge is 233 ps at a 10 ps step.
+:Fix: The clock generator bench takes every timing figure from a second run at a 10 ps step.
+:Run: Clock generator bench at ss_1p08V_85C at both steps.

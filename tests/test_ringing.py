@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from bpsdm.records import RecordError
-from bpsdm.ringing import fit_ringing, notch_error_pct, notch_frequency, worst_notch_pct
+from bpsdm.ringing import fit_ringing, notch_error_pct, notch_frequency, worst_notch_pct, worst_pole_radius
 
 ROOT = Path(__file__).resolve().parents[1]
 FS = 40e6
@@ -54,6 +54,17 @@ def test_frequency_and_error_scale():
 ])
 def test_worse_resonator_in_either_order(errors, worst):
     assert worst_notch_pct(errors) == worst
+
+
+@pytest.mark.parametrize("radius", [0.95, 0.99, 1.0])
+def test_pole_radius_recovered(radius):
+    _, fitted = fit_ringing(ringing(0.1, r=radius))
+    assert fitted == pytest.approx(radius, abs=1e-4)
+
+
+@pytest.mark.parametrize("radii, worst", [([0.993, 0.95], 0.95), ([0.95, 0.993], 0.95)])
+def test_smaller_pole_radius_in_either_order(radii, worst):
+    assert worst_pole_radius(radii) == worst
 
 
 def test_short_or_flat_record_fails():
@@ -109,6 +120,8 @@ def test_post_prints_both_notches_and_the_worse(tmp_path, notch1, notch2, worst)
     assert figures["notch1_pct"] == pytest.approx(notch1, abs=0.01)
     assert figures["notch2_pct"] == pytest.approx(notch2, abs=0.01)
     assert figures["notch_error_pct"] == pytest.approx(worst, abs=0.01)
+    assert figures["pole_radius1"] == pytest.approx(0.99, abs=1e-3)
+    assert figures["pole_radius"] == pytest.approx(0.99, abs=1e-3)
     assert (figures["code"], figures["code_margin_low"], figures["code_margin_high"]) == (17, 17, 14)
     assert figures["cycles"] == 312
 
