@@ -18,7 +18,7 @@ xccn rn vss cap_cmim w=6u l={6u*k}
 
 * bias source j, held at the current that a memory transistor carries at vcm
 xmjp jp vbj vdd vdd sg13_lv_pmos w={20u*k} l=1u ng={4*k}      $ 5 um fingers, the unit of every bias copy
-xmjn jn vbj vdd vdd sg13_lv_pmos w={20u*k} l=1u ng={4*k}      $ gm2 is 0.43 to 0.47 of gm1 at the peak current at the slow corners
+xmjn jn vbj vdd vdd sg13_lv_pmos w={20u*k} l=1u ng={4*k}      $ gm2 is about 1.1 gm1 at j at every corner, a noise cost of the headroom
 xmhp dp vbc jp vdd sg13_lv_pmos w={20u*k} l=0.5u ng={4*k}      $ cascode, else the source's conductance costs 3 % a cell
 xmhn dn vbc jn vdd sg13_lv_pmos w={20u*k} l=0.5u ng={4*k}
 

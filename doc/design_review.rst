@@ -130,3 +130,139 @@ that covers each. A run marked planned comes with the part named beside it.
      - The leg lowers the tested notch by half a step whenever trial bits are set, and notch_cal
        keeps a bit when the notch reads low.
      - notch row; planned: logic bench check of exact rounding
+
+.. list-table:: Review of the first circuit
+   :header-rows: 1
+   :widths: 4 38 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - B1
+     - The whole circuit cost 2.1 million device evaluations a clock period, so no ringing or
+       modulator run finished in CI.
+     - serious
+     - The logic's XSPICE bridges had cut trtol to 1 for the whole circuit; xtrtol keeps the
+       decks' tolerance. A 1 ns maximum step, a shorter clock generator, unbuffered unused logic
+       outputs, and a warm-started modulator bench of 128 kept samples.
+     - simulation_cost row (modulator bench prints its iterations, devices and evaluations a
+       period); README records the cost and the CI time
+   * - B2
+     - The drain node flew from 0.30 to 1.03 V in every non-overlap gap.
+     - serious
+     - A gap phase shorts the two drains of every cell, and the common-mode correction stays on
+       the cell through the gaps. The excursion is down to 0.09 to 0.23 V, above the 0.1 V aim
+       at three corners.
+     - settling bench prints drain_excursion_v; open in the pending list
+   * - B3
+     - Static transmission error of 4.9 % and 12.2 % at the slow corners, no common-mode
+       crossing at ss_1p08V_85C.
+     - serious
+     - The common-mode loop was rebuilt and crosses unity with 84 to 89 degrees at every corner.
+       The static error at the slow corners is still about 11 % and 14 %, because the peak
+       memory gate leaves too little for the cascoded bias source.
+     - static_error row (settling bench) and both loops rows; open in the pending list
+   * - B4
+     - The memory cell is a telescopic regulated cascode, not the specified folded cascode.
+     - serious
+     - A regulated folded cascode sized at ss_1p08V_m20C left its regulation load out of
+       saturation and its PMOS cascode with 0.07 V, against 0.11 V and 0.17 V for the telescopic
+       cell (operating points at the peak current). No settling run of the folded cell was made.
+     - README; planned: settling bench of both cells at both slow corners
+   * - B5
+     - The untrimmed notch sat 2.1 % low, so the search ends near code 30.
+     - serious
+     - Not recentred yet.
+     - ringing bench prints the final code and its margin to each rail
+   * - B6
+     - One kick per decision leaves the clear-release and comparator-offset cases open.
+     - serious
+     - Belongs to the calibration work.
+     - planned: logic bench cases, notch and notch_mismatch rows
+   * - B7
+     - No estimated wire loads on the schematics.
+     - serious
+     - Wire loads of 1 fF for each 10 um on the memory gates, drain nodes, buses, copy outputs,
+       dump node and phase lines.
+     - read in the netlists
+   * - B8
+     - Whole-circuit runs stopped on "timestep too small".
+     - serious
+     - The runs had trtol forced to 1 by the logic's bridges; with xtrtol the typical runs
+       finish. The corner runs are read in the sign-off run.
+     - every whole-circuit run of the sign-off run
+   * - B9
+     - A failed common-mode measure voided the regulation figure.
+     - minor
+     - Each loops figure comes from its own measures, which are listed as may_fail.
+     - loops rows at every corner
+   * - B10
+     - The README's first command ran 11.8 us of the whole circuit.
+     - minor
+     - The warm-started modulator bench, about 4.4 us.
+     - README
+   * - B11
+     - DAC legs built with m share one mismatch draw.
+     - minor
+     - Not changed yet.
+     - planned: notch_mismatch samples with separate instances
+   * - B12
+     - Resonator 1 rang with a pole radius of 0.9485.
+     - serious
+     - Every copy cascode at the cell cascode's density, a feedforward copy that returns its
+       standing current through a mirror of a mean copy, and the correction on the regulated
+       memory drain. Not yet at 0.99.
+     - pole_radius row (ringing bench); resonator bench prints resonator 1's radius
+   * - B13
+     - 7.08 mW at typical.
+     - serious
+     - The feedforward copy draws a third less. Per-block currents are printed.
+     - power row; modulator bench prints each block group's current
+   * - B14
+     - The dump node swung by 0.26 V within a period.
+     - minor
+     - The correction is steered into the dump only while its cell holds.
+     - modulator bench prints dump_swing_mv; open in the pending list
+
+.. list-table:: Review of the revised plan
+   :header-rows: 1
+   :widths: 4 38 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - C1
+     - The balance search cannot resolve notch 2 better than about 1 %.
+     - serious
+     - Belongs to the calibration work (comparator offset trim, larger kicks).
+     - planned: logic bench cases, comparator bench, notch rows
+   * - C2
+     - Notch 1 takes twice the shared-search residual.
+     - serious
+     - Belongs to the calibration work (shared search on resonator 2, balance on resonator 1).
+     - planned: logic bench sweep, notch_mismatch row
+   * - C3
+     - Neither way of removing the release ringing works as written.
+     - serious
+     - Belongs to the calibration work.
+     - planned: logic bench case with offset in each resonator
+   * - C4
+     - 0.45 million evaluations a period does not fit CI.
+     - serious
+     - The limit is 0.4 million, held by the simulation_cost row.
+     - simulation_cost row; README
+   * - C5
+     - At ss_1p08V_m20C a bias source with gm2 at most 0.3 gm1 cannot stay saturated.
+     - serious
+     - gm2 against gm1 is written beside the bias source. The headroom at the slow corners is
+       still short.
+     - settling bench at both slow corners; planned: snr row
+   * - C6
+     - Resonator 2's first integrator reaches 4.9 to 6.6 full scales at -1 dBFS.
+     - minor
+     - Not changed yet.
+     - modulator bench prints each cell's peak; planned: the model at -1 dBFS
