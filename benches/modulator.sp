@@ -7,14 +7,15 @@ modulator: whole circuit, warm start at mid code, then a -6 dBFS tone at 10.02 M
 
 * record timing
 * done rises on the third clock edge after reset release, and the first sample is read 22 ns into the
-* period two periods later. The power and cost window starts on the clock edge before the first kept sample.
+* period two periods later. The power window starts on the clock edge before the first kept sample, and
+* the run ends on a clock edge.
 .param period=25n trelease=312.5n skip=32 kept=128
 .param tdone={(floor(trelease/period)+3)*period}
 .param tfirst={tdone+2*period+22n}
 .param tstart={tfirst+skip*period-22n}
 .param tstop={tstart+kept*period}
-.param tend={tfirst+(skip+kept)*period}
-.csparam period={period} tdone={tdone} tfirst={tfirst} tstart={tstart} tstop={tstop} skip={skip} kept={kept}
+.param tend={ceil((tfirst+(skip+kept)*period)/period)*period}
+.csparam period={period} tdone={tdone} tfirst={tfirst} tstart={tstart} tstop={tstop} tend={tend} skip={skip} kept={kept}
 
 * analog supply from a ramp, one ammeter for each block group
 vdd vdd 0 pwl(0 0 200n {vdd})
@@ -60,20 +61,13 @@ xcal clk rstn vout test test_sel high low low low low high low low low high
 .control
 set num_threads=1
 
-* simulation cost over the kept record
-* A stop lands on the first time point past its time, and a stop left standing would halt every
-* later point, so each is deleted once reached.
-stop when time > $&tstart
-run
+* simulation cost over the whole run
+* the co-simulated logic can hang when a run is paused and resumed, so the cost is counted over
+* the whole run, a whole number of periods, and not over the kept record alone
 rusage all > rusage_start.txt
-let tcost0 = time[length(time)-1]
-delete all
-stop when time > $&tstop
-resume
+run
 rusage all > rusage_stop.txt
 let tcost1 = time[length(time)-1]
-delete all
-resume
 
 * device count of the simulated circuit
 inventory > inventory.txt
@@ -95,7 +89,9 @@ echo "vdd $&vdd_run" >> info.txt
 echo "vddd $&vddd_run" >> info.txt
 echo "t_power_start $&tstart" >> info.txt
 echo "t_power_stop $&tstop" >> info.txt
-echo "t_cost_start $&tcost0" >> info.txt
+echo "t_cost_from 0" >> info.txt
+echo "t_cost_to $&tend" >> info.txt
+echo "t_cost_start 0" >> info.txt
 echo "t_cost_stop $&tcost1" >> info.txt
 wrdata bits.txt v(vout)
 wrdata supply.txt i(vdd) i(vddd) i(vres1) i(vres2) i(vinput) i(vdac) i(vcomparator) i(vbias)

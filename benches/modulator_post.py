@@ -10,7 +10,7 @@ from bpsdm.power import average_power, check_whole_periods, mean_over
 from bpsdm.records import RecordError, read_info, read_vectors, require, run_folder, sample_at, sample_instants, whole_number
 
 INFO_NAMES = ["fs", "t_done", "t_done_seen", "t_first", "f_tone", "amplitude", "skip", "kept", "vdd", "vddd",
-              "t_power_start", "t_power_stop", "t_cost_start", "t_cost_stop"]
+              "t_power_start", "t_power_stop", "t_cost_from", "t_cost_to", "t_cost_start", "t_cost_stop"]
 ANALOG_GROUPS = ["res1", "res2", "input", "dac", "comparator", "bias"]
 
 
@@ -69,7 +69,7 @@ def dump_figures(folder, info):
 
 
 def cost_figures(folder, info):
-    periods = window_periods(info["t_power_start"], info["t_power_stop"], info["fs"], info["t_cost_start"], info["t_cost_stop"])
+    periods = window_periods(info["t_cost_from"], info["t_cost_to"], info["fs"], info["t_cost_start"], info["t_cost_stop"])
     cost = cost_per_period(read_rusage(folder / "rusage_start.txt"), read_rusage(folder / "rusage_stop.txt"), periods,
                            count_devices(folder / "inventory.txt"))
     return {

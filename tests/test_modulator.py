@@ -151,6 +151,7 @@ def write_modulator_case(folder, scale=1.0):
         f"fs 4.0e+07\nt_done {T_DONE:.8e}\nt_done_seen {T_DONE + 0.3e-9:.8e}\nt_first {T_FIRST:.8e}\n"
         f"f_tone 1.002e+07\namplitude {AMPLITUDE}\nskip 32\nkept 128\nvdd 1.2\nvddd 1.2\n"
         f"t_power_start {T_POWER_START:.8e}\nt_power_stop {T_POWER_STOP:.8e}\n"
+        f"t_cost_from {T_POWER_START:.8e}\nt_cost_to {T_POWER_STOP:.8e}\n"
         f"t_cost_start {T_POWER_START + 0.2e-9:.8e}\nt_cost_stop {T_POWER_STOP + 0.1e-9:.8e}\n"
         "j_r1a 200\nj_r2a 50\n")
     (folder / "peaks.txt").write_text("r1a 150.0\nr2a 45.0\n")
