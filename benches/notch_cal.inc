@@ -17,7 +17,9 @@ acore [d_clk d_rst_n d_comp d_test d_test_sel d_warm
 + d_stored_balance3 d_stored_balance2 d_stored_balance1 d_stored_balance0]
 + [d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_half d_bal3 d_bal2 d_bal1 d_bal0
 + d_dac_en d_mute d_kick d_kick_sel d_kick_neg d_clear d_done] core_model
-.model core_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/notch_cal.vvp"]
+* outputs follow the clock edge by 2 ns, longer than the largest time step, so the co-simulator never
+* cuts a step short: a cut step can end a few zeptoseconds past the last one and stop the run
+.model core_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/notch_cal.vvp"] delay=2n
 
 * outputs
 adrive [d_trim0 d_trim1 d_trim2 d_trim3 d_trim4 d_half d_bal0 d_bal1 d_bal2 d_bal3
