@@ -146,7 +146,8 @@ that covers each. A run marked planned comes with the part named beside it.
      - serious
      - The logic's XSPICE bridges had cut trtol to 1 for the whole circuit; xtrtol keeps the
        decks' tolerance. A 1 ns maximum step, a shorter clock generator, unbuffered unused logic
-       outputs, and a warm-started modulator bench of 128 kept samples.
+       outputs, and a warm-started modulator bench of 128 kept samples. 0.61 million a period now,
+       above the 0.4 million row.
      - simulation_cost row (modulator bench prints its iterations, devices and evaluations a
        period); README records the cost and the CI time
    * - B2
@@ -190,8 +191,9 @@ that covers each. A run marked planned comes with the part named beside it.
    * - B8
      - Whole-circuit runs stopped on "timestep too small".
      - serious
-     - The runs had trtol forced to 1 by the logic's bridges; with xtrtol the typical runs
-       finish. The corner runs are read in the sign-off run.
+     - The logic's co-simulation cut steps longer than its 1 ns output delay and could end a
+       step zeptoseconds after the last. Its outputs now follow the clock by 2 ns, longer than the
+       maximum step, and the modulator bench finishes at all four corners.
      - every whole-circuit run of the sign-off run
    * - B9
      - A failed common-mode measure voided the regulation figure.
@@ -218,7 +220,8 @@ that covers each. A run marked planned comes with the part named beside it.
    * - B13
      - 7.08 mW at typical.
      - serious
-     - The feedforward copy draws a third less. Per-block currents are printed.
+     - Per-block currents are printed. Not met: 8.12 mW at tt_1p20V_27C, with resonator 1 at
+       5.49 mW while the reworked circuit does not convert.
      - power row; modulator bench prints each block group's current
    * - B14
      - The dump node swung by 0.26 V within a period.

@@ -80,7 +80,8 @@ Simulation cost of the whole circuit
   circuit cost about 16 minutes per simulated microsecond during the supply ramp.
 :Cause: Fast internal edges and long gate chains, and about 1270 transistors of PSP.
 :Fix: A shorter clock generator, trtol = 20 (the ringing notch of a resonator moved by 0.001 %),
-  and one kick for each trim decision instead of a pair of opposite kicks.
+  and one kick for each trim decision instead of a pair of opposite kicks. The trtol = 20 did not
+  reach the co-simulated decks, as the entry on logic bridges below explains.
 :Run: Clock generator deck and the first 300 ns of the modulator bench.
 
 Operating point of the settling bench
@@ -94,13 +95,28 @@ Operating point of the settling bench
 Time step too small in the whole circuit
 ----------------------------------------
 
-:Symptom: The ringing bench stopped with "Timestep too small" at 0.47 us at ss_1p08V_m20C, at
-  0.87 us in the fourth mismatch sample at tt_1p20V_27C, and at 2.37 us in a run by hand at
-  tt_1p20V_27C, during the supply ramp and the first calibration steps.
-:Cause: Not found yet. The runs used reltol = 2e-3 and trtol = 20 to save time, where the kit's
-  devices are known to need Gear integration and a tighter reltol.
-:Fix: None yet. The rows stay open.
-:Run: Sign-off run of the ringing bench; the ringing bench by hand.
+:Symptom: Whole-circuit runs stopped with "Timestep too small ... cause unrecorded": the ringing
+  bench at 0.47 us at ss_1p08V_m20C and at 2.37 us at tt_1p20V_27C in the first circuit, two of
+  five mismatch samples of the ringing bench at 1.72 us, and the modulator bench at 317 ns, just
+  as the comparator decided, once the maximum step was raised to 1 ns.
+:Cause: The logic's co-simulation model cuts the analog step short when its output falls inside a
+  step that is longer than its output delay (1 ns by default), and its recovery can place the
+  next point a few zeptoseconds after the last one. No device is to blame, which is why ngspice
+  records no cause.
+:Fix: The logic's outputs follow the clock by 2 ns, longer than the 1 ns maximum step, so the
+  co-simulation never cuts a step.
+:Run: Modulator bench at tt_1p20V_27C; ringing bench mismatch samples at tt_1p20V_27C.
+
+Co-simulation hung on a resumed run
+-----------------------------------
+
+:Symptom: The modulator bench stopped using CPU after its second pause, with every thread of
+  ngspice waiting on a lock, until the time limit ended it.
+:Cause: The bench paused the run at the start and the end of the record to read the Newton
+  iterations there, and the co-simulated logic can deadlock when a paused run is resumed.
+:Fix: The bench runs without a pause and counts the cost over the whole run, 178 periods of
+  which 128 are the kept record.
+:Run: Modulator bench at tt_1p20V_27C.
 
 Untrimmed notch below the trim centre
 -------------------------------------
@@ -219,3 +235,28 @@ Clock edges read at the whole-circuit step
   edge and the skews were interpolations. The same edge is 233 ps at a 10 ps step.
 :Fix: The clock generator bench takes every timing figure from a second run at a 10 ps step.
 :Run: Clock generator bench at ss_1p08V_85C at both steps.
+
+Whole circuit does not convert
+------------------------------
+
+:Symptom: With the reworked cells the modulator bench gives a gain error of 18.9 dB at
+  tt_1p20V_27C (3.1 to 12.1 dB at the other corners), resonator 1 draws 4.57 mA where its blocks
+  add up to about 3.7 mA, its second integrator's hold cell b2 peaks at 8.7 mV against 98 mV for
+  a2, and the delay after it sees 3 mV.
+:Cause: Not found. The resonator bench rings resonator 1 alone at +1.85 % of fs/4, so the fault
+  shows only in the closed loop with the DACs, the comparator and resonator 2.
+:Fix: None yet. The next step is to compare the feedforward copy, the common-mode correction and
+  the gap phase one at a time in the whole circuit against the first circuit.
+:Run: Modulator bench at all four corners.
+
+Resonator notch that moves with the time-step tolerance
+-------------------------------------------------------
+
+:Symptom: Resonator 1 at the mid code rang at +1.85 % of fs/4 with trtol = 20, at +2.50 % with
+  trtol = 7 and at +4.69 % with reltol = 1e-4. The first cells moved by 0.008 % between the same
+  settings.
+:Cause: Not found. The reworked cell switches its common-mode correction and shorts its drains
+  in every gap, and one of these events is likely integrated with a charge error that depends on
+  the step.
+:Fix: None yet. Every whole-circuit figure carries this uncertainty until it is found.
+:Run: Resonator bench at tt_1p20V_27C at three settings, by hand.

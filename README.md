@@ -9,7 +9,7 @@ resonators' feedback copies, so that the notch of the noise transfer function si
 ```
 iinp/n --Rs--> [input, common gate, muted by steering] --> [resonator 1] --> [delay] --> [resonator 2] --> [half delay] --> [comparator] --> vout
                                    dac 1 (2/3 step, kick) --^  trim, half ^           dac 2 (1/4 step, kick) --^  trim, half ^                   |
-iref --> [bias, dump node] --> every block                   clk --> [clkgen] --> phases    [notch_cal] <-- vout, --> trim, half, kick, clear, mute, dac_en
+iref --> [bias, dump node] --> every block      clk --> [clkgen] --> phases, gap phase    [notch_cal] <-- vout, warm, stored code --> trim, half, kick, clear, mute, dac_en
 ```
 
 Every analog block is a hand-written SPICE subcircuit in `cells/`, one block a file, with the
@@ -19,33 +19,38 @@ reason for each size beside the device. The calibration logic is synthesisable S
 ## Results
 
 Figures come from the schematic netlists with the kit's device models (no layout is drawn yet).
-Each names the run that made it: the sign-off run of `make test`, or the ringing bench run by hand
-at the typical corner.
+Each names the run that made it. The block benches were run by `signoff sim` at all four corners
+on the committed cells; the whole-circuit figures come from `signoff sim` of the modulator bench at
+all four corners on the committed circuit. The sign-off run of `make test` repeats them.
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
-| settling | at most 0.3 % | 0.138 % worst (ss_1p08V_85C), 0.007 % at tt_1p20V_27C | sign-off run, settling bench, four corners | schematic |
-| regulation_stability | at least 60 deg | 78 deg at tt_1p20V_27C, 74 deg worst measured (ff_1p32V_m20C), not measured at ss_1p08V_85C | sign-off run, loops bench | schematic |
-| cmfb_stability | at least 60 deg | 93 deg at tt_1p20V_27C, no unity-gain crossing at ss_1p08V_85C | sign-off run, loops bench | schematic |
-| notch | at most 0.3 % | not measured: runs time out or stop on a time-step failure | ringing bench | schematic |
-| function_typical, function | at most 0.5 dB | not measured: runs time out | modulator bench | schematic |
-| power | at most 7 mW | not measured: runs time out | modulator bench | schematic |
+| settling | at most 0.3 % | 0.049 % (tt_1p20V_27C), 0.045 % (ss_1p08V_m20C), 0.229 % (ss_1p08V_85C), 0.0066 % (ff_1p32V_m20C) | settling bench | schematic |
+| regulation_stability | at least 60 deg | 71 to 79 deg over the four corners | loops bench | schematic |
+| cmfb_stability | at least 60 deg | 84 to 91 deg over the four corners, 13 to 22 dB of loop gain | loops bench | schematic |
+| static_error (own) | at most 0.3 % | 1.64 %, 11.1 %, 14.2 %, 0.34 % (tt, ss cold, ss hot, ff) | settling bench | schematic |
+| notch, notch_mismatch, pole_radius (own) | 0.3 %, 0.99 | not measured: the ringing bench stops at its time limit | ringing bench | schematic |
+| function_typical, function | at most 0.5 dB | 18.9 dB (tt), 12.1 dB, 11.1 dB, 3.1 dB (ss cold, ss hot, ff): the circuit does not convert | modulator bench | schematic |
+| power | at most 7 mW | 8.12 mW at tt_1p20V_27C, resonator 1 5.49 mW | modulator bench | schematic |
+| simulation_cost (own) | at most 400000 | 607691 device evaluations a period | modulator bench | schematic |
 
-The whole circuit has been seen to calibrate in the right direction. In the ringing bench by hand
-at tt_1p20V_27C (reltol 2e-3, stopped at 2.37 us by a time-step failure), both resonators rang at
--2.11 % and -2.12 % of fs/4 at the first trial code and at -0.93 % and -0.75 % at the second, so
-the search kept the top bit as it should. The open rows and parts stand in `signoff/pending`, with
-their reasons.
+Resonator 1 alone, rung at the mid code by the resonator bench at tt_1p20V_27C, sits at +1.85 % of
+fs/4 with a pole radius of 0.975 a sample. That figure moves with the simulator's time-step
+tolerance (+2.50 % at trtol 7, +4.69 % at reltol 1e-4), so it is not yet a measurement of the
+circuit. Every open row and part stands in `signoff/pending` with its attempts and best figure.
 
 ## Sign-off
 
 The project is judged by `signoff`, a required tool installed on the build machine. Only a last
 line of `SIGNOFF PASS` is signed off. `signoff run signoff/bpsdm.toml` runs every bench at the
-corners and mismatch samples of the locked limits and holds each figure to the specification.
+corners and mismatch samples of the locked limits and holds each figure to the specification and
+to the project's own rows (static error, pole radius, simulation cost). Rows not met yet, and parts
+not built yet, stand in `signoff/pending` with their attempts and best figures.
 
 ## Use
 
-Run the modulator at the typical corner:
+Run the modulator at the typical corner (warm start at the mid code, 32 settling and 128 kept
+samples, about 4.4 us of the whole circuit):
 
     make modulator
 
@@ -55,9 +60,43 @@ Run the tests (build, measurement tests, the whole sign-off run, the pending lis
 
 ## Simulation cost
 
-The whole circuit holds about 1270 PSP transistors and needs about 200 time points a clock period.
-Its first runs cost 11 to 16 minutes per simulated microsecond on one thread, and about 20 while
-eight other runs shared the machine. One ringing run (7 us) therefore takes one to two hours and
-one modulator run (11.8 us) two to three, so both whole-circuit benches stop at their 25-minute
-limit in CI and stand in `signoff/pending`. The block benches take a few minutes each. A whole
-`.ci/run` on a fresh clone took 52 minutes on 8 cores.
+The cost is counted as Newton iterations a clock period times PSP devices, from ngspice's rusage.
+
+| Circuit | Devices | Newton iterations a period | Evaluations a period | Run |
+|---|---|---|---|---|
+| first circuit | 1271 | 1615 | 2.05 million | modulator deck by hand at tt_1p20V_27C, 8 periods after start-up |
+| committed circuit | 1184 | 513 | 0.61 million | modulator bench at tt_1p20V_27C, whole run of 178 periods |
+
+Most of the gain came from one cause. ngspice cuts trtol to 1 for the whole circuit as soon as an
+XSPICE device is present, so the co-simulated logic's bridges made every whole-circuit deck three
+times as expensive as its own trtol of 20 allowed. The sign-off options now set xtrtol to the same
+20. A 1 ns maximum step, a clock generator of 122 devices instead of 202 and unbuffered logic
+outputs that reach no pin did the rest. The modulator bench (4.45 us) took 26 minutes with four
+corners running together, about 6 minutes per simulated microsecond. The ringing bench (7 us) does
+not finish within its 30-minute limit in the sign-off run.
+
+## Memory cell
+
+The memory cell is a telescopic regulated cascode, not the regulated folded cascode that the
+specification names. A folded cell sized for the peak memory current at ss_1p08V_m20C left its
+regulation load out of saturation (-0.015 V) and its PMOS cascode with 0.07 V of margin, against
+0.11 V and 0.17 V for the telescopic cell, from operating points of both cells at the peak
+current. No settling or static-error run of the folded cell was made, so the comparison that the
+specification asks for is incomplete and stays in `signoff/pending`.
+
+Neither cell has the headroom it needs at the slow corners. The memory gate at the peak current
+sits near 0.75 V at ss_1p08V_85C, which leaves about 0.33 V for the bias source and its cascode.
+A wider memory transistor lowers the gate but moves every signal node into the band around 0.5 V
+where a transmission gate of the kit conducts worst at ss_1p08V_m20C (18.7 kohm for 2 um and
+4 um against 1.4 kohm at 0.3 V), and it made the settling error worse at every corner.
+
+The bias source's gm2 is about 1.1 times the memory transistor's gm1 at J, from operating points
+at every corner, so its noise is not the small share that the first budget assumed.
+
+## Noise estimate
+
+From the operating-point gm of a resonator 1 cell (gm1 = 1.07 mS, gm2 = 1.13 mS at J,
+tau = 1.1 ns with 1.2 pF), each cell holds (8/3)kT(gm1+gm2)/(4 tau) a side, 74 nA rms, white
+over fs/2. Weighting resonator 1's cells and the copies that conduct into them as 14.5 cells
+gives about 40 nA rms in 200 kHz, and a peak SNR near 54 dB at -3 dBFS (signal 20 uA rms). This is an estimate from
+operating points, not from a .noise run, and it is below the 60 dB row. The model takes it over.
