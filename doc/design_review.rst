@@ -193,8 +193,9 @@ that covers each. A run marked planned comes with the part named beside it.
      - serious
      - The logic's co-simulation cut steps longer than its 1 ns output delay and could end a
        step zeptoseconds after the last. Its outputs now follow the clock by 2 ns, longer than the
-       maximum step, and the modulator bench finishes at all four corners.
-     - every whole-circuit run of the sign-off run
+       maximum step, and the modulator bench finishes at all four corners. The ringing bench still
+       stops on a time step at ff_1p32V_m20C, ss_1p08V_m20C and in two mismatch samples.
+     - every whole-circuit run of the sign-off run; open in the pending list
    * - B9
      - A failed common-mode measure voided the regulation figure.
      - minor

@@ -104,8 +104,11 @@ Time step too small in the whole circuit
   next point a few zeptoseconds after the last one. No device is to blame, which is why ngspice
   records no cause.
 :Fix: The logic's outputs follow the clock by 2 ns, longer than the 1 ns maximum step, so the
-  co-simulation never cuts a step.
-:Run: Modulator bench at tt_1p20V_27C; ringing bench mismatch samples at tt_1p20V_27C.
+  co-simulation never cuts a step. The modulator bench then finished at all four corners, but the
+  sign-off run's ringing bench still stopped at 4.53 us at ff_1p32V_m20C (no cause recorded),
+  at 2.12 us at ss_1p08V_m20C (a device named) and in two mismatch samples at tt_1p20V_27C
+  (0.47 us and 1.94 us), so the cause is only partly found.
+:Run: Modulator bench at all four corners; ringing bench in the sign-off run.
 
 Co-simulation hung on a resumed run
 -----------------------------------
@@ -244,7 +247,11 @@ Whole circuit does not convert
   add up to about 3.7 mA, its second integrator's hold cell b2 peaks at 8.7 mV against 98 mV for
   a2, and the delay after it sees 3 mV.
 :Cause: Not found. The resonator bench rings resonator 1 alone at +1.85 % of fs/4, so the fault
-  shows only in the closed loop with the DACs, the comparator and resonator 2.
+  shows only in the closed loop with the DACs, the comparator and resonator 2. Resonator 1's
+  excess current grows with the supply (3.50 mA at ss_1p08V_m20C, 4.57 mA at tt_1p20V_27C,
+  5.45 mA at ff_1p32V_m20C), as a PMOS correction source driven fully on would, so a common-mode
+  current on bus 1 in conversion, from the DAC or the input stage, that the correction cannot
+  absorb is the first suspect.
 :Fix: None yet. The next step is to compare the feedforward copy, the common-mode correction and
   the gap phase one at a time in the whole circuit against the first circuit.
 :Run: Modulator bench at all four corners.

@@ -73,7 +73,8 @@ times as expensive as its own trtol of 20 allowed. The sign-off options now set 
 20. A 1 ns maximum step, a clock generator of 122 devices instead of 202 and unbuffered logic
 outputs that reach no pin did the rest. The modulator bench (4.45 us) took 26 minutes with four
 corners running together, about 6 minutes per simulated microsecond. The ringing bench (7 us) does
-not finish within its 30-minute limit in the sign-off run.
+not finish within its 30-minute limit in the sign-off run. A whole `.ci/run` on a fresh clone took
+54 minutes on 8 cores.
 
 ## Memory cell
 
