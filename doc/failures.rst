@@ -246,14 +246,16 @@ Whole circuit does not convert
   tt_1p20V_27C (3.1 to 12.1 dB at the other corners), resonator 1 draws 4.57 mA where its blocks
   add up to about 3.7 mA, its second integrator's hold cell b2 peaks at 8.7 mV against 98 mV for
   a2, and the delay after it sees 3 mV.
-:Cause: Not found. The resonator bench rings resonator 1 alone at +1.85 % of fs/4, so the fault
-  shows only in the closed loop with the DACs, the comparator and resonator 2. Resonator 1's
-  excess current grows with the supply (3.50 mA at ss_1p08V_m20C, 4.57 mA at tt_1p20V_27C,
-  5.45 mA at ff_1p32V_m20C), as a PMOS correction source driven fully on would, so a common-mode
-  current on bus 1 in conversion, from the DAC or the input stage, that the correction cannot
-  absorb is the first suspect.
-:Fix: None yet. The next step is to compare the feedforward copy, the common-mode correction and
-  the gap phase one at a time in the whole circuit against the first circuit.
+:Cause: A common-mode latch inside resonator 1. Averaged over 0.9 to 1.0 us of the modulator bench
+  at tt_1p20V_27C, a2's gates sat at 0.34 V and b2's at 0.77 V against vcm = 0.62 V, a1's at
+  0.91 V, and all four common-mode amplifiers were at a rail (a1 and b2 at 1.2 V, b1 and a2 at
+  0.1 V). Bus 1 sat at 1.08 V and the dump node at 0.77 V. Each cell passes a common-mode error
+  on inverted, so the two cells of an integrator hold it with positive gain once their
+  corrections run out of range (about 48 uA a side for a k = 4 cell), and the corrections steered
+  into the dump in hold lift the dump node. The resonator bench, muted and with its DAC off, never
+  leaves the range; conversion does.
+:Fix: None yet. The next step is a correction range above the largest common-mode step in
+  conversion, and a check of what sets that step (warm-start release, DAC and input stage).
 :Run: Modulator bench at all four corners.
 
 Resonator notch that moves with the time-step tolerance
