@@ -256,7 +256,8 @@ Whole circuit does not convert
   leaves the range; conversion does.
 :Fix: None yet. The next step is a correction range above the largest common-mode step in
   conversion, and a check of what sets that step (warm-start release, DAC and input stage).
-:Run: Modulator bench at all four corners.
+:Run: Modulator bench at all four corners; its first microsecond at tt_1p20V_27C by hand with
+  every node saved.
 
 Resonator notch that moves with the time-step tolerance
 -------------------------------------------------------
