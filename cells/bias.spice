@@ -28,12 +28,12 @@ xmjh vbj vbc jr vdd sg13_lv_pmos w=10u l=0.5u ng=2              $ its cascode, s
 * regulation load and cmfb tail biases
 xmbl vbl vbt vss vss sg13_lv_nmos w=2.5u l=1u                 $ 5 ua
 xmbd vbl vbl vdd vdd sg13_lv_pmos w=4u l=1u
-xmbs vbt pd vdd vdd sg13_lv_pmos w=1.6u l=1u                  $ 4 ua
-xmbt vbt vbt vss vss sg13_lv_nmos w=2u l=1u
+xmbs vbt pd vdd vdd sg13_lv_pmos w=6.4u l=1u ng=4            $ 16 ua, so the sink gates of every cell settle in tens of ns
+xmbt vbt vbt vss vss sg13_lv_nmos w=8u l=1u ng=4               $ 4 ua a 2 um finger, the unit of every sink
 
 * pmos cascode gate, a diode at five times the density of a bias source
-xmcb vbc vbc vdd vdd sg13_lv_pmos w=2u l=2u             $ a wide diode lifts vbc, so the cascode keeps its share of the headroom at ss hot
-xmcs2 vbc vbt vss vss sg13_lv_nmos w=2.5u l=1u                $ 5 ua
+xmcb vbc vbc vdd vdd sg13_lv_pmos w=16u l=2u ng=8            $ a wide diode lifts vbc, so the cascode keeps its share of the headroom at ss hot
+xmcs2 vbc vbt vss vss sg13_lv_nmos w=20u l=1u ng=8             $ 40 ua: vbc drives about 10 pf of cascode gates and must settle within the start-up
 
 * dump node for steered currents
 xmds dump pd vdd vdd sg13_lv_pmos w=40u l=1u                  $ 100 ua standing, more than any dumped common mode

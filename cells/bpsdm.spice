@@ -21,10 +21,12 @@ xak2 kick2 kick kick_sel vddd vss sg13g2_and2_1
 * copies count 0.15 um fingers of a 10 k finger memory transistor: feedforward 3/2 and 1, feedback 4/3 and 2, output 1/8 and 1
 xin iinp iinn bus1p bus1n mute p1 dump ib1 vdd_input vddd vss input
 xr1 bus1p bus1n r1p r1n t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb clear clearb
-+ p1 p1b p2 p2b p1e p1eb p2e p2eb pg pgb vcm vbj vbc vbl vbt dump vdd_res1 vss resonator k=4 nff=60 nmean=15 nffd=12 nffj=24 nfb=58 nfbj=22 nout=5 noutj=2
++ p1 p1b p2 p2b p1e p1eb p2e p2eb pg pgb vcm vbj vbc vbl vbt dump vdd_res1 vss resonator k=4 nff=60 nmean=5 nffd=4 nffj=24
++ nfb=58 nfbm=5 nfbd=4 nfbj=22 nout=5 nom=1 nod=2 noj=5
 xd1 r1p r1n bus2p bus2n clear clearb p1 p1b p2 p2b p1e p1eb p2e p2eb pg pgb vcm vbj vbc vbl vbt dump vdd_res2 vss delay k=1
 xr2 bus2p bus2n r2p r2n t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb clear clearb
-+ p1 p1b p2 p2b p1e p1eb p2e p2eb pg pgb vcm vbj vbc vbl vbt dump vdd_res2 vss resonator k=1 nff=10 nmean=5 nffd=4 nffj=4 nfb=21 nfbj=8 nout=10 noutj=4
++ p1 p1b p2 p2b p1e p1eb p2e p2eb pg pgb vcm vbj vbc vbl vbt dump vdd_res2 vss resonator k=1 nff=10 nmean=5 nffd=4 nffj=4
++ nfb=21 nfbm=5 nfbd=4 nfbj=8 nout=10 nom=1 nod=2 noj=10
 
 * last half delay, read by the comparator half a period early
 xz r2p r2n zp zn gzp gzn rzp rzn rzp rzn cmz cmz p1 p1b p1e p1eb p2 p2b pg pgb clear clearb vcm vbj vbc vbl vbt dump vdd_res2 vss memcell k=1

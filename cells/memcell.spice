@@ -59,15 +59,16 @@ xsopn outn phb dn vdd sg13_lv_pmos w={8u*k} l=0.13u
 * while sampling and never passed on, and the drains keep their balance through the gaps. the memory
 * drain is held at the same voltage on both sides, so the correction's own conductance adds no
 * differential error. in hold it is steered to the dump, so its node never slews to a rail.
-xmcp sense gp tail vss sg13_lv_nmos w=2u l=1u                 $ gates sensed in parallel give their mean, sized to keep the tail low
-xmcn sense gn tail vss sg13_lv_nmos w=2u l=1u
-xmcr cm vcm tail vss sg13_lv_nmos w=4u l=1u
-xmct tail vbt vss vss sg13_lv_nmos w=2u l=1u                  $ 4 ua tail
-xmcd sense sense vdd vdd sg13_lv_pmos w=2u l=1u
-xmco cm sense vdd vdd sg13_lv_pmos w=2u l=1u
-xccm cm vss cap_cmim w=5u l=5u                                $ dominant pole of the common-mode loop
-xmqp qp cmg vdd vdd sg13_lv_pmos w={10u*k} l=1u ng={2*k}       $ controlled source, near the sink current in the middle of the amplifier range
-xmqn qn cmg vdd vdd sg13_lv_pmos w={10u*k} l=1u ng={2*k}
+xmcp sense gp tail vss sg13_lv_nmos w={2u*k} l=1u ng={k}     $ gates sensed in parallel give their mean; scaled with k, so every cell's loop crosses near 50 mhz
+xmcn sense gn tail vss sg13_lv_nmos w={2u*k} l=1u ng={k}
+xmcr cm vcm tail vss sg13_lv_nmos w={4u*k} l=1u ng={k}
+xmct tail vbt vss vss sg13_lv_nmos w={2u*k} l=1u ng={k}     $ 4 ua a k
+xmcd sense sense vdd vdd sg13_lv_pmos w={2u*k} l=1u ng={k}
+xmco cm sense vdd vdd sg13_lv_pmos w={2u*k} l=1u ng={k}
+xccm cmz vss cap_cmim w=5u l={5u*(k+1)}                      $ dominant pole of the common-mode loop
+xrcm cm cmz vss rppd w=0.5u l=9.51u                          $ about 5 kohm: a zero, so the loop crosses within a phase with 69 degrees
+xmqp qp cmg vdd vdd sg13_lv_pmos w={5u*k} l=0.2u ng={2*k}       $ controlled source, short: its gates load the amplifier output ten times less than at 1 um
+xmqn qn cmg vdd vdd sg13_lv_pmos w={5u*k} l=0.2u ng={2*k}
 xmwp ccp vbc qp vdd sg13_lv_pmos w={10u*k} l=0.3u ng={2*k}        $ cascoded, else the signal swing leaks through it
 xmwn ccn vbc qn vdd sg13_lv_pmos w={10u*k} l=0.3u ng={2*k}
 xmkp ccp vbt vss vss sg13_lv_nmos w={6u*k} l=1u ng={3*k}       $ fixed sink of three tail units a k, the correction range either way

@@ -1,5 +1,6 @@
 .subckt resonator inp inn outp outn t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb clr clrb
-+ p1 p1b p2 p2b p1e p1eb p2e p2eb pg pgb vcm vbj vbc vbl vbt dump vdd vss k=1 nff=10 nmean=5 nffd=4 nffj=4 nfb=21 nfbj=8 nout=10 noutj=4
++ p1 p1b p2 p2b p1e p1eb p2e p2eb pg pgb vcm vbj vbc vbl vbt dump vdd vss k=1 nff=10 nmean=5 nffd=4 nffj=4 nfb=21 nfbm=5 nfbd=4 nfbj=8
++ nout=10 nom=1 nod=2 noj=10
 
 * first integrator: a1 takes the input bus in phase 1, b1 returns its state in phase 1
 xa1 inp inn a1op a1on g1p g1n r1p r1n r1p r1n cma1 cma1 p1 p1b p1e p1eb p2 p2b pg pgb clr clrb vcm vbj vbc vbl vbt dump vdd vss memcell k={k}
@@ -40,8 +41,16 @@ xfbcp fbxp g2p vss vss sg13_lv_nmos w={0.15u*nfb} l=0.5u ng={nfb}   $ 1.047 kfb,
 xfbcn fbxn g2n vss vss sg13_lv_nmos w={0.15u*nfb} l=0.5u ng={nfb}
 xfbmp fbp r2p fbxp vss sg13_lv_nmos w=47.25u l=0.2u ng=315
 xfbmn fbn r2n fbxn vss sg13_lv_nmos w=47.25u l=0.2u ng=315
-xfbjp fbjp vbj vdd vdd sg13_lv_pmos w={5u*nfbj} l=1u ng={nfbj}   $ bias of the mid code
-xfbjn fbjn vbj vdd vdd sg13_lv_pmos w={5u*nfbj} l=1u ng={nfbj}
+* the standing current is returned by a pmos mirror of a mean copy of a2's gates, as in the
+* feedforward copy, so a common-mode error of a2 never reaches the input bus: a fixed bias here
+* turned a2's common mode into input current and latched resonator 1 in common mode
+xfbap fbxm g2p vss vss sg13_lv_nmos w={0.15u*nfbm} l=0.5u ng={nfbm}  $ mean copy, nfbm fingers on each gate
+xfban fbxm g2n vss vss sg13_lv_nmos w={0.15u*nfbm} l=0.5u ng={nfbm}
+xfbam fbdm r2p fbxm vss sg13_lv_nmos w={nfbm*1.6u} l=0.2u ng={nfbm*2/5}
+xfbdc fbdm vbc fbdj vdd sg13_lv_pmos w={5u*nfbd} l=0.5u ng={nfbd}
+xfbdj fbdj fbdm vdd vdd sg13_lv_pmos w={5u*nfbd} l=1u ng={nfbd}      $ cascoded diode at the density of a bias source
+xfbjp fbjp fbdm vdd vdd sg13_lv_pmos w={5u*nfbj} l=1u ng={nfbj}   $ nfbj/nfbd of the mean copy, the copy's current at the mid code
+xfbjn fbjn fbdm vdd vdd sg13_lv_pmos w={5u*nfbj} l=1u ng={nfbj}
 xfbkp fbp vbc fbjp vdd sg13_lv_pmos w={5u*nfbj} l=0.5u ng={nfbj}
 xfbkn fbn vbc fbjn vdd sg13_lv_pmos w={5u*nfbj} l=0.5u ng={nfbj}
 xu0p u0p r2p fbxp vss sg13_lv_nmos w=0.15u l=0.2u
@@ -122,10 +131,16 @@ xocp ocxp g2p vss vss sg13_lv_nmos w={0.15u*nout} l=0.5u ng={nout}
 xocn ocxn g2n vss vss sg13_lv_nmos w={0.15u*nout} l=0.5u ng={nout}
 xokp ocp r2p ocxp vss sg13_lv_nmos w={nout*0.8u} l=0.2u ng=1
 xokn ocn r2n ocxn vss sg13_lv_nmos w={nout*0.8u} l=0.2u ng=1
-xojp ojp vbj vdd vdd sg13_lv_pmos w={5u*noutj} l=1u ng={noutj}
-xojn ojn vbj vdd vdd sg13_lv_pmos w={5u*noutj} l=1u ng={noutj}
-xokcp ocp vbc ojp vdd sg13_lv_pmos w={5u*noutj} l=0.5u ng={noutj}
-xokcn ocn vbc ojn vdd sg13_lv_pmos w={5u*noutj} l=0.5u ng={noutj}
+* standing current from a mirror of a mean copy, so the next block sees no common mode of a2
+xoap ocxm g2p vss vss sg13_lv_nmos w={0.15u*nom} l=0.5u ng={nom}   $ one finger on each gate, the smallest mean copy
+xoan ocxm g2n vss vss sg13_lv_nmos w={0.15u*nom} l=0.5u ng={nom}
+xoam ocdm r2p ocxm vss sg13_lv_nmos w={nom*1.6u} l=0.2u ng=1
+xodc ocdm vbc ocdj vdd sg13_lv_pmos w={5u*nod} l=0.5u ng={nod}
+xodj ocdj ocdm vdd vdd sg13_lv_pmos w={5u*nod} l=1u ng={nod}      $ 5 ua a finger, below a bias source's density
+xojp ojp ocdm vdd vdd sg13_lv_pmos w={5u*noj} l=1u ng={noj}
+xojn ojn ocdm vdd vdd sg13_lv_pmos w={5u*noj} l=1u ng={noj}
+xokcp ocp vbc ojp vdd sg13_lv_pmos w={5u*noj} l=0.5u ng={noj}
+xokcn ocn vbc ojn vdd sg13_lv_pmos w={5u*noj} l=0.5u ng={noj}
 xosp ocp p1b outp vdd sg13_lv_pmos w=2u l=0.13u
 xospt ocp p1 outp vss sg13_lv_nmos w=1u l=0.13u
 xosn ocn p1b outn vdd sg13_lv_pmos w=2u l=0.13u

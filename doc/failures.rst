@@ -107,8 +107,21 @@ Time step too small in the whole circuit
   co-simulation never cuts a step. The modulator bench then finished at all four corners, but the
   sign-off run's ringing bench still stopped at 4.53 us at ff_1p32V_m20C (no cause recorded),
   at 2.12 us at ss_1p08V_m20C (a device named) and in two mismatch samples at tt_1p20V_27C
-  (0.47 us and 1.94 us), so the cause is only partly found.
+  (0.47 us and 1.94 us), so the cause was only partly found.
 :Run: Modulator bench at all four corners; ringing bench in the sign-off run.
+
+The rest of the cause: once the circuit moved, modulator decks at tt_1p20V_27C stopped the same
+way at 0.30, 0.49, 0.52, 0.57, 1.59, 1.99, 2.12, 2.29 and 2.99 us, each at a comparator decision
+(17 to 19.5 ns into the period) or just after a clock edge, each with a step of one to three
+ulps of the time. Tying the logic's comparator input low removed the stop at 0.30 us; the input
+bridge's delay (1 ns, 0.3 ns, 1 ps, 0) and a 0.5 ns maximum step did not, and a 0.2 ns RC before
+the bridge removed it in two decks but not in a third. The co-simulated logic ran at a 1 ps
+precision; the likely cause, not proven, is that an input change at an arbitrary analog time was
+rounded to the logic's tick and the co-simulator's next call fell a few ulps from the analog time
+point. At a 1 fs precision the stop stayed. With the logic at a 1 ns precision (it has no delays
+of its own, every output follows the clock) the decks that stopped at 0.30 us, 0.52 us and
+1.99 us ran through without the RC, the second one to its end at 4.45 us.
+
 
 Co-simulation hung on a resumed run
 -----------------------------------
@@ -254,10 +267,14 @@ Whole circuit does not convert
   corrections run out of range (about 48 uA a side for a k = 4 cell), and the corrections steered
   into the dump in hold lift the dump node. The resonator bench, muted and with its DAC off, never
   leaves the range; conversion does.
-:Fix: None yet. The next step is a correction range above the largest common-mode step in
-  conversion, and a check of what sets that step (warm-start release, DAC and input stage).
-:Run: Modulator bench at all four corners; its first microsecond at tt_1p20V_27C by hand with
-  every node saved.
+:Fix: The latch had three causes, each with an entry below: the feedback and output copies
+  against a fixed bias, a common-mode loop too slow to act within a sampling phase, and a cascode
+  bias that settled only 400 ns after the supply ramp. With all three mended, the first 1.3 us of
+  the modulator deck at tt_1p20V_27C show every common mode of both resonators back within 30 mV
+  of vcm by 1.2 us and the common-mode amplifiers in mid range. The circuit still does not
+  convert; see "Second resonator overloaded".
+:Run: Modulator bench at all four corners; its first 1.3 us at tt_1p20V_27C by hand with every
+  memory gate, common-mode amplifier output and bias node saved.
 
 Resonator notch that moves with the time-step tolerance
 -------------------------------------------------------
@@ -270,3 +287,95 @@ Resonator notch that moves with the time-step tolerance
   the step.
 :Fix: None yet. Every whole-circuit figure carries this uncertainty until it is found.
 :Run: Resonator bench at tt_1p20V_27C at three settings, by hand.
+
+Feedback and output copies against a fixed bias
+-----------------------------------------------
+
+:Symptom: In the first 1.3 us of the modulator deck at tt_1p20V_27C, resonator 1's four memory
+  pairs left vcm together during the start-up clear (a1's gates at 0.91 V, a2's at 0.15 V) and
+  never came back; a1's and b2's common-mode amplifiers sat at 1.2 V, b1's and a2's below 0.2 V.
+:Cause: The feedback copy's and the output copy's standing currents came from PMOS sources on the
+  fixed bias vbj, so a2's common mode reached bus 1 at 1.4 times its current (58 fingers against
+  a2's 40) and the next block at an eighth. With a2 low, the feedback copy put about 275 uA of
+  common mode into bus 1, where a1's correction reaches 48 uA. The same mistake had been mended in
+  the feedforward copy only (see "Feedforward copy against a fixed bias").
+:Fix: Both copies return their standing current through a PMOS mirror of a mean copy of a2's
+  gates, as the feedforward copy does; the feedforward mean copy shrank from 15 to 5 fingers a
+  gate, which saves 100 uA. Resonator 1 then left its latch, but its common mode rang for about
+  1 us (next entry).
+:Run: The first 1.3 us of the modulator deck at tt_1p20V_27C by hand, before and after.
+
+Common-mode loop slower than a sampling phase
+---------------------------------------------
+
+:Symptom: With the copies mended, the common mode of every resonator 1 cell rang with a period of
+  about 200 ns for 1 us after start-up, and the amplifier outputs swung rail to rail. The loops
+  bench gave the common-mode loop a unity-gain frequency of 4.2 MHz in a k = 4 cell and 14 MHz in
+  a k = 1 cell at tt_1p20V_27C, so a common-mode step was corrected over many periods instead of
+  within the sampling phase, and the stored correction and the integrator's own memory made a
+  second-order loop.
+:Cause: The amplifier, 4 uA for every k, drove the gates of two 10u x k by 1u correction
+  sources, about 0.8 pF at k = 4.
+:Fix: Correction sources 5u x k by 0.2u (2.5 times the W/L, a tenth of the gate area), amplifier
+  devices and tail scaled with k, and the loop capacitor 5u by 5(k + 1)u behind a 5 kohm
+  resistor. The loops bench then gives 32 to 64 MHz and at least 68.9 degrees at all four
+  corners. Without the resistor the margin at k = 4 was 59.6 degrees; a capacitor large enough
+  for 63 degrees (5u by (8k + 2)u) slowed the loop so much that the settling error at
+  ss_1p08V_85C rose from 0.10 % to 0.37 %, because the square law moves the sensed common mode
+  with the differential step. With the resistor it is 0.028 %.
+:Run: Loops bench by hand at all four corners, seven capacitor, resistor and source sizes;
+  settling bench at ss_1p08V_85C by hand for three of them.
+
+Cascode bias settling after the start-up
+----------------------------------------
+
+:Symptom: Saved bias nodes in the first 420 ns of the modulator deck at tt_1p20V_27C: vbc fell
+  from 0.92 V at the end of the supply ramp to 0.69 V at 410 ns against 0.47 V at its operating
+  point, vbj undershot to 0.45 V, the bias sources sat in triode behind their cascodes, and every
+  memory gate collapsed to about 0.06 V during the clear.
+:Cause: vbc is the gate of every PMOS cascode, about 10 pF, and came from a 5 uA diode; vbt
+  drives every sink from a 4 uA diode.
+:Fix: vbc from a 40 uA diode and vbt from a 16 uA diode, both at the densities they had, so no
+  current they set moves; 47 uA more from the bias supply.
+:Run: The first 420 ns of the modulator deck at tt_1p20V_27C by hand, before and after.
+
+Common mode sensed as a current
+-------------------------------
+
+:Symptom: The gate-mean sensing of the common-mode amplifier reads a lower common mode as the
+  differential signal grows (square law), so at large swings it drives the cell's mean current
+  above j and its correction to a rail. A current-domain sense was tried: one finger copying each
+  memory transistor, summed in a PMOS mirror against two fingers at vcm, the loop switched off
+  outside the sampling phase. Its loops bench met 64 to 82 degrees at every corner, but in the
+  modulator deck at tt_1p20V_27C every cell's common mode swung between 0.25 and 0.9 V with a
+  period of about 150 ns for the whole 1.6 us, and the run stopped on a time step at 569 ns with
+  the old bias.
+:Cause: Not found; the swing is a limit cycle across the cells and the dump node, which all the
+  corrections share in hold and which swung rail to rail in those runs.
+:Fix: None; the gate-mean amplifier with the faster loop above is kept, and the square-law drift
+  stays a known limit of its range.
+:Run: The modulator deck at tt_1p20V_27C by hand, four variants (loop always on, on outside hold,
+  old and new bias).
+
+Second resonator overloaded in conversion
+-----------------------------------------
+
+:Symptom: With the common mode held, the modulator deck at tt_1p20V_27C still does not convert:
+  between 0.5 and 2 us the largest differential swing of each of resonator 2's memory pairs, taken
+  over each half microsecond, is 380 to 890 mV and resonator 1's 120 to 560 mV, against about 55 mV and
+  50 mV at the ideal loop's peak states, and the last half delay holds up to 810 mV. Flipping
+  DAC 1, DAC 2 or both left the same overload.
+:Cause: Not found. The circuit's signs were traced by hand from the cells (each memory cell and
+  straight copy inverts, the crossed feedforward copy does not, the comparator's output is the
+  sign of resonator 2's a2, DAC and input add with one sign) and match the plan's equations once
+  the output bit is read inverted. An ideal loop with the resonators' measured errors (notches
+  +0.3 % and +6.4 %, radii 0.93 and 0.955) stays within 2.8 full scales, so these errors alone do
+  not explain it. The resonator bench's figures themselves move far with small changes
+  (resonator 1: radius 0.91 to 1.08 and notch +0.3 % to +11 % between bias and amplifier
+  variants), so the resonators are not yet under control; see "Resonator notch that moves with the
+  time-step tolerance".
+:Fix: None yet.
+:Run: The modulator deck at tt_1p20V_27C by hand to 2 us with each DAC polarity; resonator bench
+  at tt_1p20V_27C for both resonators and four cell variants; the plan's equations in Python with
+  the measured notch and radius errors.
+

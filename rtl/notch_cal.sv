@@ -1,4 +1,4 @@
-`timescale 1ns / 1ps
+`timescale 1ns / 1ns
 
 module notch_cal #(
   parameter int READ_PARITY = 0,

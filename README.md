@@ -19,24 +19,29 @@ reason for each size beside the device. The calibration logic is synthesisable S
 ## Results
 
 Figures come from the schematic netlists with the kit's device models (no layout is drawn yet).
-Each names the run that made it. The block benches were run by `signoff sim` at all four corners
-on the committed cells; the whole-circuit figures come from `signoff sim` of the modulator bench at
-all four corners on the committed circuit. The sign-off run of `make test` repeats them.
+Each names the run that made it: the block benches were run by `signoff sim` at all four corners
+on the committed cells, the whole-circuit figures by hand from the modulator bench's deck at
+tt_1p20V_27C on the committed circuit. The sign-off run of `make test` repeats them.
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
-| settling | at most 0.3 % | 0.049 % (tt_1p20V_27C), 0.045 % (ss_1p08V_m20C), 0.229 % (ss_1p08V_85C), 0.0066 % (ff_1p32V_m20C) | settling bench | schematic |
-| regulation_stability | at least 60 deg | 71 to 79 deg over the four corners | loops bench | schematic |
-| cmfb_stability | at least 60 deg | 84 to 91 deg over the four corners, 13 to 22 dB of loop gain | loops bench | schematic |
-| static_error (own) | at most 0.3 % | 1.64 %, 11.1 %, 14.2 %, 0.34 % (tt, ss cold, ss hot, ff) | settling bench | schematic |
+| settling | at most 0.3 % | 0.0091 % (tt_1p20V_27C), 0.033 % (ss_1p08V_m20C), 0.028 % (ss_1p08V_85C), 0.0048 % (ff_1p32V_m20C) | settling bench | schematic |
+| regulation_stability | at least 60 deg | 70.6 to 78.6 deg over the four corners | loops bench | schematic |
+| cmfb_stability | at least 60 deg | 68.9 to 71.2 deg over the four corners, 32 to 64 MHz crossing, 19 to 24 dB of loop gain | loops bench | schematic |
+| static_error (own) | at most 0.3 % | 1.21 %, 10.7 %, 13.4 %, 0.67 % (tt, ss cold, ss hot, ff) | settling bench | schematic |
 | notch, notch_mismatch, pole_radius (own) | 0.3 %, 0.99 | not measured: the ringing bench stops at its time limit | ringing bench | schematic |
-| function_typical, function | at most 0.5 dB | 18.9 dB (tt), 12.1 dB, 11.1 dB, 3.1 dB (ss cold, ss hot, ff): the circuit does not convert | modulator bench | schematic |
-| power | at most 7 mW | 8.12 mW at tt_1p20V_27C, resonator 1 5.49 mW | modulator bench | schematic |
-| simulation_cost (own) | at most 400000 | 607691 device evaluations a period | modulator bench | schematic |
+| function_typical, function | at most 0.5 dB | 17.6 dB at tt_1p20V_27C: the circuit does not convert | modulator deck by hand | schematic |
+| power | at most 7 mW | 7.15 mW at tt_1p20V_27C, resonator 1 4.49 mW, resonator 2 1.76 mW | modulator deck by hand | schematic |
+| simulation_cost (own) | at most 400000 | 618322 device evaluations a period | modulator deck by hand | schematic |
 
-Resonator 1 alone, rung at the mid code by the resonator bench at tt_1p20V_27C, sits at +1.85 % of
-fs/4 with a pole radius of 0.975 a sample. That figure moves with the simulator's time-step
-tolerance (+2.50 % at trtol 7, +4.69 % at reltol 1e-4), so it is not yet a measurement of the
+The common-mode latch that stopped the earlier circuit is gone: the feedback and output copies
+return their standing current through mirrors of a mean copy, as the feedforward copy does, the
+common-mode loop acts within a sampling phase, and the cascode bias settles during the start-up.
+The circuit still does not convert, because its states overload (resonator 2's memory pairs swing
+380 to 890 mV with about 55 mV expected) for a cause not yet found. Rung alone at the mid code by
+the resonator bench at tt_1p20V_27C, resonator 1 sits at +0.28 % of fs/4 with a pole radius of
+0.928 and resonator 2 at +6.42 % with 0.955, but these figures move far with small changes of the
+cells and with the simulator's time-step tolerance, so they are not yet measurements of the
 circuit. Every open row and part stands in `signoff/pending` with its attempts and best figure.
 
 ## Sign-off
@@ -65,7 +70,8 @@ The cost is counted as Newton iterations a clock period times PSP devices, from 
 | Circuit | Devices | Newton iterations a period | Evaluations a period | Run |
 |---|---|---|---|---|
 | first circuit | 1271 | 1615 | 2.05 million | modulator deck by hand at tt_1p20V_27C, 8 periods after start-up |
-| committed circuit | 1184 | 513 | 0.61 million | modulator bench at tt_1p20V_27C, whole run of 178 periods |
+| circuit with the common-mode latch | 1184 | 513 | 0.61 million | modulator bench at tt_1p20V_27C, whole run of 178 periods |
+| committed circuit | 1204 | 514 | 0.62 million | modulator deck at tt_1p20V_27C by hand, whole run of 178 periods |
 
 Most of the gain came from one cause. ngspice cuts trtol to 1 for the whole circuit as soon as an
 XSPICE device is present, so the co-simulated logic's bridges made every whole-circuit deck three
@@ -90,6 +96,15 @@ sits near 0.75 V at ss_1p08V_85C, which leaves about 0.33 V for the bias source 
 A wider memory transistor lowers the gate but moves every signal node into the band around 0.5 V
 where a transmission gate of the kit conducts worst at ss_1p08V_m20C (18.7 kohm for 2 um and
 4 um against 1.4 kohm at 0.3 V), and it made the settling error worse at every corner.
+
+Each memory pair has its own common-mode loop. It senses the mean of the two memory gates and
+corrects the regulated memory drain while the cell samples, and in hold the correction is steered
+to the dump, so a common-mode input is absorbed and never passed on. It crosses at 32 to 64 MHz
+with at least 68.9 degrees at every corner (loops bench), so a common-mode step is corrected
+within the sampling phase. The mean gate voltage reads low as the differential signal grows
+(square law), so at large swings the loop drives the cell's mean current above J. A
+current-domain sense that avoids this was tried and left a common-mode limit cycle across the
+cells (Design failures, "Common mode sensed as a current").
 
 The bias source's gm2 is about 1.1 times the memory transistor's gm1 at J, from operating points
 at every corner, so its noise is not the small share that the first budget assumed.
