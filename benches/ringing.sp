@@ -42,7 +42,7 @@ meas tran b1 find v(t1) at=4.5u
 meas tran b2 find v(t2) at=4.5u
 meas tran b3 find v(t3) at=4.5u
 meas tran b4 find v(t4) at=4.5u
-let code = (b0 > 0.5) + 2*(b1 > 0.5) + 4*(b2 > 0.5) + 8*(b3 > 0.5) + 16*(b4 > 0.5)
+let code = (b0 gt 0.5) + 2*(b1 gt 0.5) + 4*(b2 gt 0.5) + 8*(b3 gt 0.5) + 16*(b4 gt 0.5)
 
 * the test-mode kicks follow the five of calibration
 meas tran tkick1 when v(kick)=0.6 rise=6

@@ -161,9 +161,10 @@ that covers each. A run marked planned comes with the part named beside it.
      - Static transmission error of 4.9 % and 12.2 % at the slow corners, no common-mode
        crossing at ss_1p08V_85C.
      - serious
-     - The common-mode loop was rebuilt and crosses unity with 84 to 89 degrees at every corner.
-       The static error at the slow corners is still about 11 % and 14 %, because the peak
-       memory gate leaves too little for the cascoded bias source.
+     - The common-mode loop was rebuilt and then made fast enough to act within a sampling
+       phase: it crosses at 32 to 64 MHz with 68.9 to 71.2 degrees at every corner. The static
+       error at the slow corners is still about 11 % and 13 %, because the peak memory gate
+       leaves too little for the cascoded bias source.
      - static_error row (settling bench) and both loops rows; open in the pending list
    * - B4
      - The memory cell is a telescopic regulated cascode, not the specified folded cascode.
@@ -193,8 +194,10 @@ that covers each. A run marked planned comes with the part named beside it.
      - serious
      - The logic's co-simulation cut steps longer than its 1 ns output delay and could end a
        step zeptoseconds after the last. Its outputs now follow the clock by 2 ns, longer than the
-       maximum step, and the modulator bench finishes at all four corners. The ringing bench still
-       stops on a time step at ff_1p32V_m20C, ss_1p08V_m20C and in two mismatch samples.
+       maximum step. Later stops fall at the comparator's decisions and involve the logic's
+       comparator input (tying it low removed one); a 1 ns logic precision let three hand decks
+       run through, but the sign-off run still stopped six of thirteen whole-circuit runs, so
+       the cause is not found.
      - every whole-circuit run of the sign-off run; open in the pending list
    * - B9
      - A failed common-mode measure voided the regulation figure.
@@ -214,20 +217,23 @@ that covers each. A run marked planned comes with the part named beside it.
    * - B12
      - Resonator 1 rang with a pole radius of 0.9485.
      - serious
-     - Every copy cascode at the cell cascode's density, a feedforward copy that returns its
-       standing current through a mirror of a mean copy, and the correction on the regulated
-       memory drain. Not yet at 0.99.
+     - Every copy cascode at the cell cascode's density, every copy (feedforward, feedback,
+       output) returning its standing current through a mirror of a mean copy, and the
+       correction on the regulated memory drain. Not yet at 0.99, and the resonator bench's
+       radius moves between 0.91 and 1.08 with small changes of the cells, so it is not under
+       control.
      - pole_radius row (ringing bench); resonator bench prints resonator 1's radius
    * - B13
      - 7.08 mW at typical.
      - serious
-     - Per-block currents are printed. Not met: 8.12 mW at tt_1p20V_27C, with resonator 1 at
-       5.49 mW while the reworked circuit does not convert.
+     - Per-block currents are printed. Not met: 7.15 mW at tt_1p20V_27C (modulator deck by
+       hand), resonator 1 at 4.49 mW, while the circuit does not convert.
      - power row; modulator bench prints each block group's current
    * - B14
      - The dump node swung by 0.26 V within a period.
      - minor
-     - The correction is steered into the dump only while its cell holds.
+     - The correction is steered into the dump only while its cell holds. Still open: 881 mV
+       within a period in the overloaded circuit (modulator deck by hand).
      - modulator bench prints dump_swing_mv; open in the pending list
 
 .. list-table:: Review of the revised plan

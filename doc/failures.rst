@@ -116,11 +116,15 @@ way at 0.30, 0.49, 0.52, 0.57, 1.59, 1.99, 2.12, 2.29 and 2.99 us, each at a com
 ulps of the time. Tying the logic's comparator input low removed the stop at 0.30 us; the input
 bridge's delay (1 ns, 0.3 ns, 1 ps, 0) and a 0.5 ns maximum step did not, and a 0.2 ns RC before
 the bridge removed it in two decks but not in a third. The co-simulated logic ran at a 1 ps
-precision; the likely cause, not proven, is that an input change at an arbitrary analog time was
-rounded to the logic's tick and the co-simulator's next call fell a few ulps from the analog time
-point. At a 1 fs precision the stop stayed. With the logic at a 1 ns precision (it has no delays
-of its own, every output follows the clock) the decks that stopped at 0.30 us, 0.52 us and
-1.99 us ran through without the RC, the second one to its end at 4.45 us.
+precision, and an input change at an arbitrary analog time is rounded to the logic's tick, so a
+co-simulator call a few ulps from the analog time point was suspected. At a 1 fs precision the
+stop stayed; at a 1 ns precision (the logic has no delays of its own, every output follows the
+clock) the decks that had stopped at 0.30 us, 0.52 us and 1.99 us ran through without the RC, the
+second one to its end at 4.45 us. The sign-off run then still stopped six of its thirteen
+whole-circuit runs the same way, between 0.25 and 5.6 us, each 17 to 24 ns into a period, where
+the comparator decides (later at the slow corners). So the cause is not found: it sits between
+the comparator's edge and the co-simulated logic's input, and changing one deck's conditions only
+moves the stop. The 1 ns precision is kept, as it does no harm.
 
 
 Co-simulation hung on a resumed run
@@ -378,4 +382,18 @@ Second resonator overloaded in conversion
 :Run: The modulator deck at tt_1p20V_27C by hand to 2 us with each DAC polarity; resonator bench
   at tt_1p20V_27C for both resonators and four cell variants; the plan's equations in Python with
   the measured notch and radius errors.
+
+Ringing bench's code line
+-------------------------
+
+:Symptom: In the sign-off run the ringing bench at tt_1p20V_27C finished its 7 us for the first
+  time, and then gave no figure: "ambiguous output redirect" and no code in its record.
+:Cause: The line that builds the final code from the trim pins compared with ">", which ngspice's
+  control language reads as an output redirect; it had never run, because the bench had never
+  finished.
+:Fix: The comparisons use "gt".
+:Run: Sign-off run; the record of that run at tt_1p20V_27C, read again with the code the logic
+  left (14), gives resonator 1 at +3.56 % of fs/4 with a pole radius of 0.948 and resonator 2 at
+  +8.57 % with 1.019 after a cold start of 162 cycles. Resonator 2 rings up, not down, which fits
+  the overload of "Second resonator overloaded in conversion".
 

@@ -1,8 +1,6 @@
 `timescale 1ns / 1ns
 
-// A 1 ns precision: the logic has no delays of its own and every output follows the clock. At a
-// 1 ps precision, whole-circuit runs stopped at comparator decisions with a time step of a few
-// ulps of the time, most likely where an input change was rounded to the logic's tick.
+// A 1 ns precision: the logic has no delays of its own and every output follows the clock.
 
 // The d_cosim bridge maps its first listed node to the leftmost bit of each vector,
 // so the deck lists the pins in the order of the concatenations below.
