@@ -176,7 +176,8 @@ that covers each. A run marked planned comes with the part named beside it.
    * - B5
      - The untrimmed notch sat 2.1 % low, so the search ends near code 30.
      - serious
-     - Not recentred yet.
+     - Not recentred. The cold start now ends at code 14 at tt_1p20V_27C and at code 31 (the
+       rail) at ss_1p08V_85C, with resonator 2 at +8.57 % and -8.33 %, outside the trim range.
      - ringing bench prints the final code and its margin to each rail
    * - B6
      - One kick per decision leaves the clear-release and comparator-offset cases open.
@@ -219,21 +220,22 @@ that covers each. A run marked planned comes with the part named beside it.
      - serious
      - Every copy cascode at the cell cascode's density, every copy (feedforward, feedback,
        output) returning its standing current through a mirror of a mean copy, and the
-       correction on the regulated memory drain. Not yet at 0.99, and the resonator bench's
-       radius moves between 0.91 and 1.08 with small changes of the cells, so it is not under
-       control.
+       correction on the regulated memory drain. Not met: after calibration at tt_1p20V_27C
+       resonator 1 rings at 0.948 and resonator 2 at 1.019 (it rings up), and the resonator
+       bench's radius moves between 0.91 and 1.08 with small changes of the cells, so it is not
+       under control.
      - pole_radius row (ringing bench); resonator bench prints resonator 1's radius
    * - B13
      - 7.08 mW at typical.
      - serious
-     - Per-block currents are printed. Not met: 7.15 mW at tt_1p20V_27C (modulator deck by
-       hand), resonator 1 at 4.49 mW, while the circuit does not convert.
+     - Per-block currents are printed. Not met: 7.15 mW at tt_1p20V_27C in the sign-off run,
+       resonator 1 at 4.49 mW, while the circuit does not convert.
      - power row; modulator bench prints each block group's current
    * - B14
      - The dump node swung by 0.26 V within a period.
      - minor
      - The correction is steered into the dump only while its cell holds. Still open: 881 mV
-       within a period in the overloaded circuit (modulator deck by hand).
+       within a period in the overloaded circuit (sign-off run).
      - modulator bench prints dump_swing_mv; open in the pending list
 
 .. list-table:: Review of the revised plan

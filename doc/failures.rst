@@ -120,8 +120,8 @@ precision, and an input change at an arbitrary analog time is rounded to the log
 co-simulator call a few ulps from the analog time point was suspected. At a 1 fs precision the
 stop stayed; at a 1 ns precision (the logic has no delays of its own, every output follows the
 clock) the decks that had stopped at 0.30 us, 0.52 us and 1.99 us ran through without the RC, the
-second one to its end at 4.45 us. The sign-off run then still stopped six of its thirteen
-whole-circuit runs the same way, between 0.25 and 5.6 us, each 17 to 24 ns into a period, where
+second one to its end at 4.45 us. Two sign-off runs then still stopped the same six of their thirteen
+whole-circuit runs the same way, at the same times, between 0.25 and 5.6 us, each 17 to 24 ns into a period, where
 the comparator decides (later at the slow corners). So the cause is not found: it sits between
 the comparator's edge and the co-simulated logic's input, and changing one deck's conditions only
 moves the stop. The 1 ns precision is kept, as it does no harm.
@@ -378,6 +378,9 @@ Second resonator overloaded in conversion
   (resonator 1: radius 0.91 to 1.08 and notch +0.3 % to +11 % between bias and amplifier
   variants), so the resonators are not yet under control; see "Resonator notch that moves with the
   time-step tolerance".
+  The sign-off run's ringing bench then showed resonator 2 ringing up after calibration (pole
+  radius 1.019 a sample at +8.57 % of fs/4, tt_1p20V_27C), the likely cause of the overload; why
+  resonator 2 gains is not found.
 :Fix: None yet.
 :Run: The modulator deck at tt_1p20V_27C by hand to 2 us with each DAC polarity; resonator bench
   at tt_1p20V_27C for both resonators and four cell variants; the plan's equations in Python with
@@ -392,8 +395,8 @@ Ringing bench's code line
   control language reads as an output redirect; it had never run, because the bench had never
   finished.
 :Fix: The comparisons use "gt".
-:Run: Sign-off run; the record of that run at tt_1p20V_27C, read again with the code the logic
-  left (14), gives resonator 1 at +3.56 % of fs/4 with a pole radius of 0.948 and resonator 2 at
-  +8.57 % with 1.019 after a cold start of 162 cycles. Resonator 2 rings up, not down, which fits
-  the overload of "Second resonator overloaded in conversion".
+:Run: Two sign-off runs. With the fix the bench gives, at tt_1p20V_27C, resonator 1 at +3.56 %
+  of fs/4 with a pole radius of 0.948 and resonator 2 at +8.57 % with 1.019 after a cold start
+  of 162 cycles ending at code 14. Resonator 2 rings up, not down, which fits the overload of
+  "Second resonator overloaded in conversion".
 

@@ -19,9 +19,8 @@ reason for each size beside the device. The calibration logic is synthesisable S
 ## Results
 
 Figures come from the schematic netlists with the kit's device models (no layout is drawn yet).
-Each names the run that made it: the block benches were run by `signoff sim` at all four corners
-on the committed cells, the whole-circuit figures by hand from the modulator bench's deck at
-tt_1p20V_27C on the committed circuit. The sign-off run of `make test` repeats them.
+Each comes from the sign-off run of `.ci/run` on a fresh clone of the committed circuit (44
+minutes on 8 cores), unless another run is named.
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
@@ -29,20 +28,23 @@ tt_1p20V_27C on the committed circuit. The sign-off run of `make test` repeats t
 | regulation_stability | at least 60 deg | 70.6 to 78.6 deg over the four corners | loops bench | schematic |
 | cmfb_stability | at least 60 deg | 68.9 to 71.2 deg over the four corners, 32 to 64 MHz crossing, 19 to 24 dB of loop gain | loops bench | schematic |
 | static_error (own) | at most 0.3 % | 1.21 %, 10.7 %, 13.4 %, 0.67 % (tt, ss cold, ss hot, ff) | settling bench | schematic |
-| notch, notch_mismatch, pole_radius (own) | 0.3 %, 0.99 | not measured: the ringing bench stops at its time limit | ringing bench | schematic |
-| function_typical, function | at most 0.5 dB | 17.6 dB at tt_1p20V_27C: the circuit does not convert | modulator deck by hand | schematic |
-| power | at most 7 mW | 7.15 mW at tt_1p20V_27C, resonator 1 4.49 mW, resonator 2 1.76 mW | modulator deck by hand | schematic |
-| simulation_cost (own) | at most 400000 | 618322 device evaluations a period | modulator deck by hand | schematic |
+| notch | at most 0.3 % | tt_1p20V_27C: code 14, resonator 1 +3.56 %, resonator 2 +8.57 %; ss_1p08V_85C: code 31, -1.38 % and -8.33 %; the other two corners stopped on a time step | ringing bench | schematic |
+| notch_mismatch | at most 0.3 % | sample 4: +5.15 % and +5.40 %; two samples at the time limit, two stopped on a time step | ringing bench | schematic |
+| pole_radius (own) | at least 0.99 | tt_1p20V_27C: 0.948 and 1.019 (resonator 2 rings up); ss_1p08V_85C: 0.520 and 0.738 | ringing bench | schematic |
+| function_typical, function | at most 0.5 dB | 17.6 dB (tt_1p20V_27C), 9.6 dB (ff_1p32V_m20C); both slow corners stopped on a time step | modulator bench | schematic |
+| power | at most 7 mW | 7.15 mW at tt_1p20V_27C, resonator 1 4.49 mW, resonator 2 1.76 mW | modulator bench | schematic |
+| simulation_cost (own) | at most 400000 | 618322 device evaluations a period | modulator bench | schematic |
 
 The common-mode latch that stopped the earlier circuit is gone: the feedback and output copies
 return their standing current through mirrors of a mean copy, as the feedforward copy does, the
 common-mode loop acts within a sampling phase, and the cascode bias settles during the start-up.
-The circuit still does not convert, because its states overload (resonator 2's memory pairs swing
-380 to 890 mV with about 55 mV expected) for a cause not yet found. Rung alone at the mid code by
-the resonator bench at tt_1p20V_27C, resonator 1 sits at +0.28 % of fs/4 with a pole radius of
-0.928 and resonator 2 at +6.42 % with 0.955, but these figures move far with small changes of the
-cells and with the simulator's time-step tolerance, so they are not yet measurements of the
-circuit. Every open row and part stands in `signoff/pending` with its attempts and best figure.
+The cold start now finishes in 162 cycles, and the ringing bench completes at two corners. The
+circuit still does not convert: after calibration at tt_1p20V_27C resonator 2 rings up (pole
+radius 1.019 a sample) at +8.57 % of fs/4, outside the trim range, so the loop overloads. The
+resonators' notches and radii also move far with small changes of the cells and with the
+simulator's time-step tolerance, so they are not yet under control. Six of the thirteen
+whole-circuit runs stop on a time step of a few ulps at a comparator decision, for a cause not
+yet found. Every open row and part stands in `signoff/pending` with its attempts and best figure.
 
 ## Sign-off
 
@@ -71,16 +73,15 @@ The cost is counted as Newton iterations a clock period times PSP devices, from 
 |---|---|---|---|---|
 | first circuit | 1271 | 1615 | 2.05 million | modulator deck by hand at tt_1p20V_27C, 8 periods after start-up |
 | circuit with the common-mode latch | 1184 | 513 | 0.61 million | modulator bench at tt_1p20V_27C, whole run of 178 periods |
-| committed circuit | 1204 | 514 | 0.62 million | modulator deck at tt_1p20V_27C by hand, whole run of 178 periods |
+| committed circuit | 1204 | 514 | 0.62 million | modulator bench at tt_1p20V_27C in the sign-off run, whole run of 178 periods |
 
 Most of the gain came from one cause. ngspice cuts trtol to 1 for the whole circuit as soon as an
 XSPICE device is present, so the co-simulated logic's bridges made every whole-circuit deck three
 times as expensive as its own trtol of 20 allowed. The sign-off options now set xtrtol to the same
 20. A 1 ns maximum step, a clock generator of 122 devices instead of 202 and unbuffered logic
-outputs that reach no pin did the rest. The modulator bench (4.45 us) took 26 minutes with four
-corners running together, about 6 minutes per simulated microsecond. The ringing bench (7 us) does
-not finish within its 30-minute limit in the sign-off run. A whole `.ci/run` on a fresh clone took
-54 minutes on 8 cores.
+outputs that reach no pin did the rest. The ringing bench (7 us) now finishes within its
+30-minute limit at some corners with thirteen whole-circuit runs sharing 8 cores, and two
+mismatch samples reach the limit. A whole `.ci/run` on a fresh clone took 44 minutes on 8 cores.
 
 ## Memory cell
 
