@@ -6,7 +6,7 @@ TYPICAL = tt_1p20V_27C
 RTL = rtl/notch_cal.sv
 COSIM = rtl/notch_cal_cosim.sv
 
-.PHONY: all rtl test pytest signoff pending modulator ringing settling loops corners clean
+.PHONY: all rtl test pytest signoff pending modulator ringing settling loops corners logic clean
 
 all: rtl
 
@@ -16,8 +16,8 @@ build/notch_cal.vvp: $(COSIM) $(RTL)
 	mkdir -p build
 	$(IVERILOG) -g2012 -Wall -s notch_cal_cosim -o $@ $(COSIM) $(RTL)
 
-# the whole check: measurement tests, then every row of the specification
-test: all pytest
+# the whole check: measurement tests, the logic bench, then every row of the specification
+test: all pytest logic
 	signoff run $(CONFIG); status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 pytest:
@@ -37,6 +37,10 @@ modulator ringing settling loops: all
 # the whole-circuit benches at every corner, longer than CI allows
 corners: all
 	signoff sim $(CONFIG) modulator ringing
+
+# the calibration logic in Icarus with cocotb, around the ringing and comparator model
+logic:
+	$(PYTHON) benches/logic/run.py
 
 clean:
 	rm -rf build

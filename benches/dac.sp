@@ -1,10 +1,11 @@
 dac bench: step, common mode, kick and disabled output into 0.7 V summing-node stand-ins, output conductance
-.param vdd=1.2 vdd_digital=1.2 step=2.6667
+.param vdd=1.2 vdd_digital=1.2 step=2.6667 kick_size=2
 .param period=25n start=1n
 .param late={start+0.2n} middle={start+0.75*period}
 
 * supplies, reference current and summing-node stand-ins
 vanalog vdd 0 {vdd}
+vdut vdd_dut 0 {vdd}
 vdigital vddd 0 {vdd_digital}
 vreference refsupply 0 {vdd}
 ireference refsupply ib 10u
@@ -27,7 +28,7 @@ xbuffer_en en enable_in vddd 0 sg13g2_buf_1
 xbuffer_kick kick kick_in vddd 0 sg13g2_buf_1
 xbuffer_kneg kneg sign_in vddd 0 sg13g2_buf_1
 
-xdut d en kick kneg ph outp outn dump ib vdd vddd 0 dac step={step}
+xdut d en kick kneg ph outp outn dump ib vdd_dut vddd 0 dac step={step} kick_size={kick_size}
 
 * output conductance
 * two more copies sit steered to their outputs with d=1, outputs at 0.8 V and 0.6 V,
@@ -38,14 +39,15 @@ vhigh_p high_p 0 0.8
 vhigh_n high_n 0 0.8
 vlow_p low_p 0 0.6
 vlow_n low_n 0 0.6
-xhigh vddd vddd 0 0 vddd high_p high_n dump ib_high vdd vddd 0 dac step={step}
-xlow vddd vddd 0 0 vddd low_p low_n dump ib_low vdd vddd 0 dac step={step}
+xhigh vddd vddd 0 0 vddd high_p high_n dump ib_high vdd vddd 0 dac step={step} kick_size={kick_size}
+xlow vddd vddd 0 0 vddd low_p low_n dump ib_low vdd vddd 0 dac step={step} kick_size={kick_size}
 
 * gear integration, because trapezoidal ringing in the source currents would bias the averages
 .options method=gear reltol=1e-4
 
 .control
-save voutp#branch voutn#branch vhigh_p#branch vhigh_n#branch vlow_p#branch vlow_n#branch
+set num_threads=1
+save vdut#branch voutp#branch voutn#branch vhigh_p#branch vhigh_n#branch vlow_p#branch vlow_n#branch
 tran 100p 151n
 let period = 25n
 let start = 1n
@@ -78,10 +80,15 @@ meas tran low_p find vlow_p#branch at=140n
 meas tran low_n find vlow_n#branch at=140n
 let gout_us = 1e6*max(abs(high_p - low_p), abs(high_n - low_n))/0.2
 
+* standing current from the analog supply over whole periods
+meas tran supply avg vdut#branch from=26n to=151n
+let i_vdd_ua = -1e6*supply
+
 echo "step_ua = $&step_ua"
 echo "cm_ua = $&cm_ua"
 echo "kick_ua = $&kick_ua"
 echo "off_ua = $&off_ua"
 echo "gout_us = $&gout_us"
+echo "i_vdd_ua = $&i_vdd_ua"
 .endc
 .end

@@ -1,4 +1,4 @@
-loops: memory cell regulation and common-mode loops by Tian's injection
+loops: memory cell and feedback copy regulation and common-mode loops by Tian's injection
 
 * the sampling and hold states are set by static phases, the held gate by a source at the sampled value,
 * and every input source follows the gate voltage of a memory transistor at j
@@ -89,6 +89,40 @@ ro6n o6n src6 100k
 vcmi6 cm6 cg6 dc 0 ac 0
 icmi6 0 cm6 dc 0 ac 0
 
+* regulation of the feedback copies' split cascodes, each copying a sampling cell held by its own loop,
+* its output into a node at the bus voltage
+iref7 vdd ref7 10u
+xb7 ref7 vcm7 vbj7 vbc7 vbl7 vbt7 dump7 a71 a72 a73 a74 vdd 0 bias
+esrc7 src7 0 vcm7 0 1
+rs7p in7p src7 5k
+rs7n in7n src7 5k
+xs7 in7p in7n o7p o7n g7p g7n r7p r7n r7p r7n cm7 cm7 on off on off off on off on off on vcm7 vbj7 vbc7 vbl7 vbt7 dump7 vdd 0 memcell k=4
+ro7p o7p src7 100k
+ro7n o7n src7 100k
+xf7 g7p g7n r7p f7p f7n a7p a7n c7p c7n off off off off on on on on on off off on
++ off off off on on on on off off on vbl7 vbc7 vdd 0 fbcopy nfb=59 nfbm=5 nfbd=4 nfbj=22
+vf7p f7p src7 0
+vf7n f7n src7 0
+vreg7 a7p c7p dc 0 ac 0
+ireg7 0 a7p dc 0 ac 0
+vc7n a7n c7n 0
+
+iref8 vdd ref8 10u
+xb8 ref8 vcm8 vbj8 vbc8 vbl8 vbt8 dump8 a81 a82 a83 a84 vdd 0 bias
+esrc8 src8 0 vcm8 0 1
+rs8p in8p src8 20k
+rs8n in8n src8 20k
+xs8 in8p in8n o8p o8n g8p g8n r8p r8n r8p r8n cm8 cm8 on off on off off on off on off on vcm8 vbj8 vbc8 vbl8 vbt8 dump8 vdd 0 memcell k=1
+ro8p o8p src8 100k
+ro8n o8n src8 100k
+xf8 g8p g8n r8p f8p f8n a8p a8n c8p c8n off off off off on on on on on off off on
++ off off off on on on on off off on vbl8 vbc8 vdd 0 fbcopy nfb=22 nfbm=5 nfbd=4 nfbj=8
+vf8p f8p src8 0
+vf8n f8n src8 0
+vreg8 a8p c8p dc 0 ac 0
+ireg8 0 a8p dc 0 ac 0
+vc8n a8n c8n 0
+
 .control
 set num_threads=1
 
@@ -112,6 +146,8 @@ alter vcmi3 ac = 1
 alter vreg4 ac = 1
 alter vreg5 ac = 1
 alter vcmi6 ac = 1
+alter vreg7 ac = 1
+alter vreg8 ac = 1
 ac dec 40 10k 10g
 
 * current injection
@@ -121,12 +157,16 @@ alter vcmi3 ac = 0
 alter vreg4 ac = 0
 alter vreg5 ac = 0
 alter vcmi6 ac = 0
+alter vreg7 ac = 0
+alter vreg8 ac = 0
 alter ireg1 ac = 1
 alter ireg2 ac = 1
 alter icmi3 ac = 1
 alter ireg4 ac = 1
 alter ireg5 ac = 1
 alter icmi6 ac = 1
+alter ireg7 ac = 1
+alter ireg8 ac = 1
 ac dec 40 10k 10g
 
 let t1 = -1/(1-1/(2*(ac1.i(vreg1)*v(r1p)-ac1.v(r1p)*i(vreg1))+ac1.v(r1p)+i(vreg1)))
@@ -135,18 +175,24 @@ let t3 = -1/(1-1/(2*(ac1.i(vcmi3)*v(cm3)-ac1.v(cm3)*i(vcmi3))+ac1.v(cm3)+i(vcmi3
 let t4 = -1/(1-1/(2*(ac1.i(vreg4)*v(r4p)-ac1.v(r4p)*i(vreg4))+ac1.v(r4p)+i(vreg4)))
 let t5 = -1/(1-1/(2*(ac1.i(vreg5)*v(r5p)-ac1.v(r5p)*i(vreg5))+ac1.v(r5p)+i(vreg5)))
 let t6 = -1/(1-1/(2*(ac1.i(vcmi6)*v(cm6)-ac1.v(cm6)*i(vcmi6))+ac1.v(cm6)+i(vcmi6)))
+let t7 = -1/(1-1/(2*(ac1.i(vreg7)*v(a7p)-ac1.v(a7p)*i(vreg7))+ac1.v(a7p)+i(vreg7)))
+let t8 = -1/(1-1/(2*(ac1.i(vreg8)*v(a8p)-ac1.v(a8p)*i(vreg8))+ac1.v(a8p)+i(vreg8)))
 let d1 = db(t1)
 let d2 = db(t2)
 let d3 = db(t3)
 let d4 = db(t4)
 let d5 = db(t5)
 let d6 = db(t6)
+let d7 = db(t7)
+let d8 = db(t8)
 let p1 = 180+180*cph(t1)/pi
 let p2 = 180+180*cph(t2)/pi
 let p3 = 180+180*cph(t3)/pi
 let p4 = 180+180*cph(t4)/pi
 let p5 = 180+180*cph(t5)/pi
 let p6 = 180+180*cph(t6)/pi
+let p7 = 180+180*cph(t7)/pi
+let p8 = 180+180*cph(t8)/pi
 
 * dc gains, crossings and margins
 * each figure is computed only from its own measures and starts from a failing value,
@@ -157,10 +203,14 @@ meas ac reg_sample_q_dc find d4 at=10k
 meas ac reg_hold_q_dc find d5 at=10k
 meas ac cmfb_dc find d3 at=10k
 meas ac cmfb_q_dc find d6 at=10k
+meas ac reg_copy_dc find d7 at=10k
+meas ac reg_copy_q_dc find d8 at=10k
 let reg_sample_pm = -1
 let reg_hold_pm = -1
 let reg_sample_q_pm = -1
 let reg_hold_q_pm = -1
+let reg_copy_pm = -1
+let reg_copy_q_pm = -1
 let cmfb_pm = -1
 let cmfb_q_pm = -1
 meas ac reg_sample_ugf when d1=0
@@ -171,8 +221,12 @@ meas ac reg_sample_q_ugf when d4=0
 meas ac reg_sample_q_pm find p4 when d4=0
 meas ac reg_hold_q_ugf when d5=0
 meas ac reg_hold_q_pm find p5 when d5=0
+meas ac reg_copy_ugf when d7=0
+meas ac reg_copy_pm find p7 when d7=0
+meas ac reg_copy_q_ugf when d8=0
+meas ac reg_copy_q_pm find p8 when d8=0
 let regulation_pm_deg = reg_sample_pm
-foreach margin reg_hold_pm reg_sample_q_pm reg_hold_q_pm
+foreach margin reg_hold_pm reg_sample_q_pm reg_hold_q_pm reg_copy_pm reg_copy_q_pm
   if $margin < regulation_pm_deg
     let regulation_pm_deg = $margin
   end

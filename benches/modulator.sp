@@ -29,7 +29,10 @@ vbias vdd vdd_bias 0
 * digital supply, reference current, clock through 50 ohm, reset
 vddd vddd 0 pwl(0 0 200n {vdd_digital})
 iref vdd ref pwl(0 0 100n 10u)
-vclk clks 0 pulse(0 {vdd_digital} 0 100p 100p {period/2-0.1n} {period})
+* the clock's idle half carries time points through the comparator's decision window, because at
+* the run's time-step tolerance the simulator otherwise steps across the latch's regeneration and
+* takes a decision that its inputs do not give
+vclk clks 0 pwl(0 0 0.1n {vdd_digital} 12.5n {vdd_digital} 12.6n 0 15.5n 0 16n 0 16.5n 0 17n 0 17.5n 0 18n 0 18.5n 0 19n 0 19.5n 0 20n 0 20.5n 0 21n 0 21.5n 0 22n 0 25n 0) r=0
 rclk clks clk 50
 vrst rstn 0 pwl(0 0 {trelease-0.1n} 0 {trelease} {vdd_digital})
 vtest test 0 0
@@ -46,10 +49,11 @@ vsn srcn 0 sin(0.35 {-iamp*rs/2} {ftone})
 rsp srcp inp {rs}
 rsn srcn inn {rs}
 
-xdut inp inn ref clk vout t0 t1 t2 t3 t4 half dac_en mute kick kick_sel kick_neg clear
+xdut inp inn ref clk vout t0 t1 t2 t3 t4 half bal0 bal1 bal2 bal3 balh off0 off1 off2 off3 dac_en mute kick kick_sel kick_neg
++ clear1 clear2
 + vdd_res1 vdd_res2 vdd_input vdd_dac vdd_comparator vdd_bias vddd 0 bpsdm
 xcal clk rstn vout test test_sel high low low low low high low low low high
-+ t0 t1 t2 t3 t4 half b0 b1 b2 b3 dac_en mute kick kick_sel kick_neg clear done vddd 0 notch_cal_io
++ t0 t1 t2 t3 t4 half bal0 bal1 bal2 bal3 balh off0 off1 off2 off3 dac_en mute kick kick_sel kick_neg clear1 clear2 done vddd 0 notch_cal_io
 
 .save v(vout) v(done) v(vdd) v(vddd) v(xdut.dump)
 .save i(vdd) i(vddd) i(vres1) i(vres2) i(vinput) i(vdac) i(vcomparator) i(vbias)

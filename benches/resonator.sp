@@ -9,7 +9,7 @@ iref vdd ref pwl(0 0 100n 10u)
 vclk clks 0 pulse(0 {vdd_digital} 0 100p 100p 12.4n 25n)
 rclk clks clk 50
 
-* mid code, half-step leg off, cleared until 300 ns, one kick at 350 ns
+* mid codes, half-step legs off, cleared until 300 ns, one kick at 350 ns
 vt0 t0 0 0
 vt1 t1 0 0
 vt2 t2 0 0
@@ -40,9 +40,10 @@ rsp srcp inp 100k
 rsn srcn inn 100k
 
 xin inp inn bus1p bus1n mute p1 dump ib1 vdd vddd 0 input
-xr1 bus1p bus1n r1p r1n t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb clear clearb
+xr1 bus1p bus1n r1p r1n t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb
++ 0 0 0 vddd vddd vddd vddd 0 0 vddd clear clearb
 + p1 p1b p2 p2b p1e p1eb p2e p2eb pg pgb vcm vbj vbc vbl vbt dump vdd 0 resonator k=4 nff=60 nmean=5 nffd=4 nffj=24
-+ nfb=58 nfbm=5 nfbd=4 nfbj=22 nout=5 nom=1 nod=2 noj=5
++ nfb=59 nfbm=5 nfbd=4 nfbj=22 nout=5 nom=1 nod=2 noj=5
 xd1 r1p r1n bus2p bus2n clear clearb p1 p1b p2 p2b p1e p1eb p2e p2eb pg pgb vcm vbj vbc vbl vbt dump vdd 0 delay k=1
 xdac1 vout dac_en kick kneg p1 bus1p bus1n dump ib3 vdd vddd 0 dac step=2.66667
 

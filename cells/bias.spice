@@ -32,10 +32,10 @@ xmbs vbt pd vdd vdd sg13_lv_pmos w=6.4u l=1u ng=4            $ 16 ua, so the sin
 xmbt vbt vbt vss vss sg13_lv_nmos w=8u l=1u ng=4               $ 4 ua a 2 um finger, the unit of every sink
 
 * pmos cascode gate, a diode at five times the density of a bias source
-xmcb vbc vbc vdd vdd sg13_lv_pmos w=16u l=2u ng=8            $ a wide diode lifts vbc, so the cascode keeps its share of the headroom at ss hot
+xmcb vbc vbc vdd vdd sg13_lv_pmos w=6u l=2u ng=3             $ leaves each bias source 0.33 v at typical: a wider diode left it 0.16 v and 1.7 % of transfer error
 xmcs2 vbc vbt vss vss sg13_lv_nmos w=20u l=1u ng=8             $ 40 ua: vbc drives about 10 pf of cascode gates and must settle within the start-up
 
 * dump node for steered currents
 xmds dump pd vdd vdd sg13_lv_pmos w=40u l=1u                  $ 100 ua standing, more than any dumped common mode
-xmdd dump dump vss vss sg13_lv_nmos w=3u l=0.5u ng=2           $ near a memory node, so steering moves little charge
+xmdd dump dump vss vss sg13_lv_nmos w=3u l=0.5u ng=20          $ a memory transistor at twice j, so the dump sits where the buses sit
 .ends

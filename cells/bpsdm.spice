@@ -1,4 +1,5 @@
-.subckt bpsdm iinp iinn iref clk vout t0 t1 t2 t3 t4 half dac_en mute kick kick_sel kick_neg clear
+.subckt bpsdm iinp iinn iref clk vout t0 t1 t2 t3 t4 half bal0 bal1 bal2 bal3 balh offset0 offset1 offset2 offset3
++ dac_en mute kick kick_sel kick_neg clear1 clear2
 + vdd_res1 vdd_res2 vdd_input vdd_dac vdd_comparator vdd_bias vddd vss
 
 * clocks and bias
@@ -12,29 +13,39 @@ xit2 t2b t2 vddd vss sg13g2_inv_1
 xit3 t3b t3 vddd vss sg13g2_inv_1
 xit4 t4b t4 vddd vss sg13g2_inv_1
 xith halfb half vddd vss sg13g2_inv_1
-xicl clearb clear vddd vss sg13g2_inv_2
+xib0 bal0b bal0 vddd vss sg13g2_inv_1
+xib1 bal1b bal1 vddd vss sg13g2_inv_1
+xib2 bal2b bal2 vddd vss sg13g2_inv_1
+xib3 bal3b bal3 vddd vss sg13g2_inv_1
+xibh balhb balh vddd vss sg13g2_inv_1
+xic1 clear1b clear1 vddd vss sg13g2_inv_2
+xic2 clear2b clear2 vddd vss sg13g2_inv_2
 xisl kick_selb kick_sel vddd vss sg13g2_inv_1
 xak1 kick1 kick kick_selb vddd vss sg13g2_and2_1
 xak2 kick2 kick kick_sel vddd vss sg13g2_and2_1
 
 * signal path
-* copies count 0.15 um fingers of a 10 k finger memory transistor: feedforward 3/2 and 1, feedback 4/3 and 2, output 1/8 and 1
+* copies count 0.15 um fingers of a 10 k finger memory transistor: feedforward 3/2 and 1, feedback 4/3 and 2
+* (0.931 of nfb at the mid codes), output 1/8 and 1
 xin iinp iinn bus1p bus1n mute p1 dump ib1 vdd_input vddd vss input
-xr1 bus1p bus1n r1p r1n t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb clear clearb
+xr1 bus1p bus1n r1p r1n t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb
++ bal0 bal1 bal2 bal3 bal0b bal1b bal2b bal3b balh balhb clear1 clear1b
 + p1 p1b p2 p2b p1e p1eb p2e p2eb pg pgb vcm vbj vbc vbl vbt dump vdd_res1 vss resonator k=4 nff=60 nmean=5 nffd=4 nffj=24
-+ nfb=58 nfbm=5 nfbd=4 nfbj=22 nout=5 nom=1 nod=2 noj=5
-xd1 r1p r1n bus2p bus2n clear clearb p1 p1b p2 p2b p1e p1eb p2e p2eb pg pgb vcm vbj vbc vbl vbt dump vdd_res2 vss delay k=1
-xr2 bus2p bus2n r2p r2n t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb clear clearb
++ nfb=59 nfbm=5 nfbd=4 nfbj=22 nout=5 nom=1 nod=2 noj=5
+xd1 r1p r1n bus2p bus2n clear1 clear1b p1 p1b p2 p2b p1e p1eb p2e p2eb pg pgb vcm vbj vbc vbl vbt dump vdd_res2 vss delay k=1
+* resonator 2 has the same legs, its balance held at the mid code
+xr2 bus2p bus2n r2p r2n t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb
++ vss vss vss vddd vddd vddd vddd vss vss vddd clear2 clear2b
 + p1 p1b p2 p2b p1e p1eb p2e p2eb pg pgb vcm vbj vbc vbl vbt dump vdd_res2 vss resonator k=1 nff=10 nmean=5 nffd=4 nffj=4
-+ nfb=21 nfbm=5 nfbd=4 nfbj=8 nout=10 nom=1 nod=2 noj=10
++ nfb=22 nfbm=5 nfbd=4 nfbj=8 nout=10 nom=1 nod=2 noj=10
 
 * last half delay, read by the comparator half a period early
-xz r2p r2n zp zn gzp gzn rzp rzn rzp rzn cmz cmz p1 p1b p1e p1eb p2 p2b pg pgb clear clearb vcm vbj vbc vbl vbt dump vdd_res2 vss memcell k=1
-xcmp zp zn lat vout voutb ib2 vdd_comparator vddd vss comparator
+xz r2p r2n zp zn gzp gzn rzp rzn rzp rzn cmz cmz p1 p1b p1e p1eb p2 p2b pg pgb clear2 clear2b vcm vbj vbc vbl vbt dump vdd_res2 vss memcell k=1
+xcmp zp zn lat offset0 offset1 offset2 offset3 vout voutb ib2 vdd_comparator vddd vss comparator
 
 * feedback dacs into both first integrators in phase 1
-xdac1 vout dac_en kick1 kick_neg p1 bus1p bus1n dump ib3 vdd_dac vddd vss dac step=2.66667
-xdac2 vout dac_en kick2 kick_neg p1 bus2p bus2n dump ib4 vdd_dac vddd vss dac step=1
+xdac1 vout dac_en kick1 kick_neg p1 bus1p bus1n dump ib3 vdd_dac vddd vss dac step=2.66667 kick_size=2
+xdac2 vout dac_en kick2 kick_neg p1 bus2p bus2n dump ib4 vdd_dac vddd vss dac step=1 kick_size=1
 
 * wire loads
 cwp1 p1 vss 100f                                              $ phase lines across both resonators, about 1 mm each

@@ -61,10 +61,20 @@ xsopn outn phb dn vdd sg13_lv_pmos w={8u*k} l=0.13u
 * differential error. in hold it is steered to the dump, so its node never slews to a rail.
 xmcp sense gp tail vss sg13_lv_nmos w={2u*k} l=1u ng={k}     $ gates sensed in parallel give their mean; scaled with k, so every cell's loop crosses near 50 mhz
 xmcn sense gn tail vss sg13_lv_nmos w={2u*k} l=1u ng={k}
-xmcr cm vcm tail vss sg13_lv_nmos w={4u*k} l=1u ng={k}
+xmcr ao vcm tail vss sg13_lv_nmos w={4u*k} l=1u ng={k}
 xmct tail vbt vss vss sg13_lv_nmos w={2u*k} l=1u ng={k}     $ 4 ua a k
 xmcd sense sense vdd vdd sg13_lv_pmos w={2u*k} l=1u ng={k}
-xmco cm sense vdd vdd sg13_lv_pmos w={2u*k} l=1u ng={k}
+xmco ao sense vdd vdd sg13_lv_pmos w={2u*k} l=1u ng={k}
+* amplifier parked in hold
+* a held gate cannot follow the correction, so an amplifier left on its capacitor in hold integrates
+* the held error for a whole phase and overshoots in the next: the cells of a resonator then rang in
+* common mode from near cut-off to twice j. in hold its output leaves the capacitor for its own diode.
+* switching the tail off instead moved the sensing pair's channel charge onto the gates and gave each
+* cell 5 % of gain.
+xsan ao phb cm vss sg13_lv_nmos w={1u*k} l=0.13u
+xsap ao ph cm vdd sg13_lv_pmos w={2u*k} l=0.13u
+xspn ao ph sense vss sg13_lv_nmos w={1u*k} l=0.13u
+xspp ao phb sense vdd sg13_lv_pmos w={2u*k} l=0.13u
 xccm cmz vss cap_cmim w=5u l={5u*(k+1)}                      $ dominant pole of the common-mode loop
 xrcm cm cmz vss rppd w=0.5u l=9.51u                          $ about 5 kohm: a zero, so the loop crosses within a phase with 69 degrees
 xmqp qp cmg vdd vdd sg13_lv_pmos w={5u*k} l=0.2u ng={2*k}       $ controlled source, short: its gates load the amplifier output ten times less than at 1 um

@@ -1,4 +1,5 @@
-.subckt resonator inp inn outp outn t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb clr clrb
+.subckt resonator inp inn outp outn t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb
++ bal0 bal1 bal2 bal3 bal0b bal1b bal2b bal3b balh balhb clr clrb
 + p1 p1b p2 p2b p1e p1eb p2e p2eb pg pgb vcm vbj vbc vbl vbt dump vdd vss k=1 nff=10 nmean=5 nffd=4 nffj=4 nfb=21 nfbm=5 nfbd=4 nfbj=8
 + nout=10 nom=1 nod=2 noj=10
 
@@ -35,86 +36,9 @@ xffupt ffp p2b dump vss sg13_lv_nmos w={2u*k/2} l=0.13u
 xffun ffn p2 dump vdd sg13_lv_pmos w={2u*k} l=0.13u
 xffunt ffn p2b dump vss sg13_lv_nmos w={2u*k/2} l=0.13u
 
-* feedback copy of a2 with the trim split on its cascodes
-* the cascodes share one source and 0.15 um fingers, so their currents divide by finger count: a unit is 0.3 % of kfb
-xfbcp fbxp g2p vss vss sg13_lv_nmos w={0.15u*nfb} l=0.5u ng={nfb}   $ 1.047 kfb, the mid code passes 0.955 of it
-xfbcn fbxn g2n vss vss sg13_lv_nmos w={0.15u*nfb} l=0.5u ng={nfb}
-xfbmp fbp r2p fbxp vss sg13_lv_nmos w=47.25u l=0.2u ng=315
-xfbmn fbn r2n fbxn vss sg13_lv_nmos w=47.25u l=0.2u ng=315
-* the standing current is returned by a pmos mirror of a mean copy of a2's gates, as in the
-* feedforward copy, so a common-mode error of a2 never reaches the input bus: a fixed bias here
-* turned a2's common mode into input current and latched resonator 1 in common mode
-xfbap fbxm g2p vss vss sg13_lv_nmos w={0.15u*nfbm} l=0.5u ng={nfbm}  $ mean copy, nfbm fingers on each gate
-xfban fbxm g2n vss vss sg13_lv_nmos w={0.15u*nfbm} l=0.5u ng={nfbm}
-xfbam fbdm r2p fbxm vss sg13_lv_nmos w={nfbm*1.6u} l=0.2u ng={nfbm*2/5}
-xfbdc fbdm vbc fbdj vdd sg13_lv_pmos w={5u*nfbd} l=0.5u ng={nfbd}
-xfbdj fbdj fbdm vdd vdd sg13_lv_pmos w={5u*nfbd} l=1u ng={nfbd}      $ cascoded diode at the density of a bias source
-xfbjp fbjp fbdm vdd vdd sg13_lv_pmos w={5u*nfbj} l=1u ng={nfbj}   $ nfbj/nfbd of the mean copy, the copy's current at the mid code
-xfbjn fbjn fbdm vdd vdd sg13_lv_pmos w={5u*nfbj} l=1u ng={nfbj}
-xfbkp fbp vbc fbjp vdd sg13_lv_pmos w={5u*nfbj} l=0.5u ng={nfbj}
-xfbkn fbn vbc fbjn vdd sg13_lv_pmos w={5u*nfbj} l=0.5u ng={nfbj}
-xu0p u0p r2p fbxp vss sg13_lv_nmos w=0.15u l=0.2u
-xu0n u0n r2n fbxn vss sg13_lv_nmos w=0.15u l=0.2u
-xu1p u1p r2p fbxp vss sg13_lv_nmos w=0.3u l=0.2u ng=2
-xu1n u1n r2n fbxn vss sg13_lv_nmos w=0.3u l=0.2u ng=2
-xu2p u2p r2p fbxp vss sg13_lv_nmos w=0.6u l=0.2u ng=4
-xu2n u2n r2n fbxn vss sg13_lv_nmos w=0.6u l=0.2u ng=4
-xu3p u3p r2p fbxp vss sg13_lv_nmos w=1.2u l=0.2u ng=8
-xu3n u3n r2n fbxn vss sg13_lv_nmos w=1.2u l=0.2u ng=8
-xu4p u4p r2p fbxp vss sg13_lv_nmos w=2.4u l=0.2u ng=16
-xu4n u4n r2n fbxn vss sg13_lv_nmos w=2.4u l=0.2u ng=16
-xuhp uhp r2p fbxp vss sg13_lv_nmos w=0.15u l=0.4u          $ half a unit by its length
-xuhn uhn r2n fbxn vss sg13_lv_nmos w=0.15u l=0.4u
-
-* trim steering, static
-xs0p u0p t0b fbp vdd sg13_lv_pmos w=0.5u l=0.13u
-xs0pt u0p t0 fbp vss sg13_lv_nmos w=0.25u l=0.13u
-xs0n u0n t0b fbn vdd sg13_lv_pmos w=0.5u l=0.13u
-xs0nt u0n t0 fbn vss sg13_lv_nmos w=0.25u l=0.13u
-xd0p u0p t0 dump vdd sg13_lv_pmos w=0.5u l=0.13u
-xd0pt u0p t0b dump vss sg13_lv_nmos w=0.25u l=0.13u
-xd0n u0n t0 dump vdd sg13_lv_pmos w=0.5u l=0.13u
-xd0nt u0n t0b dump vss sg13_lv_nmos w=0.25u l=0.13u
-xs1p u1p t1b fbp vdd sg13_lv_pmos w=0.5u l=0.13u
-xs1pt u1p t1 fbp vss sg13_lv_nmos w=0.25u l=0.13u
-xs1n u1n t1b fbn vdd sg13_lv_pmos w=0.5u l=0.13u
-xs1nt u1n t1 fbn vss sg13_lv_nmos w=0.25u l=0.13u
-xd1p u1p t1 dump vdd sg13_lv_pmos w=0.5u l=0.13u
-xd1pt u1p t1b dump vss sg13_lv_nmos w=0.25u l=0.13u
-xd1n u1n t1 dump vdd sg13_lv_pmos w=0.5u l=0.13u
-xd1nt u1n t1b dump vss sg13_lv_nmos w=0.25u l=0.13u
-xs2p u2p t2b fbp vdd sg13_lv_pmos w=0.5u l=0.13u
-xs2pt u2p t2 fbp vss sg13_lv_nmos w=0.25u l=0.13u
-xs2n u2n t2b fbn vdd sg13_lv_pmos w=0.5u l=0.13u
-xs2nt u2n t2 fbn vss sg13_lv_nmos w=0.25u l=0.13u
-xd2p u2p t2 dump vdd sg13_lv_pmos w=0.5u l=0.13u
-xd2pt u2p t2b dump vss sg13_lv_nmos w=0.25u l=0.13u
-xd2n u2n t2 dump vdd sg13_lv_pmos w=0.5u l=0.13u
-xd2nt u2n t2b dump vss sg13_lv_nmos w=0.25u l=0.13u
-xs3p u3p t3b fbp vdd sg13_lv_pmos w=0.5u l=0.13u
-xs3pt u3p t3 fbp vss sg13_lv_nmos w=0.25u l=0.13u
-xs3n u3n t3b fbn vdd sg13_lv_pmos w=0.5u l=0.13u
-xs3nt u3n t3 fbn vss sg13_lv_nmos w=0.25u l=0.13u
-xd3p u3p t3 dump vdd sg13_lv_pmos w=0.5u l=0.13u
-xd3pt u3p t3b dump vss sg13_lv_nmos w=0.25u l=0.13u
-xd3n u3n t3 dump vdd sg13_lv_pmos w=0.5u l=0.13u
-xd3nt u3n t3b dump vss sg13_lv_nmos w=0.25u l=0.13u
-xs4p u4p t4b fbp vdd sg13_lv_pmos w=0.5u l=0.13u
-xs4pt u4p t4 fbp vss sg13_lv_nmos w=0.25u l=0.13u
-xs4n u4n t4b fbn vdd sg13_lv_pmos w=0.5u l=0.13u
-xs4nt u4n t4 fbn vss sg13_lv_nmos w=0.25u l=0.13u
-xd4p u4p t4 dump vdd sg13_lv_pmos w=0.5u l=0.13u
-xd4pt u4p t4b dump vss sg13_lv_nmos w=0.25u l=0.13u
-xd4n u4n t4 dump vdd sg13_lv_pmos w=0.5u l=0.13u
-xd4nt u4n t4b dump vss sg13_lv_nmos w=0.25u l=0.13u
-xshp uhp halfb fbn vdd sg13_lv_pmos w=0.5u l=0.13u         $ crossed, so the half step lowers the notch
-xshpt uhp half fbn vss sg13_lv_nmos w=0.25u l=0.13u
-xshn uhn halfb fbp vdd sg13_lv_pmos w=0.5u l=0.13u
-xshnt uhn half fbp vss sg13_lv_nmos w=0.25u l=0.13u
-xdhp uhp half dump vdd sg13_lv_pmos w=0.5u l=0.13u
-xdhpt uhp halfb dump vss sg13_lv_nmos w=0.25u l=0.13u
-xdhn uhn half dump vdd sg13_lv_pmos w=0.5u l=0.13u
-xdhnt uhn halfb dump vss sg13_lv_nmos w=0.25u l=0.13u
+* feedback copy of a2 with the trim and balance legs, its own regulation closed here
+xfb g2p g2n r2p fbp fbn rfp rfn rfp rfn t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb
++ bal0 bal1 bal2 bal3 bal0b bal1b bal2b bal3b balh balhb vbl vbc vdd vss fbcopy nfb={nfb} nfbm={nfbm} nfbd={nfbd} nfbj={nfbj}
 
 * feedback into the input bus in phase 1
 xfbsp fbp p1b inp vdd sg13_lv_pmos w={2u*k} l=0.13u

@@ -18,15 +18,17 @@ that covers each. A run marked planned comes with the part named beside it.
      - A shared trim cannot correct the spread between the two resonators, so each notch keeps
        half of it under mismatch.
      - serious
-     - A balance trim searched after the shared trim. Not built yet, the balance code is held at
-       mid scale.
-     - planned: notch_mismatch row with the balance search
+     - Balance legs on resonator 1's feedback copy (16 codes of 0.3 % of the copy each, with a
+       half-step leg), searched by notch_cal after the shared trim. Resonator 2 carries the same
+       legs held at the mid code.
+     - logic bench (balance sweeps over every code and tie); notch_mismatch row
    * - 2
      - A sign-only search returns the code below the crossing, a full step of residual.
      - serious
      - A half-step leg, crossed so that it lowers the tested notch by half a step, is on during
        every decision and off at done.
-     - notch row (ringing bench); planned: logic bench sweep
+     - notch row (ringing bench); logic bench sweep of the untrimmed notch over every code and
+       tie, both directions
    * - 3
      - The noise budget was about 11 dB short.
      - serious
@@ -109,27 +111,31 @@ that covers each. A run marked planned comes with the part named beside it.
    * - A2
      - A comparator offset within its limit hides resonator 2's ringing from the balance search.
      - serious
-     - Belongs to the balance search, not built yet.
-     - planned: notch_mismatch row
+     - A comparator offset trim searched first, and kicks of about 20 uA (resonator 1) and
+       10 uA (resonator 2).
+     - logic bench cases with 1 uA of offset in both signs; comparator bench; notch_mismatch row
    * - A3
      - Releasing clear starts an offset ringing that the search reads as notch error.
      - serious
-     - notch_cal can subtract two kicks of opposite sign (KICK_PAIRS = 2). The product runs one
-       kick per decision to keep the whole-circuit benches within the CI time, so the case stays
-       open.
-     - planned: logic bench with a clear-release offset
+     - No opposite-kick subtraction (it does not cancel once the signs are taken). Large kicks,
+       read windows that end on clean samples, and the resonator not searched held cleared. Open
+       for resonator 1's offset in the balance search: 0.5 uA biases it by 0.11 % of notch in
+       the logic bench, and the kick that would cure it exceeds resonator 2's range.
+     - logic bench cases with 0.5 uA in each resonator (13 listed misses)
    * - A4
      - The balance search doubles the shared-trim error in resonator 1.
      - serious
-     - Belongs to the balance search, not built yet.
-     - planned: notch_mismatch row
+     - The shared search sets notch 2 on resonator 2 alone, and the balance legs move notch 1
+       alone. The balance search reads the sum of both notch errors, so notch 1 ends near minus
+       notch 2's residual plus its own rounding.
+     - logic bench (balance checked against the sum it measures); notch_mismatch row
    * - A5
      - The half-step leg's polarity was not fixed, and a conventional search then shifts the
        code by one.
      - serious
      - The leg lowers the tested notch by half a step whenever trial bits are set, and notch_cal
        keeps a bit when the notch reads low.
-     - notch row; planned: logic bench check of exact rounding
+     - notch row; logic bench check of exact rounding on both searches
 
 .. list-table:: Review of the first circuit
    :header-rows: 1
@@ -182,8 +188,8 @@ that covers each. A run marked planned comes with the part named beside it.
    * - B6
      - One kick per decision leaves the clear-release and comparator-offset cases open.
      - serious
-     - Belongs to the calibration work.
-     - planned: logic bench cases, notch and notch_mismatch rows
+     - The three searches of the revised plan in 254 cycles (cases A2, A3, C1 to C3).
+     - logic bench cases; notch and notch_mismatch rows
    * - B7
      - No estimated wire loads on the schematics.
      - serious
@@ -213,8 +219,10 @@ that covers each. A run marked planned comes with the part named beside it.
    * - B11
      - DAC legs built with m share one mismatch draw.
      - minor
-     - Not changed yet.
-     - planned: notch_mismatch samples with separate instances
+     - Every leg (main, half-step, kick, half-kick, reference) is one instance of whole unit
+       fingers, so each draws its own mismatch; on five samples the kick-to-step ratio varied from
+       0.746 to 0.758.
+     - DAC bench; notch_mismatch samples
    * - B12
      - Resonator 1 rang with a pole radius of 0.9485.
      - serious
@@ -250,18 +258,20 @@ that covers each. A run marked planned comes with the part named beside it.
    * - C1
      - The balance search cannot resolve notch 2 better than about 1 %.
      - serious
-     - Belongs to the calibration work (comparator offset trim, larger kicks).
-     - planned: logic bench cases, comparator bench, notch rows
+     - A 4-bit comparator offset trim searched first, and kicks of tens of uA at each
+       resonator's scale.
+     - logic bench cases; comparator bench; notch rows
    * - C2
      - Notch 1 takes twice the shared-search residual.
      - serious
-     - Belongs to the calibration work (shared search on resonator 2, balance on resonator 1).
-     - planned: logic bench sweep, notch_mismatch row
+     - The shared search runs on resonator 2 alone and the balance legs move resonator 1 alone.
+     - logic bench sweep with unequal notches; notch_mismatch row
    * - C3
      - Neither way of removing the release ringing works as written.
      - serious
-     - Belongs to the calibration work.
-     - planned: logic bench case with offset in each resonator
+     - No opposite-kick subtraction; large kicks, and the resonator not searched held by its own
+       clear. Open for resonator 1's offset in the balance search (case A3).
+     - logic bench cases with 0.5 uA in each resonator
    * - C4
      - 0.45 million evaluations a period does not fit CI.
      - serious

@@ -400,3 +400,131 @@ Ringing bench's code line
   of 162 cycles ending at code 14. Resonator 2 rings up, not down, which fits the overload of
   "Second resonator overloaded in conversion".
 
+
+Common-mode amplifier winding up in hold
+----------------------------------------
+
+:Symptom: In the resonator bench with probes on every memory transistor (resonator 2, mid code,
+  tt_1p20V_27C), the common mode of the memory currents swung from about 0.1 uA to 105 uA (J is
+  50 uA) over two to three clock periods, before any kick and with the resonator cleared. The
+  differential transfers were then meaningless.
+:Cause: The common-mode amplifier integrates on its capacitor in every phase, but its correction
+  reaches the cell only while it samples. In hold the gate cannot follow, so a residual error
+  from the end of sampling was integrated for a whole phase and overshot in the next one.
+:Fix: In hold the amplifier output leaves the capacitor for the amplifier's own diode node, so
+  the capacitor keeps the correction of the last sampling phase.
+:Run: Resonator bench with current probes (a copy of the cells), before and after: common mode
+  of every cell 53 to 56 uA after the fix. The loops bench keeps 67 to 70 degrees of
+  common-mode phase margin at the four corners.
+
+Common-mode tail switched off in hold
+-------------------------------------
+
+:Symptom: The first cure for the windup, a switch that turned the amplifier's tail off in hold,
+  gave every memory cell 5 % more current in hold than it had sampled. Resonator 2 rang up with
+  a pole radius of 1.07 a sample at +7 % of fs/4.
+:Cause: The gates are sensed by a pair whose channel charge, set by each gate's own voltage,
+  returns to the gates when the tail turns off, so the error follows the signal.
+:Fix: The amplifier is parked on its diode instead ("Common-mode amplifier winding up in hold").
+:Run: Resonator bench with current probes; the memory gates moved by 1.5 mV of 28 mV within
+  4 ns after the hold phase began.
+
+Bias source left 0.16 V
+-----------------------
+
+:Symptom: With the common mode settled, each transfer between memory cells lost 1.7 % at
+  tt_1p20V_27C, and the bias source's differential current in hold was 1.7 % of the signal.
+  The settling bench's static error was 1.7 %.
+:Cause: The cascode gate vbc came from a wide diode, which put the bias source's drain at 1.04 V,
+  0.16 V below the supply, so the source was barely saturated and its output conductance took
+  the drain swing between sampling and hold.
+:Fix: A narrower diode for vbc (6 um by 2 um in three fingers) leaves the bias source 0.33 V at
+  tt_1p20V_27C. Static error 0.02 % (tt_1p20V_27C), 9.6 % (ss_1p08V_m20C), 14.1 %
+  (ss_1p08V_85C), 0.87 % (ff_1p32V_m20C); diodes of 4 um and 16 um gave 1.9 % and 1.7 % at
+  tt_1p20V_27C. The slow corners keep their headroom fault (static_error row).
+:Run: Settling bench by hand at the four corners for six diode widths.
+
+Feedback copy at another cascode density
+----------------------------------------
+
+:Symptom: Resonator 2's feedback copy delivered 2.25 times a2's current against the 2.1 of its
+  finger ratio.
+:Cause: The trim split needs cascodes of 0.15 um fingers, which at a2's regulated cascode gate
+  sat 56 mV lower in gate-source voltage than the cell's 4 um cascode fingers (a narrow-width
+  effect that a longer channel does not undo), so the copy's drain stood 56 mV above the
+  memory drain.
+:Fix: The split cascodes have a regulation amplifier of their own, the same device at the same
+  current as a memory cell's, so the copy's drain sits at the memory drain. The copy now runs
+  0.4 % high. The split cascodes are 1 um long, because at 0.2 um their conductance took the
+  bus voltage. The feedback copy became its own block, fbcopy, so the loops bench can break
+  its loop: 88 degrees of phase margin at 72 MHz (resonator 1 scale) and 87 degrees at 87 MHz
+  (resonator 2 scale), tt_1p20V_27C.
+:Run: DC sweep of both cascode geometries; resonator bench with current probes; loops bench.
+
+Static trim switches of one PMOS
+--------------------------------
+
+:Symptom: With single PMOS switches on the static trim and balance legs both notches moved up
+  by about 4 % at the mid codes (+5.0 % and +4.5 % of fs/4).
+:Cause: With its body at the supply and its source near 0.4 to 0.6 V, the PMOS threshold rose
+  above the gate drive, so the legs steered to the dump carried almost nothing and their
+  current went to the bus.
+:Fix: Transmission gates on every leg, as before.
+:Run: Resonator bench for both resonators at tt_1p20V_27C.
+
+Resonator loss in the copies' output conductance
+------------------------------------------------
+
+:Symptom: After the fixes above both resonators ring at fs/4 within 1.3 % at the mid codes, but
+  with a pole radius of 0.974 (resonator 2) and 0.977 (resonator 1) a sample, against 0.99. An
+  ideal loop with that loss loses about 0.9 dB of in-band gain at -6 dBFS, above the 0.5 dB of
+  function_typical.
+:Cause: Found in part. Fitting each transfer on the probed currents gives integrator gains of
+  0.992 and 0.994 a sample, which alone would give a radius of 0.993. The rest comes from the
+  feedforward and feedback copies' currents, each of which carries about 0.8 % of the previous
+  sample; the resonator equations with the fitted coefficients give a radius of 0.977. The terms
+  match a conductance on each bus, which follows the sampling cell's gate: the copies' PMOS
+  standing-current mirrors and cascodes. A 1 um cascode on the feedforward copy's mirror removed
+  its term but raised the feedback copy's (radius 0.973); a feedforward copy with its own
+  regulation rang up (radius 1.03). A bus held at a fixed voltage would remove the cause.
+:Fix: None yet.
+:Run: Resonator bench for resonator 2 with current probes at tt_1p20V_27C, five variants; the
+  same bench at a 20 MHz clock (radius 0.978), so incomplete settling is not the cause; the
+  plan's loop equations in Python with lossy resonators.
+
+Dump voltage in the notch
+-------------------------
+
+:Symptom: Holding the dump node at 0.40 V or at 0.60 V with a source in the resonator bench
+  moved resonator 2's notch from +1.40 % to -0.13 % of fs/4; the dump node itself moved 35 mV
+  within a period.
+:Cause: The unselected trim and balance legs and the copies in their idle phase work into the
+  dump, so its voltage sets their drain voltage and, through their conductance, the copy ratio.
+  The dump diode was given the memory transistor's density so that the dump would sit at the
+  buses' voltage, but the legs and copies sink most of its 100 uA and it sits near 0.4 V.
+:Fix: None yet.
+:Run: Resonator bench at tt_1p20V_27C with the dump held by a source.
+
+Comparator decisions stepped over
+---------------------------------
+
+:Symptom: In the modulator bench at tt_1p20V_27C the comparator's decision did not follow its
+  input. Over 45 periods the output agreed with the sign of the input current (its input nodes'
+  difference 3.5 ns into phase 2) no better than chance, while the last half delay followed
+  resonator 2 exactly and the DACs followed the comparator exactly. Large inputs (about 200 mV
+  across the input nodes) were decided wrong more often than small ones.
+:Cause: The simulator took one 1 ns step across the rising edge of lat. The latch regenerated
+  inside that step, so its state came from the Newton iteration, not from the input. The
+  project's time-step tolerance (trtol=20) lets the steps grow to the 1 ns maximum in the quiet
+  half of the period, where the latch fires; the decision window holds no source breakpoint.
+  With trtol=7 the edge was resolved in 10 to 50 ps steps and all six decisions of a short run
+  followed the input, at 3.1 times the Newton iterations. The resonators are not affected: the
+  resonator bench gives the same notch and pole radius at trtol=7 and trtol=20 (within 0.03 %
+  of fs/4 and 0.0002).
+:Fix: The clock source of the whole-circuit benches carries flat time points every 0.5 ns from
+  15.5 to 22 ns of each period, which brings the simulator to 0.15 ns steps at the latch edge.
+  All six decisions of the same short run then followed the input, at 25 % more Newton
+  iterations. The circuit is unchanged.
+:Run: The modulator deck by hand to 0.58 us at tt_1p20V_27C with the latch nodes saved, at
+  trtol=20, trtol=7 and with the time points; the resonator bench at trtol=7 for both
+  resonators.

@@ -6,13 +6,13 @@
 // so the deck lists the pins in the order of the concatenations below.
 module notch_cal_cosim (
   input  logic [14:0] sense,
-  output logic [16:0] drive
+  output logic [22:0] drive
 );
 
   logic       clk, rst_n, comp, test, test_sel, warm;
   logic [4:0] stored_trim, trim;
-  logic [3:0] stored_balance, balance;
-  logic       half, dac_en, mute, kick, kick_sel, kick_neg, clear, done;
+  logic [3:0] stored_balance, balance, offset;
+  logic       half, balance_half, dac_en, mute, kick, kick_sel, kick_neg, clear1, clear2, done;
 
   assign {clk, rst_n, comp, test, test_sel, warm, stored_trim, stored_balance} = sense;
 
@@ -28,15 +28,19 @@ module notch_cal_cosim (
     .trim,
     .half,
     .balance,
+    .balance_half,
+    .offset,
     .dac_en,
     .mute,
     .kick,
     .kick_sel,
     .kick_neg,
-    .clear,
+    .clear1,
+    .clear2,
     .done
   );
 
-  assign drive = {trim, half, balance, dac_en, mute, kick, kick_sel, kick_neg, clear, done};
+  assign drive = {trim, half, balance, balance_half, offset, dac_en, mute, kick, kick_sel, kick_neg,
+                  clear1, clear2, done};
 
 endmodule

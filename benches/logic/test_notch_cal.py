@@ -1,0 +1,242 @@
+import json
+import os
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+
+import cases as case_lists
+from model import (OFFSET_MID, Controls, Ringing, expected_balance, expected_offsets, expected_trim,
+                   notch1_alone_balance)
+
+OUTPUTS = ("trim", "half", "balance", "balance_half", "offset", "dac_en", "mute", "kick", "kick_sel",
+           "kick_neg", "clear1", "clear2", "done")
+RESET_VALUES = dict(trim=16, half=1, balance=8, balance_half=0, offset=8, dac_en=0, mute=1, kick=0,
+                    kick_sel=0, kick_neg=0, clear1=1, clear2=1, done=0)
+COLD_LIMIT = 256
+WARM_LIMIT = 4
+EDGE_LIMIT = 400
+RESET_CYCLES = 4
+AFTER_DONE = 4
+TEST_CYCLES = 12
+TEST_RETURN = 6
+NOISE_MARGIN = 3.0
+
+# the logic's states in the order of their encoding
+STATES = ("OFFSET", "TRIM", "BALANCE", "SETTLE", "IDLE", "TEST")
+
+
+class ResetInjected(Exception):
+    pass
+
+
+class Run:
+    def __init__(self, dut, case):
+        self.dut = dut
+        self.case = case
+        self.misses = []
+        self.unknowns = 0
+        self.ringing = Ringing(case.circuit)
+        self.edges = 0
+        self.inject = case.reset_at > 0
+
+    def miss(self, text):
+        self.misses.append(text)
+
+    def sample(self):
+        values = {}
+        for name in OUTPUTS:
+            value = getattr(self.dut, name).value
+            if not value.is_resolvable:
+                self.unknowns += 1
+                values[name] = -1
+            else:
+                values[name] = int(value)
+        return Controls(**values)
+
+    async def tick(self):
+        await RisingEdge(self.dut.clk)
+        await ReadOnly()
+        controls = self.sample()
+        comp = self.ringing.step(controls)
+        await FallingEdge(self.dut.clk)
+        self.dut.comp.value = comp
+        self.edges += 1
+        if self.inject and self.edges == self.case.reset_at:
+            self.inject = False
+            state = STATES[int(self.dut.state.value)]
+            if state != self.case.reset_state:
+                self.miss(f"reset fell in {state}, not {self.case.reset_state}")
+            raise ResetInjected
+        return controls
+
+    # asserted at a falling edge, checked before the next rising edge, released mid-cycle
+    async def reset(self):
+        dut, case = self.dut, self.case
+        dut.rst_n.value = 0
+        dut.warm.value = case.warm
+        dut.stored_trim.value = case.stored_trim
+        dut.stored_balance.value = case.stored_balance
+        dut.test.value = 0
+        dut.test_sel.value = 0
+        await Timer(1, "ns")
+        await ReadOnly()
+        held = self.sample()
+        for name, value in RESET_VALUES.items():
+            if getattr(held, name) != value:
+                self.miss(f"{name} is {getattr(held, name)} in reset, not {value}")
+        for _ in range(RESET_CYCLES):
+            await RisingEdge(self.dut.clk)
+            await ReadOnly()
+            self.ringing.step(self.sample())
+            await FallingEdge(self.dut.clk)
+        self.dut.rst_n.value = 1
+        self.edges = 0
+
+    async def sequence(self):
+        log = []
+        done_edge = None
+        while self.edges < EDGE_LIMIT:
+            controls = await self.tick()
+            log.append(controls)
+            if controls.done == 1:
+                done_edge = self.edges
+                break
+        after = [await self.tick() for _ in range(AFTER_DONE)] if done_edge else []
+
+        tests = []
+        for select in self.case.test_sel if done_edge else ():
+            self.dut.test_sel.value = select
+            self.dut.test.value = 1
+            ringing = [await self.tick() for _ in range(TEST_CYCLES)]
+            self.dut.test.value = 0
+            back = [await self.tick() for _ in range(TEST_RETURN)]
+            tests.append((select, ringing, back))
+        return done_edge, log, after, tests
+
+    async def run(self):
+        await FallingEdge(self.dut.clk)
+        self.dut.comp.value = 0
+        await self.reset()
+        try:
+            outcome = await self.sequence()
+        except ResetInjected:
+            await self.reset()
+            outcome = await self.sequence()
+        return self.judge(*outcome)
+
+    def judge(self, done_edge, log, after, tests):
+        case, circuit = self.case, self.case.circuit
+        result = dict(name=case.name, cycles=done_edge)
+        if done_edge is None:
+            self.miss(f"no done within {EDGE_LIMIT} cycles")
+            return self.close(result)
+
+        final = log[-1]
+        result.update(trim=final.trim, balance=final.balance, offset=final.offset)
+        calibration = log[:-1]
+        kicks = [c for c in calibration if c.kick == 1]
+
+        if any(c.mute != 1 or c.dac_en != 0 for c in calibration):
+            self.miss("input unmuted or a DAC enabled before done")
+        if any(a.kick == 1 and b.kick == 1 for a, b in zip(calibration, calibration[1:])):
+            self.miss("a kick longer than one cycle")
+        if any(c.kick_neg != 0 for c in log + after):
+            self.miss("kick_neg set")
+        if any((c.clear1, c.clear2, c.half, c.balance_half) != (1, 1, 0, 0) for c in calibration[-2:]):
+            self.miss("resonators not cleared with both halves off in the two cycles before done")
+
+        if case.warm:
+            if done_edge > WARM_LIMIT:
+                self.miss(f"warm start took {done_edge} cycles, more than {WARM_LIMIT}")
+            stored = (case.stored_trim, case.stored_balance, OFFSET_MID)
+            if (final.trim, final.balance, final.offset) != stored:
+                self.miss(f"warm start left trim {final.trim} balance {final.balance} offset {final.offset}")
+            if kicks:
+                self.miss("a kick in a warm start")
+        else:
+            if done_edge > COLD_LIMIT:
+                self.miss(f"cold start took {done_edge} cycles, more than {COLD_LIMIT}")
+            self.judge_kicks(kicks)
+            self.judge_codes(final, result)
+
+        for c in after:
+            conversion = (c.done, c.dac_en, c.mute, c.clear1, c.clear2, c.half, c.balance_half, c.kick)
+            if conversion != (1, 1, 0, 0, 0, 0, 0, 0):
+                self.miss("controls after done are not those of conversion")
+                break
+            if (c.trim, c.balance, c.offset) != (final.trim, final.balance, final.offset):
+                self.miss("codes moved after done")
+                break
+
+        for select, ringing, back in tests:
+            self.judge_test(select, ringing, back, final)
+        return self.close(result)
+
+    def judge_kicks(self, kicks):
+        shared = [(c.kick_sel, c.half, c.balance_half, c.clear1, c.clear2) for c in kicks[:5]]
+        balance = [(c.kick_sel, c.half, c.balance_half, c.clear1, c.clear2) for c in kicks[5:]]
+        if len(kicks) != 9:
+            self.miss(f"{len(kicks)} kicks in a cold start, not 9")
+        if any(k != (1, 1, 0, 1, 0) for k in shared):
+            self.miss("a shared-trim kick not on resonator 2 alone with half on")
+        if any(k != (0, 0, 1, 0, 0) for k in balance):
+            self.miss("a balance kick not on resonator 1 with balance_half on")
+
+    def judge_codes(self, final, result):
+        circuit = self.case.circuit
+        offsets = expected_offsets(circuit, NOISE_MARGIN * circuit.noise_ua)
+        trims = expected_trim(circuit)
+        balances = expected_balance(circuit, final.trim)
+        if final.offset not in offsets:
+            self.miss(f"offset code {final.offset}, expected {offsets}")
+        if final.trim not in trims:
+            self.miss(f"trim code {final.trim}, expected {trims}")
+        if final.balance not in balances:
+            self.miss(f"balance code {final.balance}, expected {balances}")
+
+        notch1, notch2 = circuit.notch_errors(final.trim, 0, final.balance, 0)
+        result.update(notch1_pct=100 * notch1, notch2_pct=100 * notch2,
+                      offset_residual_ua=circuit.comparator_input_ua(final.offset),
+                      notch1_alone=final.balance in notch1_alone_balance(circuit, final.trim))
+
+    def judge_test(self, select, ringing, back, final):
+        entered = next((i for i, c in enumerate(ringing) if c.clear1 or c.clear2), None)
+        if entered is None:
+            self.miss(f"test {select}: no ringing")
+            return
+        window = ringing[entered:]
+        kicks = [i for i, c in enumerate(window) if c.kick == 1]
+        if kicks != [2] or window[2].kick_sel != select:
+            self.miss(f"test {select}: kicks at {kicks} of the test")
+        if any(c.done != 1 or c.dac_en != 0 or c.mute != 0 for c in window):
+            self.miss(f"test {select}: done, dac_en or mute wrong while ringing")
+        rung = [c.clear2 if select else c.clear1 for c in window]
+        other = [c.clear1 if select else c.clear2 for c in window]
+        if rung[:2] != [1, 1] or any(rung[2:]):
+            self.miss(f"test {select}: clear of the rung resonator {rung}")
+        if not all(other):
+            self.miss(f"test {select}: the other resonator released")
+        if (back[-1].dac_en, back[-1].done, back[-1].clear1, back[-1].clear2) != (1, 1, 0, 0):
+            self.miss(f"test {select}: no return to conversion")
+        if (back[-1].trim, back[-1].balance) != (final.trim, final.balance):
+            self.miss(f"test {select}: codes moved")
+
+    def close(self, result):
+        result.update(misses=self.misses, unknowns=self.unknowns)
+        return result
+
+
+@cocotb.test()
+async def calibration(dut):
+    group = os.environ["LOGIC_GROUP"]
+    chosen = case_lists.product_cases() if group == "product" else case_lists.variant_cases()
+    cocotb.start_soon(Clock(dut.clk, 25, unit="ns", period_high=12).start())
+    dut.rst_n.value = 0
+
+    results = []
+    for case in chosen:
+        results.append(await Run(dut, case).run())
+
+    with open(os.environ["LOGIC_RESULTS"], "w") as handle:
+        json.dump(dict(group=group, cases=results), handle, indent=1)

@@ -3,18 +3,39 @@
 bpsdm is a fourth-order bandpass switched-current sigma-delta modulator for the IF of a radio
 receiver, built at transistor level from the sg13_lv devices of IHP SG13G2 at 1.2 V. It samples at
 fs = 40 MHz and digitises a 200 kHz channel at fs/4 = 10 MHz with a one-bit output. At start-up
-it rings its resonators, reads its own comparator and sets a 5-bit trim shared by both
-resonators' feedback copies, so that the notch of the noise transfer function sits on fs/4.
+it trims its comparator's offset, rings resonator 2 alone to set a 5-bit trim shared by both
+resonators' feedback copies, and rings resonator 1 through resonator 2 to set a 4-bit balance
+trim on resonator 1 alone, so that both notches of the noise transfer function sit on fs/4.
 
 ```
 iinp/n --Rs--> [input, common gate, muted by steering] --> [resonator 1] --> [delay] --> [resonator 2] --> [half delay] --> [comparator] --> vout
-                                   dac 1 (2/3 step, kick) --^  trim, half ^           dac 2 (1/4 step, kick) --^  trim, half ^                   |
-iref --> [bias, dump node] --> every block      clk --> [clkgen] --> phases, gap phase    [notch_cal] <-- vout, warm, stored code --> trim, half, kick, clear, mute, dac_en
+                         dac 1 (2/3 step, kick) --^  trim, half, balance ^       dac 2 (1/4 step, kick) --^  trim, half ^         offset ^    |
+iref --> [bias, dump node] --> every block      clk --> [clkgen] --> phases, gap phase    [notch_cal] <-- vout, warm, stored codes --> trim, balance, offset, kick, clear1, clear2, mute, dac_en
 ```
 
 Every analog block is a hand-written SPICE subcircuit in `cells/`, one block a file, with the
-reason for each size beside the device. The calibration logic is synthesisable SystemVerilog in
-`rtl/`, co-simulated in ngspice through XSPICE bridges and the kit's buffer cells.
+reason for each size beside the device. Each resonator's feedback copy, with its trim and balance
+legs and a regulation amplifier of its own, is the block `fbcopy`. The calibration logic is
+synthesisable SystemVerilog in `rtl/`, co-simulated in ngspice through XSPICE bridges and the
+kit's buffer cells, and checked on its own by a cocotb bench (`make logic`).
+
+## Calibration
+
+| Step | Resonators | Decisions | Cycles |
+|---|---|---|---|
+| comparator offset | both cleared | 4 on offset[3:0], three reads each | 16 |
+| shared trim | resonator 1 cleared, resonator 2 kicked (about 10 uA) | 5 on trim[4:0], half-step leg on | 140 |
+| balance | resonator 1 kicked (about 20 uA), read through resonator 2 | 4 on balance[3:0], its half-step leg on | 96 |
+| final clear | both cleared | | 2 |
+
+A decision clears, kicks, waits and reads the comparator on five samples at which an exact fs/4
+ringing is zero, demodulates the signs by (-1)^k and keeps the bit when the sum says the notch is
+low. The cold start ends 254 cycles after reset release. A warm start loads stored codes and
+ends on the third edge. The cocotb bench sweeps the untrimmed notches over every code and tie in
+both directions, with comparator offsets of 1 uA in both signs and 0.5 uA of release offset in
+each resonator, and lists 13 misses of 241 cases, every one a case with release offset: resonator
+1's release offset biases the balance decision by 0.11 % of notch, which no kick within resonator
+2's range cures, and the release offsets add to the comparator's trimmed offset.
 
 ## Results
 
@@ -100,7 +121,10 @@ where a transmission gate of the kit conducts worst at ss_1p08V_m20C (18.7 kohm 
 
 Each memory pair has its own common-mode loop. It senses the mean of the two memory gates and
 corrects the regulated memory drain while the cell samples, and in hold the correction is steered
-to the dump, so a common-mode input is absorbed and never passed on. It crosses at 32 to 64 MHz
+to the dump, so a common-mode input is absorbed and never passed on. In hold the amplifier's
+output also leaves its capacitor for the amplifier's own diode node: a held gate cannot follow
+the correction, and an amplifier left integrating through the hold phase made the cells of a
+resonator ring in common mode between cut-off and twice J. It crosses at 32 to 64 MHz
 with at least 68.9 degrees at every corner (loops bench), so a common-mode step is corrected
 within the sampling phase. The mean gate voltage reads low as the differential signal grows
 (square law), so at large swings the loop drives the cell's mean current above J. A
