@@ -204,7 +204,8 @@ that covers each. A run marked planned comes with the part named beside it.
        maximum step. Later stops fall at the comparator's decisions and involve the logic's
        comparator input (tying it low removed one); a 1 ns logic precision let three hand decks
        run through, but the sign-off run still stopped six of thirteen whole-circuit runs, so
-       the cause is not found.
+       the cause is not found. A hand run of the modulator deck stopped the same way at 283 ns,
+       before reset release, in a quiet part of the period.
      - every whole-circuit run of the sign-off run; open in the pending list
    * - B9
      - A failed common-mode measure voided the regulation figure.
@@ -228,22 +229,24 @@ that covers each. A run marked planned comes with the part named beside it.
      - serious
      - Every copy cascode at the cell cascode's density, every copy (feedforward, feedback,
        output) returning its standing current through a mirror of a mean copy, and the
-       correction on the regulated memory drain. Not met: after calibration at tt_1p20V_27C
-       resonator 1 rings at 0.948 and resonator 2 at 1.019 (it rings up), and the resonator
-       bench's radius moves between 0.91 and 1.08 with small changes of the cells, so it is not
-       under control.
+       correction on the regulated memory drain, the common-mode amplifier parked in hold, the
+       bias source given 0.33 V, and the feedback copy's own regulation. Not met: 0.973 and 0.977
+       at the mid codes (resonator bench, tt_1p20V_27C, the same at trtol=7); the copies' output
+       conductance on the buses takes the rest (Design failures).
      - pole_radius row (ringing bench); resonator bench prints resonator 1's radius
    * - B13
      - 7.08 mW at typical.
      - serious
-     - Per-block currents are printed. Not met: 7.15 mW at tt_1p20V_27C in the sign-off run,
-       resonator 1 at 4.49 mW, while the circuit does not convert.
+     - Per-block currents are printed. Not met: 7.63 mW at tt_1p20V_27C with the loop converting
+       (resonator 1 4.70 mW, resonator 2 2.00 mW; sign-off run of 81f4d62).
      - power row; modulator bench prints each block group's current
    * - B14
      - The dump node swung by 0.26 V within a period.
      - minor
-     - The correction is steered into the dump only while its cell holds. Still open: 881 mV
-       within a period in the overloaded circuit (sign-off run).
+     - The correction is steered into the dump only while its cell holds, and the unused trim and
+       balance legs are held at the supply instead. Still open: the dump moves from 0.05 V to
+       1.03 V within a period, and held by a source it must source 116 uA on average against the
+       bias block's 100 uA (modulator deck by hand, tt_1p20V_27C).
      - modulator bench prints dump_swing_mv; open in the pending list
 
 .. list-table:: Review of the revised plan

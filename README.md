@@ -40,32 +40,31 @@ each resonator, and lists 13 misses of 241 cases, every one a case with release 
 ## Results
 
 Figures come from the schematic netlists with the kit's device models (no layout is drawn yet).
-Each comes from the sign-off run of `.ci/run` on a fresh clone of the committed circuit (44
-minutes on 8 cores), unless another run is named.
+Each comes from the sign-off run of `.ci/run` on a fresh clone of commit 81f4d62 (61 minutes on
+8 cores), unless another run is named.
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
-| settling | at most 0.3 % | 0.0091 % (tt_1p20V_27C), 0.033 % (ss_1p08V_m20C), 0.028 % (ss_1p08V_85C), 0.0048 % (ff_1p32V_m20C) | settling bench | schematic |
-| regulation_stability | at least 60 deg | 70.6 to 78.6 deg over the four corners | loops bench | schematic |
-| cmfb_stability | at least 60 deg | 68.9 to 71.2 deg over the four corners, 32 to 64 MHz crossing, 19 to 24 dB of loop gain | loops bench | schematic |
-| static_error (own) | at most 0.3 % | 1.21 %, 10.7 %, 13.4 %, 0.67 % (tt, ss cold, ss hot, ff) | settling bench | schematic |
-| notch | at most 0.3 % | tt_1p20V_27C: code 14, resonator 1 +3.56 %, resonator 2 +8.57 %; ss_1p08V_85C: code 31, -1.38 % and -8.33 %; the other two corners stopped on a time step | ringing bench | schematic |
-| notch_mismatch | at most 0.3 % | sample 4: +5.15 % and +5.40 %; two samples at the time limit, two stopped on a time step | ringing bench | schematic |
-| pole_radius (own) | at least 0.99 | tt_1p20V_27C: 0.948 and 1.019 (resonator 2 rings up); ss_1p08V_85C: 0.520 and 0.738 | ringing bench | schematic |
-| function_typical, function | at most 0.5 dB | 17.6 dB (tt_1p20V_27C), 9.6 dB (ff_1p32V_m20C); both slow corners stopped on a time step | modulator bench | schematic |
-| power | at most 7 mW | 7.15 mW at tt_1p20V_27C, resonator 1 4.49 mW, resonator 2 1.76 mW | modulator bench | schematic |
-| simulation_cost (own) | at most 400000 | 618322 device evaluations a period | modulator bench | schematic |
+| settling | at most 0.3 % | 0.010 % (tt_1p20V_27C), 0.027 % (ss_1p08V_m20C), 0.014 % (ss_1p08V_85C), 0.010 % (ff_1p32V_m20C) | settling bench | schematic |
+| regulation_stability | at least 60 deg | 70.5 to 78.9 deg over the four corners; the feedback copies' own loops 85 to 91 deg | loops bench | schematic |
+| cmfb_stability | at least 60 deg | 67.3 to 70.2 deg over the four corners | loops bench | schematic |
+| static_error (own) | at most 0.3 % | 0.022 %, 9.65 %, 14.06 %, 0.87 % (tt, ss cold, ss hot, ff) | settling bench | schematic |
+| function_typical | at most 0.5 dB | 3.64 dB at tt_1p20V_27C (the loop converts; every state within its range) | modulator bench | schematic |
+| function | at most 0.5 dB | 3.64 dB (tt_1p20V_27C), 9.41 dB (ss_1p08V_m20C), 93.5 dB (ss_1p08V_85C, no tone in the output), 3.57 dB (ff_1p32V_m20C) | modulator bench | schematic |
+| power | at most 7 mW | 7.63 mW at tt_1p20V_27C: resonator 1 4.70 mW, resonator 2 2.00 mW, bias 0.24 mW, digital 0.35 mW | modulator bench | schematic |
+| simulation_cost (own) | at most 400000 | 909529 device evaluations a period (656 Newton iterations, 1387 devices) | modulator bench | schematic |
+| notch, pole_radius, notch_mismatch | at most 0.3 %, at least 0.99 | no figure: the ringing runs reached their 30-minute limit at tt_1p20V_27C, ss_1p08V_85C and the five samples, and stopped on a time step at ss_1p08V_m20C (0.47 us) and ff_1p32V_m20C (0.22 us) | ringing bench | schematic |
 
-The common-mode latch that stopped the earlier circuit is gone: the feedback and output copies
-return their standing current through mirrors of a mean copy, as the feedforward copy does, the
-common-mode loop acts within a sampling phase, and the cascode bias settles during the start-up.
-The cold start now finishes in 162 cycles, and the ringing bench completes at two corners. The
-circuit still does not convert: after calibration at tt_1p20V_27C resonator 2 rings up (pole
-radius 1.019 a sample) at +8.57 % of fs/4, outside the trim range, so the loop overloads. The
-resonators' notches and radii also move far with small changes of the cells and with the
-simulator's time-step tolerance, so they are not yet under control. Six of the thirteen
-whole-circuit runs stop on a time step of a few ulps at a comparator decision, for a cause not
-yet found. Every open row and part stands in `signoff/pending` with its attempts and best figure.
+At the mid codes the resonator bench puts resonator 2 at -0.80 % of fs/4 with a pole radius of
+0.974 and resonator 1 at -1.61 % with 0.973 (tt_1p20V_27C, by hand, the same at trtol=7 and 20).
+
+The loop now converts. Two faults had kept it from doing so in every earlier run: the
+common-mode amplifiers wound up in hold and rang the resonators in common mode, and the
+simulator stepped across the comparator's regeneration, so the decisions ignored the input
+(Design failures, "Common-mode amplifier winding up in hold" and "Comparator decisions stepped
+over"). The gain error of 3.6 dB is about 0.9 dB from the resonators' loss in an ideal loop, and
+the rest is not found. The dump node still swings by 250 mV within a period. Every open row and
+part stands in `signoff/pending` with its attempts and best figure.
 
 ## Sign-off
 
@@ -94,7 +93,8 @@ The cost is counted as Newton iterations a clock period times PSP devices, from 
 |---|---|---|---|---|
 | first circuit | 1271 | 1615 | 2.05 million | modulator deck by hand at tt_1p20V_27C, 8 periods after start-up |
 | circuit with the common-mode latch | 1184 | 513 | 0.61 million | modulator bench at tt_1p20V_27C, whole run of 178 periods |
-| committed circuit | 1204 | 514 | 0.62 million | modulator bench at tt_1p20V_27C in the sign-off run, whole run of 178 periods |
+| circuit with the common-mode limit cycle | 1204 | 514 | 0.62 million | modulator bench at tt_1p20V_27C in the sign-off run, whole run of 178 periods |
+| committed circuit | 1387 | 656 | 0.91 million | modulator bench at tt_1p20V_27C in the sign-off run of 81f4d62, whole run |
 
 Most of the gain came from one cause. ngspice cuts trtol to 1 for the whole circuit as soon as an
 XSPICE device is present, so the co-simulated logic's bridges made every whole-circuit deck three
@@ -102,7 +102,14 @@ times as expensive as its own trtol of 20 allowed. The sign-off options now set 
 20. A 1 ns maximum step, a clock generator of 122 devices instead of 202 and unbuffered logic
 outputs that reach no pin did the rest. The ringing bench (7 us) now finishes within its
 30-minute limit at some corners with thirteen whole-circuit runs sharing 8 cores, and two
-mismatch samples reach the limit. A whole `.ci/run` on a fresh clone took 44 minutes on 8 cores.
+mismatch samples reach the limit. A whole `.ci/run` on a fresh clone of that circuit took 44 minutes on 8 cores.
+
+The committed circuit costs more for three reasons: the comparator's decision window now carries
+time points (25 % more Newton iterations in a hand run), the feedback copies' legs and regulation
+and the comparator's trim add 183 devices, and the loop now converts, so every state moves. The
+ringing bench (8.25 us, a cold start of 254 cycles and two rings of 24 samples) does not finish
+within its 30-minute limit beside the other runs. The sign-off run of the committed circuit took
+61 minutes on 8 cores.
 
 ## Memory cell
 
