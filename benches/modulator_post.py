@@ -5,7 +5,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from bpsdm.cost import cost_per_period, count_devices, read_rusage, window_periods
 from bpsdm.gain import decisions, gain_error_db, tone_amplitude
-from bpsdm.peaks import peak_to_peak, worst_peak_ratio
+from bpsdm.peaks import peak_to_peak
 from bpsdm.power import average_power, check_whole_periods, mean_over
 from bpsdm.records import RecordError, read_info, read_vectors, require, run_folder, sample_at, sample_instants, whole_number
 
@@ -81,15 +81,6 @@ def cost_figures(folder, info):
     }
 
 
-def peak_figures(folder, info):
-    if not (folder / "peaks.txt").exists():
-        return {}
-    peaks = read_info(folder / "peaks.txt")
-    full_scales = {name[2:]: value for name, value in info.items() if name.startswith("j_")}
-    figures = {f"peak_{name}_ua": (peak, 3) for name, peak in peaks.items()}
-    figures["peak_worst_ratio"] = (worst_peak_ratio(peaks, full_scales), 4)
-    return figures
-
 
 def main():
     folder = run_folder()
@@ -102,7 +93,7 @@ def main():
     # every figure is computed before any is printed, so a failed run prints none
     figures = {}
     for part in (gain_figures(folder, info, skip, kept), power_figures(folder, info), dump_figures(folder, info),
-                 cost_figures(folder, info), peak_figures(folder, info)):
+                 cost_figures(folder, info)):
         figures.update(part)
     for name, (value, digits) in figures.items():
         print(f"{name} = {value:.{digits}f}")

@@ -10,18 +10,23 @@ vclk clks 0 pulse(0 {vdd_digital} 0 100p 100p 12.4n 25n)
 rclk clks clk 50
 
 * mid codes, half-step legs off, cleared until 300 ns, one kick at 350 ns
-vt0 t0 0 0
-vt1 t1 0 0
-vt2 t2 0 0
-vt3 t3 0 0
-vt4 t4 0 {vdd_digital}
-vhalf half 0 0
-vclear clear 0 pwl(0 {vdd_digital} 300n {vdd_digital} 300.1n 0)
-vkick kick 0 pwl(0 0 325n 0 325.1n {vdd_digital} 350n {vdd_digital} 350.1n 0)
-vdacen dac_en 0 0
-vmute mute 0 {vdd_digital}
-vkneg kneg 0 0
-vvout vout 0 0
+* every control reaches its pins through a kit buffer, as notch_cal's outputs do
+vlow low 0 0
+vhigh high 0 {vdd_digital}
+vclears clears 0 pwl(0 {vdd_digital} 300n {vdd_digital} 300.1n 0)
+vkicks kicks 0 pwl(0 0 325n 0 325.1n {vdd_digital} 350n {vdd_digital} 350.1n 0)
+xbt0 t0 low vddd 0 sg13g2_buf_1
+xbt1 t1 low vddd 0 sg13g2_buf_1
+xbt2 t2 low vddd 0 sg13g2_buf_1
+xbt3 t3 low vddd 0 sg13g2_buf_1
+xbt4 t4 high vddd 0 sg13g2_buf_1
+xbhalf half low vddd 0 sg13g2_buf_1
+xbclear clear clears vddd 0 sg13g2_buf_1
+xbkick kick kicks vddd 0 sg13g2_buf_1
+xbdacen dac_en low vddd 0 sg13g2_buf_1
+xbmute mute high vddd 0 sg13g2_buf_1
+xbkneg kneg low vddd 0 sg13g2_buf_1
+xbvout vout low vddd 0 sg13g2_buf_1
 
 xclk clk p1 p1b p2 p2b p1e p1eb p2e p2eb pg pgb lat latb vddd 0 clkgen
 xbias ref vcm vbj vbc vbl vbt dump ib1 ib2 ib3 ib4 vdd 0 bias

@@ -7,7 +7,6 @@ import numpy as np
 import pytest
 
 from bpsdm.gain import decisions, gain_error_db, hann, tone_amplitude
-from bpsdm.peaks import worst_peak_ratio
 from bpsdm.power import average_power, check_whole_periods, mean_over
 from bpsdm.records import RecordError
 
@@ -88,20 +87,6 @@ def test_power_guards():
         check_whole_periods(1e-6, 1e-6 + 10.5 / FS, FS)
 
 
-@pytest.mark.parametrize("peaks, worst", [
-    ({"r1a": 150.0, "r2a": 30.0}, 0.75),
-    ({"r2a": 30.0, "r1a": 150.0}, 0.75),
-    ({"r1a": 100.0, "r2a": 45.0}, 0.9),
-])
-def test_worst_peak_ratio_in_either_order(peaks, worst):
-    assert worst_peak_ratio(peaks, {"r1a": 200.0, "r2a": 50.0}) == pytest.approx(worst)
-
-
-def test_peak_without_full_scale_fails():
-    with pytest.raises(RecordError, match="j_r2b"):
-        worst_peak_ratio({"r2b": 10.0}, {"r1a": 200.0})
-
-
 CASES = Path(__file__).resolve().parent / "cases"
 T_FIRST = 2.1e-6 + 0.25 / FS
 T_DONE = T_FIRST - 2 / FS - 22e-9
@@ -152,9 +137,7 @@ def write_modulator_case(folder, scale=1.0):
         f"f_tone 1.002e+07\namplitude {AMPLITUDE}\nskip 32\nkept 128\nvdd 1.2\nvddd 1.2\n"
         f"t_power_start {T_POWER_START:.8e}\nt_power_stop {T_POWER_STOP:.8e}\n"
         f"t_cost_from {T_POWER_START:.8e}\nt_cost_to {T_POWER_STOP:.8e}\n"
-        f"t_cost_start {T_POWER_START + 0.2e-9:.8e}\nt_cost_stop {T_POWER_STOP + 0.1e-9:.8e}\n"
-        "j_r1a 200\nj_r2a 50\n")
-    (folder / "peaks.txt").write_text("r1a 150.0\nr2a 45.0\n")
+        f"t_cost_start {T_POWER_START + 0.2e-9:.8e}\nt_cost_stop {T_POWER_STOP + 0.1e-9:.8e}\n")
 
 
 def run_post(folder):
@@ -166,7 +149,7 @@ def run_post(folder):
 
 
 @pytest.mark.parametrize("scale, expected_db", [(1.0, 0.0), (0.9, -0.915)])
-def test_post_prints_gain_power_and_peaks(tmp_path, scale, expected_db):
+def test_post_prints_gain_and_power(tmp_path, scale, expected_db):
     write_modulator_case(tmp_path, scale)
     result, figures = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
@@ -184,16 +167,6 @@ def test_post_prints_gain_power_and_peaks(tmp_path, scale, expected_db):
     assert (figures["accepted_per_period"], figures["rejected_per_period"]) == (310, 110)
     assert figures["devices"] == 7
     assert figures["evaluations_per_period"] == 11550
-    assert (figures["peak_r1a_ua"], figures["peak_r2a_ua"]) == (150.0, 45.0)
-    assert figures["peak_worst_ratio"] == pytest.approx(0.9)
-
-
-def test_post_without_peaks(tmp_path):
-    write_modulator_case(tmp_path)
-    (tmp_path / "peaks.txt").unlink()
-    result, figures = run_post(tmp_path)
-    assert result.returncode == 0, result.stderr
-    assert "peak_worst_ratio" not in figures and "power_mw" in figures
 
 
 def replace_line(path, number, text):
@@ -250,8 +223,6 @@ BAD_CASES = {
     "no devices": (lambda folder: (folder / "inventory.txt").write_text("Circuit Inventory\n\nVsource: 2\n"),
                    "no PSP devices"),
     "missing inventory": (lambda folder: (folder / "inventory.txt").unlink(), "inventory.txt: file is missing"),
-    "peak without j": (lambda folder: (folder / "peaks.txt").write_text("r1a 150.0\nr2b 10.0\n"), "j_r2b"),
-    "empty peaks": (lambda folder: (folder / "peaks.txt").write_text(""), "peaks.txt: file is empty"),
 }
 
 
