@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from model import BALANCE_MID, TRIM_MID, Circuit
+from bpsdm.calibration import BALANCE_MID, TRIM_MID, Circuit
 
 TRIM_STEP = Circuit().trim_step
 BALANCE_STEP = Circuit().balance_step

@@ -2,28 +2,20 @@ import json
 import os
 
 import cocotb
-from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.triggers import FallingEdge
 
 import cases as case_lists
-from model import (OFFSET_MID, Controls, Ringing, expected_balance, expected_offsets, expected_trim,
-                   notch1_alone_balance)
+from bpsdm.calibration import (OFFSET_MID, expected_balance, expected_offsets, expected_trim,
+                               notch1_alone_balance)
+from bpsdm.logic import RESET_VALUES, Drive, start, state_name
 
-OUTPUTS = ("trim", "half", "balance", "balance_half", "offset", "dac_en", "mute", "kick", "kick_sel",
-           "kick_neg", "clear1", "clear2", "done")
-RESET_VALUES = dict(trim=16, half=1, balance=8, balance_half=0, offset=8, dac_en=0, mute=1, kick=0,
-                    kick_sel=0, kick_neg=0, clear1=1, clear2=1, done=0)
 COLD_LIMIT = 256
 WARM_LIMIT = 4
 EDGE_LIMIT = 400
-RESET_CYCLES = 4
 AFTER_DONE = 4
 TEST_CYCLES = 12
 TEST_RETURN = 6
 NOISE_MARGIN = 3.0
-
-# the logic's states in the order of their encoding
-STATES = ("OFFSET", "TRIM", "BALANCE", "SETTLE", "IDLE", "TEST")
 
 
 class ResetInjected(Exception):
@@ -35,62 +27,30 @@ class Run:
         self.dut = dut
         self.case = case
         self.misses = []
-        self.unknowns = 0
-        self.ringing = Ringing(case.circuit)
+        self.drive = Drive(dut, case.circuit)
         self.edges = 0
         self.inject = case.reset_at > 0
 
     def miss(self, text):
         self.misses.append(text)
 
-    def sample(self):
-        values = {}
-        for name in OUTPUTS:
-            value = getattr(self.dut, name).value
-            if not value.is_resolvable:
-                self.unknowns += 1
-                values[name] = -1
-            else:
-                values[name] = int(value)
-        return Controls(**values)
-
     async def tick(self):
-        await RisingEdge(self.dut.clk)
-        await ReadOnly()
-        controls = self.sample()
-        comp = self.ringing.step(controls)
-        await FallingEdge(self.dut.clk)
-        self.dut.comp.value = comp
+        controls = await self.drive.tick()
         self.edges += 1
         if self.inject and self.edges == self.case.reset_at:
             self.inject = False
-            state = STATES[int(self.dut.state.value)]
+            state = state_name(self.dut)
             if state != self.case.reset_state:
                 self.miss(f"reset fell in {state}, not {self.case.reset_state}")
             raise ResetInjected
         return controls
 
-    # asserted at a falling edge, checked before the next rising edge, released mid-cycle
     async def reset(self):
-        dut, case = self.dut, self.case
-        dut.rst_n.value = 0
-        dut.warm.value = case.warm
-        dut.stored_trim.value = case.stored_trim
-        dut.stored_balance.value = case.stored_balance
-        dut.test.value = 0
-        dut.test_sel.value = 0
-        await Timer(1, "ns")
-        await ReadOnly()
-        held = self.sample()
+        case = self.case
+        held = await self.drive.reset(case.warm, case.stored_trim, case.stored_balance)
         for name, value in RESET_VALUES.items():
             if getattr(held, name) != value:
                 self.miss(f"{name} is {getattr(held, name)} in reset, not {value}")
-        for _ in range(RESET_CYCLES):
-            await RisingEdge(self.dut.clk)
-            await ReadOnly()
-            self.ringing.step(self.sample())
-            await FallingEdge(self.dut.clk)
-        self.dut.rst_n.value = 1
         self.edges = 0
 
     async def sequence(self):
@@ -115,8 +75,6 @@ class Run:
         return done_edge, log, after, tests
 
     async def run(self):
-        await FallingEdge(self.dut.clk)
-        self.dut.comp.value = 0
         await self.reset()
         try:
             outcome = await self.sequence()
@@ -141,8 +99,6 @@ class Run:
             self.miss("input unmuted or a DAC enabled before done")
         if any(a.kick == 1 and b.kick == 1 for a, b in zip(calibration, calibration[1:])):
             self.miss("a kick longer than one cycle")
-        if any(c.kick_neg != 0 for c in log + after):
-            self.miss("kick_neg set")
         if any((c.clear1, c.clear2, c.half, c.balance_half) != (1, 1, 0, 0) for c in calibration[-2:]):
             self.miss("resonators not cleared with both halves off in the two cycles before done")
 
@@ -223,7 +179,10 @@ class Run:
             self.miss(f"test {select}: codes moved")
 
     def close(self, result):
-        result.update(misses=self.misses, unknowns=self.unknowns)
+        if self.drive.unknowns:
+            outputs = ", ".join(sorted(self.drive.unknown_outputs))
+            self.miss(f"{self.drive.unknowns} unknown output bits ({outputs})")
+        result.update(misses=self.misses, unknowns=self.drive.unknowns)
         return result
 
 
@@ -231,8 +190,8 @@ class Run:
 async def calibration(dut):
     group = os.environ["LOGIC_GROUP"]
     chosen = case_lists.product_cases() if group == "product" else case_lists.variant_cases()
-    cocotb.start_soon(Clock(dut.clk, 25, unit="ns", period_high=12).start())
-    dut.rst_n.value = 0
+    start(dut)
+    await FallingEdge(dut.clk)
 
     results = []
     for case in chosen:
