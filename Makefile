@@ -16,8 +16,8 @@ build/notch_cal.vvp: $(COSIM) $(RTL)
 	mkdir -p build
 	$(IVERILOG) -g2012 -Wall -s notch_cal_cosim -o $@ $(COSIM) $(RTL)
 
-# the whole check: measurement tests, the logic bench, then every row of the specification
-test: all pytest logic
+# the whole check: measurement tests, then every row of the specification, the logic bench's among them
+test: all pytest
 	signoff run $(CONFIG); status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 pytest:
