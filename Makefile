@@ -6,7 +6,7 @@ TYPICAL = tt_1p20V_27C
 RTL = rtl/notch_cal.sv
 COSIM = rtl/notch_cal_cosim.sv
 
-.PHONY: all rtl test pytest signoff pending modulator ringing settling loops corners logic clean
+.PHONY: all rtl test pytest signoff pending modulator ringing settling loops corners logic flow clean
 
 all: rtl
 
@@ -41,6 +41,10 @@ corners: all
 # the calibration logic in Icarus with cocotb, around the ringing and comparator model
 logic:
 	$(PYTHON) benches/logic/run.py
+
+# the stock OpenROAD flow on notch_cal, with slow and fast timing (build/flow)
+flow:
+	$(PYTHON) flow/run.py
 
 clean:
 	rm -rf build
