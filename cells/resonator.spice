@@ -11,22 +11,8 @@ xb1 a1op a1on inp inn h1p h1n s1p s1n s1p s1n cmb1 cmb1 p2 p2b p2e p2eb p1 p1b p
 xa2 bus2p bus2n a2op a2on g2p g2n r2p r2n r2p r2n cma2 cma2 p2 p2b p2e p2eb p1 p1b pg pgb clr clrb vcm vbj vbc vbl vbt dump vdd vss memcell k={k}
 xb2 a2op a2on bus2p bus2n h2p h2n s2p s2n s2p s2n cmb2 cmb2 p1 p1b p1e p1eb p2 p2b pg pgb clr clrb vcm vbj vbc vbl vbt dump vdd vss memcell k={k}
 
-* feedforward copy of a1, crossed so the loop closes negative
-* the standing current is returned by a pmos mirror of a copy of both gates, so a common-mode
-* error of a1 cancels and only the state reaches a2. the mirror carries no differential signal.
-xffcp ffxp g1n vss vss sg13_lv_nmos w={0.15u*nff} l=0.5u ng={nff}
-xffcn ffxn g1p vss vss sg13_lv_nmos w={0.15u*nff} l=0.5u ng={nff}
-xffkp ffp r1n ffxp vss sg13_lv_nmos w={nff*0.8u} l=0.2u ng={nff/5}    $ shares a1's regulation, so the copy sees a1's drain voltage
-xffkn ffn r1p ffxn vss sg13_lv_nmos w={nff*0.8u} l=0.2u ng={nff/5}
-xffap ffxm g1p vss vss sg13_lv_nmos w={0.15u*nmean} l=0.5u ng={nmean}  $ mean copy, nmean fingers on each gate
-xffan ffxm g1n vss vss sg13_lv_nmos w={0.15u*nmean} l=0.5u ng={nmean}
-xffam ffdm r1p ffxm vss sg13_lv_nmos w={nmean*1.6u} l=0.2u ng={nmean*2/5}
-xffdc ffdm vbc ffdj vdd sg13_lv_pmos w={5u*nffd} l=0.5u ng={nffd}
-xffdj ffdj ffdm vdd vdd sg13_lv_pmos w={5u*nffd} l=1u ng={nffd}      $ cascoded diode, 5 um fingers as every bias copy
-xffjp ffjp ffdm vdd vdd sg13_lv_pmos w={5u*nffj} l=1u ng={nffj}
-xffjn ffjn ffdm vdd vdd sg13_lv_pmos w={5u*nffj} l=1u ng={nffj}
-xffhp ffp vbc ffjp vdd sg13_lv_pmos w={5u*nffj} l=0.5u ng={nffj}
-xffhn ffn vbc ffjn vdd sg13_lv_pmos w={5u*nffj} l=0.5u ng={nffj}
+* feedforward copy of a1, crossed so the loop closes negative; its mean copy takes a1's p-side regulation
+xff g1n g1p r1n r1p r1p ffp ffn vbc vdd vss ffcopy nff={nff} nmean={nmean} nffd={nffd} nffj={nffj}
 xffsp ffp p2b bus2p vdd sg13_lv_pmos w={2u*k} l=0.13u
 xffspt ffp p2 bus2p vss sg13_lv_nmos w={2u*k/2} l=0.13u
 xffsn ffn p2b bus2n vdd sg13_lv_pmos w={2u*k} l=0.13u
@@ -51,20 +37,7 @@ xfbun fbn p1 dump vdd sg13_lv_pmos w={2u*k} l=0.13u
 xfbunt fbn p1b dump vss sg13_lv_nmos w={2u*k/2} l=0.13u
 
 * scaled output copy of a2, valid in phase 1
-xocp ocxp g2p vss vss sg13_lv_nmos w={0.15u*nout} l=0.5u ng={nout}
-xocn ocxn g2n vss vss sg13_lv_nmos w={0.15u*nout} l=0.5u ng={nout}
-xokp ocp r2p ocxp vss sg13_lv_nmos w={nout*0.8u} l=0.2u ng=1
-xokn ocn r2n ocxn vss sg13_lv_nmos w={nout*0.8u} l=0.2u ng=1
-* standing current from a mirror of a mean copy, so the next block sees no common mode of a2
-xoap ocxm g2p vss vss sg13_lv_nmos w={0.15u*nom} l=0.5u ng={nom}   $ one finger on each gate, the smallest mean copy
-xoan ocxm g2n vss vss sg13_lv_nmos w={0.15u*nom} l=0.5u ng={nom}
-xoam ocdm r2p ocxm vss sg13_lv_nmos w={nom*1.6u} l=0.2u ng=1
-xodc ocdm vbc ocdj vdd sg13_lv_pmos w={5u*nod} l=0.5u ng={nod}
-xodj ocdj ocdm vdd vdd sg13_lv_pmos w={5u*nod} l=1u ng={nod}      $ 5 ua a finger, below a bias source's density
-xojp ojp ocdm vdd vdd sg13_lv_pmos w={5u*noj} l=1u ng={noj}
-xojn ojn ocdm vdd vdd sg13_lv_pmos w={5u*noj} l=1u ng={noj}
-xokcp ocp vbc ojp vdd sg13_lv_pmos w={5u*noj} l=0.5u ng={noj}
-xokcn ocn vbc ojn vdd sg13_lv_pmos w={5u*noj} l=0.5u ng={noj}
+xoc g2p g2n r2p r2n r2p ocp ocn vbc vdd vss outcopy nout={nout} nom={nom} nod={nod} noj={noj}
 xosp ocp p1b outp vdd sg13_lv_pmos w=2u l=0.13u
 xospt ocp p1 outp vss sg13_lv_nmos w=1u l=0.13u
 xosn ocn p1b outn vdd sg13_lv_pmos w=2u l=0.13u
