@@ -6,7 +6,7 @@ TYPICAL = tt_1p20V_27C
 RTL = rtl/notch_cal.sv
 COSIM = rtl/notch_cal_cosim.sv
 
-.PHONY: all rtl test pytest signoff pending modulator ringing settling loops corners logic flow clean
+.PHONY: all rtl test pytest signoff pending modulator ringing settling loops resonator model corners trim-sweep plots logic flow clean
 
 all: rtl
 
@@ -31,12 +31,24 @@ pending:
 	@cat signoff/pending
 
 # one bench at the typical corner, while designing; the whole-circuit runs take about an hour
-modulator ringing settling loops: all
+modulator ringing settling loops resonator: all
 	signoff sim $(CONFIG) $@ --corner $(TYPICAL)
+
+# the behavioural model from its block benches at the typical corner (build/signoff/model-tt)
+model: all
+	signoff sim $(CONFIG) model --corner $(TYPICAL) --out build/signoff/model-tt
 
 # the whole-circuit benches at every corner, longer than CI allows
 corners: all
 	signoff sim $(CONFIG) modulator ringing
+
+# resonator 1 rung at several trim codes on transistors (build/signoff/trim)
+trim-sweep: all
+	signoff sim $(CONFIG) resonator --corner $(TYPICAL) --at trim_code=0,8,16,18,24,31 -j 6 --out build/signoff/trim
+
+# the datasheet's plots, from the two runs above
+plots: model trim-sweep
+	$(PYTHON) doc/plots.py
 
 # the calibration logic in Icarus with cocotb, around the ringing and comparator model
 logic:

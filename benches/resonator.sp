@@ -1,4 +1,4 @@
-resonator: resonator 1 rung alone at the mid code, with the input stage and dac 1 on its bus and the delay as its load
+resonator: resonator 1 rung alone at one trim code, with the input stage and dac 1 on its bus and the delay as its load
 
 .include ../cells/resonator.spice
 .include ../cells/delay.spice
@@ -9,17 +9,23 @@ iref vdd ref pwl(0 0 100n 10u)
 vclk clks 0 pulse(0 {vdd_digital} 0 100p 100p 12.4n 25n)
 rclk clks clk 50
 
-* mid codes, half-step legs off, cleared until 300 ns, one kick at 350 ns
+* trim code trim_code (mid code 16), half-step legs off, cleared until 300 ns, one kick at 350 ns
 * every control reaches its pins through a kit buffer, as notch_cal's outputs do
+.param trim_code=16
 vlow low 0 0
 vhigh high 0 {vdd_digital}
+vt0s t0s 0 {vdd_digital*(trim_code-2*floor(trim_code/2))}
+vt1s t1s 0 {vdd_digital*(floor(trim_code/2)-2*floor(trim_code/4))}
+vt2s t2s 0 {vdd_digital*(floor(trim_code/4)-2*floor(trim_code/8))}
+vt3s t3s 0 {vdd_digital*(floor(trim_code/8)-2*floor(trim_code/16))}
+vt4s t4s 0 {vdd_digital*floor(trim_code/16)}
 vclears clears 0 pwl(0 {vdd_digital} 300n {vdd_digital} 300.1n 0)
 vkicks kicks 0 pwl(0 0 325n 0 325.1n {vdd_digital} 350n {vdd_digital} 350.1n 0)
-xbt0 t0 low vddd 0 sg13g2_buf_1
-xbt1 t1 low vddd 0 sg13g2_buf_1
-xbt2 t2 low vddd 0 sg13g2_buf_1
-xbt3 t3 low vddd 0 sg13g2_buf_1
-xbt4 t4 high vddd 0 sg13g2_buf_1
+xbt0 t0 t0s vddd 0 sg13g2_buf_1
+xbt1 t1 t1s vddd 0 sg13g2_buf_1
+xbt2 t2 t2s vddd 0 sg13g2_buf_1
+xbt3 t3 t3s vddd 0 sg13g2_buf_1
+xbt4 t4 t4s vddd 0 sg13g2_buf_1
 xbhalf half low vddd 0 sg13g2_buf_1
 xbclear clear clears vddd 0 sg13g2_buf_1
 xbkick kick kicks vddd 0 sg13g2_buf_1

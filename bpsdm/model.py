@@ -267,3 +267,196 @@ def im3_dbc(v, first_bin, second_bin):
         raise ModelError("intermodulation products fall outside the record")
     tones = 0.5 * (lobe(first_bin) + lobe(second_bin))
     return 10 * math.log10(max(lobe(low), lobe(high)) / tones)
+
+
+# a corner's model from its block figures
+
+
+TRIM_MID = 16
+BALANCE_MID = 8
+TRIM_CODES = 32
+BALANCE_CODES = 16
+INPUT_WEIGHT = 2 / 3
+FEEDFORWARD1 = 3 / 2
+RESONATOR2_SCALE = 0.25
+
+
+# Noise reaching the first integrator's summing node counts once, and noise reaching the second
+# integrator's counts through |1 - z^-1|^2 = 2 at fs/4 and back through the feedforward copy, both
+# referred to the input through its weight of 2/3 (Section VI, equation (72), with this resonator's
+# scaling). Variances are per sample and differential.
+def input_referred_variance(first, second, input_weight=INPUT_WEIGHT, feedforward=FEEDFORWARD1):
+    if first < 0 or second < 0:
+        raise ModelError("noise variances must not be negative")
+    return (first + 2 * second / feedforward ** 2) / input_weight ** 2
+
+
+# feedback copy gain at a code, from the mid-code gain and the measured weight of each control
+@dataclass(frozen=True)
+class TrimmedCopy:
+    nominal: float
+    mid: float
+    trim_unit: float
+    half_unit: float
+    balance_unit: float = 0.0
+    balance_half_unit: float = 0.0
+
+    def gain(self, trim, half=0, balance=BALANCE_MID, balance_half=0):
+        return (self.mid + self.trim_unit * (trim - TRIM_MID) + self.half_unit * half
+                + self.balance_unit * (balance - BALANCE_MID) + self.balance_half_unit * balance_half)
+
+    def error(self, *code):
+        return 1 - self.gain(*code) / self.nominal
+
+
+@dataclass(frozen=True)
+class ResonatorModel:
+    cell: Errors
+    copy: TrimmedCopy
+
+    def errors(self, trim, half=0, balance=BALANCE_MID, balance_half=0):
+        return Errors(self.cell.eps_g, self.cell.eps_q, self.cell.eps_s, self.cell.eps_F,
+                      self.copy.error(trim, half, balance, balance_half), self.cell.eps_gF, self.cell.eps_gFB)
+
+    def pole(self, *code):
+        angle, radius = resonator_pole(*self.errors(*code).values())
+        return 2 * angle / math.pi - 1, radius
+
+
+# loop coefficients of the plan: resonator 1 scaled by 2/3 in its first integrator, resonator 2 plain
+FEEDFORWARD = dict(resonator1=3 / 2, resonator2=1.0)
+FEEDBACK = dict(resonator1=4 / 3, resonator2=2.0)
+
+
+def copy_error(gain, ideal):
+    return 1 - abs(gain) / ideal
+
+
+def cell_errors(cell):
+    fit = fit_static_transfer(*zip(*cell["levels"]))
+    eps_g = conductance_error(cell["go_us"], cell["gm_us"])
+    return dict(eps_g=eps_g, eps_q=fit["xi1"] - eps_g, eps_s=cell["settling_error"], xi1=fit["xi1"],
+                xi3=fit["xi3"], offset=fit["offset"])
+
+
+# feedback copy of a resonator against its loop coefficient, each control's weight measured alone
+def trimmed_copy(copies, prefix, ideal):
+    gain = {name[len(prefix) + 1:-5]: value for name, value in copies.items()
+            if name.startswith(prefix + "_") and name.endswith("_gain")}
+    balance_unit = (gain["balance15"] - gain["balance0"]) / (BALANCE_CODES - 1) if "balance15" in gain else 0.0
+    return TrimmedCopy(nominal=ideal, mid=gain["mid"],
+                       trim_unit=(gain["trim31"] - gain["trim0"]) / (TRIM_CODES - 1),
+                       half_unit=gain["half"] - gain["mid"], balance_unit=balance_unit,
+                       balance_half_unit=gain.get("balance_half", gain["mid"]) - gain["mid"])
+
+
+# A copy's output conductance takes the share go/gm of the current that the sampling cell on its
+# bus receives, because the bus follows that cell's gate (equation (38), eps_gF and eps_gFB).
+def bus_errors(cell1, cell2, copies):
+    return dict(eps_gF1=copies["ff1_go_us"] / cell1["gm_us"], eps_gFB1=copies["fb1_mid_go_us"] / cell1["gm_us"],
+                eps_gF2=copies["ff2_go_us"] / cell2["gm_us"], eps_gFB2=copies["fb2_mid_go_us"] / cell2["gm_us"])
+
+
+def cell_variance(*rms_na):
+    return sum((1e-3 * value) ** 2 for value in rms_na)
+
+
+@dataclass(frozen=True)
+class CornerModel:
+    resonator1: ResonatorModel
+    resonator2: ResonatorModel
+    xi3: float = 0.0
+    cell_xi1: float = 0.0
+    input_noise_rms: float = 0.0
+    comparator_offset_ua: float = 0.0
+    comparator_step_ua: float = 0.13
+    tau: float = 1e-9
+    j_ua: float = 200.0
+
+    @classmethod
+    def from_blocks(cls, cell1, cell2, copies, noise, comparator, bus):
+        models = {}
+        for name, cell, prefix, gf, gfb in (("resonator1", cell1, "fb1", bus["eps_gF1"], bus["eps_gFB1"]),
+                                            ("resonator2", cell2, "fb2", bus["eps_gF2"], bus["eps_gFB2"])):
+            errors = cell_errors(cell)
+            ff = copies["ff1_gain" if name == "resonator1" else "ff2_gain"]
+            fixed = Errors(eps_g=errors["eps_g"], eps_q=errors["eps_q"], eps_s=errors["eps_s"],
+                           eps_F=copy_error(ff, FEEDFORWARD[name]), eps_gF=gf, eps_gFB=gfb)
+            models[name] = ResonatorModel(fixed, trimmed_copy(copies, prefix, FEEDBACK[name]))
+
+        # a side's stored noise in each sampling cell: a1 and a2 with all that conducts into them,
+        # b1 and b2 with their own and the holding cell's; differential variance is twice a side's
+        first = 2 * (cell_variance(noise["stored_noise_na"])
+                     + cell_variance(noise["cell_noise_na"], noise["hold_noise_na"]))
+        second = 2 * (cell_variance(noise["a2_stored_noise_na"])
+                      + cell_variance(noise["a2_cell_noise_na"], noise["a2_hold_noise_na"]))
+        variance = input_referred_variance(first, second) / FULL_SCALE_UA ** 2
+
+        cubic = cell_errors(cell1)
+        return cls(models["resonator1"], models["resonator2"],
+                   xi3=cubic["xi3"] * FULL_SCALE_UA ** 2, cell_xi1=cubic["xi1"],
+                   input_noise_rms=math.sqrt(variance), comparator_offset_ua=comparator["offset_ua"],
+                   comparator_step_ua=comparator["step_ua"],
+                   tau=1e-12 * cell1["cgate_pf"] / (1e-6 * cell1["gm_us"]), j_ua=cell1["j_ua"])
+
+    def notches(self, trim, half=0, balance=BALANCE_MID, balance_half=0):
+        return (self.resonator1.pole(trim, half, balance, balance_half)[0],
+                self.resonator2.pole(trim, half)[0])
+
+    def resonators(self, trim, balance):
+        first = Resonator.from_errors(self.resonator1.errors(trim, 0, balance, 0), self.xi3, self.cell_xi1)
+        second = Resonator.from_errors(self.resonator2.errors(trim))
+        return first, second
+
+    # the nearest codes: trim for notch 2, then balance for notch 1 at the trim reached
+    def best_codes(self, trim):
+        best_trim = min(range(TRIM_CODES), key=lambda code: abs(self.notches(code)[1]))
+        best_balance = min(range(BALANCE_CODES), key=lambda code: abs(self.notches(trim, 0, code)[0]))
+        return best_trim, best_balance
+
+    # The calibration logic sees the notches at the mid codes and a step a code, from the model.
+    # The comparator's threshold needs a positive differential input for a 1, which the logic's
+    # circuit model reads as a negative resonator state with an inverted output.
+    def calibration_circuit(self, seed=1):
+        from bpsdm.calibration import Circuit
+
+        notch1, notch2 = self.notches(TRIM_MID)
+        trim_step = (self.notches(TRIM_CODES - 1)[1] - self.notches(0)[1]) / (TRIM_CODES - 1)
+        balance_step = ((self.notches(TRIM_MID, 0, BALANCE_CODES - 1)[0] - self.notches(TRIM_MID, 0, 0)[0])
+                        / (BALANCE_CODES - 1))
+        radius = min(self.resonator1.pole(TRIM_MID)[1], self.resonator2.pole(TRIM_MID)[1], 1.0)
+        return Circuit(notch1=notch1, notch2=notch2, radius=radius, trim_step=trim_step, balance_step=balance_step,
+                       comparator_offset_ua=self.comparator_offset_ua, offset_step_ua=self.comparator_step_ua,
+                       seed=seed)
+
+    # comparator input against resonator 2's state, whose unit is a quarter of I_FS
+    def residual_offset(self, residual_ua):
+        return residual_ua / (RESONATOR2_SCALE * FULL_SCALE_UA)
+
+    def report(self):
+        mid1, mid2 = self.resonator1.errors(TRIM_MID), self.resonator2.errors(TRIM_MID)
+        rows = [(f"resonator1_{name}", value) for name, value in zip(
+            ("eps_g", "eps_q", "eps_s", "eps_F", "eps_FB", "eps_gF", "eps_gFB"), mid1.values())]
+        rows += [(f"resonator2_{name}", value) for name, value in zip(
+            ("eps_g", "eps_q", "eps_s", "eps_F", "eps_FB", "eps_gF", "eps_gFB"), mid2.values())]
+        rows += [("notch2_model_pct", 100 * self.notches(TRIM_MID)[1]),
+                 ("radius2_model", self.resonator2.pole(TRIM_MID)[1]),
+                 ("trim_step_pct", 100 * (self.notches(TRIM_CODES - 1)[1] - self.notches(0)[1]) / (TRIM_CODES - 1)),
+                 ("cell_xi1", self.cell_xi1), ("cell_xi3_fs", self.xi3), ("tau_ns", 1e9 * self.tau)]
+        return rows
+
+    def to_json(self):
+        def resonator(item):
+            return dict(cell=vars(item.cell), copy=vars(item.copy))
+        return dict(resonator1=resonator(self.resonator1), resonator2=resonator(self.resonator2), xi3=self.xi3,
+                    cell_xi1=self.cell_xi1, input_noise_rms=self.input_noise_rms,
+                    comparator_offset_ua=self.comparator_offset_ua, comparator_step_ua=self.comparator_step_ua,
+                    tau=self.tau, j_ua=self.j_ua)
+
+    @classmethod
+    def from_json(cls, data):
+        def resonator(item):
+            return ResonatorModel(Errors(**item["cell"]), TrimmedCopy(**item["copy"]))
+        known = ("xi3", "cell_xi1", "input_noise_rms", "comparator_offset_ua", "comparator_step_ua", "tau", "j_ua")
+        rest = {key: data[key] for key in known}
+        return cls(resonator(data["resonator1"]), resonator(data["resonator2"]), **rest)

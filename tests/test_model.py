@@ -174,3 +174,102 @@ def test_cubic_error_in_the_loop_raises_im3():
 def test_a_diverging_loop_fails():
     with pytest.raises(model.ModelError):
         model.run_loop(np.full(4096, 0.9), model.Resonator(xi3=0.5), model.Resonator())
+
+
+# corner model from block figures
+
+def fake_cell(j, go, gm, xi1=0.001, xi3=1e-8, settling=1e-4):
+    levels = [(x * j, -(1 - xi1) * x * j - xi3 * (x * j) ** 3) for x in (-1.0, -0.5, -0.25, 0.0, 0.25, 0.5, 1.0)]
+    return dict(levels=levels, settling_error=settling, go_us=go, gm_us=gm, j_ua=j, cgate_pf=1.2,
+                gm1_us=gm, gm2_us=gm)
+
+
+def fake_copies(fb1=4 / 3 * 1.01, fb2=2.0, ff1=-1.5, ff2=-1.0, unit=0.0025):
+    copies = dict(ff1_gain=ff1, ff2_gain=ff2, ff1_go_us=3.0, ff2_go_us=1.0, fb1_mid_go_us=2.0, fb2_mid_go_us=0.5)
+    for prefix, mid in (("fb1", fb1), ("fb2", fb2)):
+        copies.update({f"{prefix}_mid_gain": mid, f"{prefix}_trim0_gain": mid * (1 - 16 * unit),
+                       f"{prefix}_trim31_gain": mid * (1 + 15 * unit), f"{prefix}_half_gain": mid * (1 - unit / 2)})
+    copies.update(fb1_balance0_gain=fb1 * (1 - 8 * unit), fb1_balance15_gain=fb1 * (1 + 7 * unit),
+                  fb1_balance_half_gain=fb1 * (1 - unit / 2))
+    return copies
+
+
+NOISE = dict(stored_noise_na=80.0, cell_noise_na=60.0, hold_noise_na=30.0, a2_stored_noise_na=70.0,
+             a2_cell_noise_na=60.0, a2_hold_noise_na=30.0)
+
+
+def fake_corner(**copies):
+    cell1, cell2 = fake_cell(200.0, 2.0, 1000.0), fake_cell(50.0, 1.0, 300.0)
+    figures = fake_copies(**copies)
+    return model.CornerModel.from_blocks(cell1, cell2, figures, NOISE, dict(offset_ua=0.4, step_ua=0.13),
+                                         model.bus_errors(cell1, cell2, figures))
+
+
+def test_bus_errors_are_conductance_ratios():
+    errors = model.bus_errors(dict(gm_us=1000.0), dict(gm_us=250.0), fake_copies())
+    assert errors == pytest.approx(dict(eps_gF1=0.003, eps_gFB1=0.002, eps_gF2=0.004, eps_gFB2=0.002))
+
+
+def test_cell_errors_split_the_static_error():
+    errors = model.cell_errors(fake_cell(200.0, 2.0, 1000.0, xi1=0.005))
+    assert errors["eps_g"] == pytest.approx(0.004)
+    assert errors["eps_q"] == pytest.approx(0.001)
+    assert errors["xi3"] == pytest.approx(1e-8)
+
+
+def test_trimmed_copy_follows_each_control():
+    copy = model.trimmed_copy(fake_copies(), "fb1", 4 / 3)
+    mid = 4 / 3 * 1.01
+    assert copy.gain(16) == pytest.approx(mid)
+    assert copy.gain(31) == pytest.approx(mid * (1 + 15 * 0.0025))
+    assert copy.gain(16, 1) == pytest.approx(mid * (1 - 0.00125))
+    assert copy.gain(16, 0, 0) == pytest.approx(mid * (1 - 8 * 0.0025))
+    assert copy.error(16) == pytest.approx(-0.01)
+
+
+def test_eight_and_a_half_cells_reach_the_input():
+    # two cells at each integrator, each of unit variance
+    assert model.input_referred_variance(2.0, 2.0) == pytest.approx(8.5)
+    with pytest.raises(model.ModelError):
+        model.input_referred_variance(-1.0, 0.0)
+
+
+def test_a_stronger_feedback_copy_raises_the_notch():
+    low, high = fake_corner(fb1=4 / 3 * 0.99), fake_corner(fb1=4 / 3 * 1.01)
+    assert high.notches(16)[0] > low.notches(16)[0]
+    assert high.notches(16)[1] == pytest.approx(low.notches(16)[1])
+    assert high.notches(20)[0] > high.notches(16)[0]
+
+
+def test_best_codes_put_each_notch_nearest_fs4():
+    corner = fake_corner()
+    trim, balance = corner.best_codes(16)
+    notch2 = [abs(corner.notches(code)[1]) for code in range(32)]
+    assert notch2[trim] == min(notch2)
+    notch1 = [abs(corner.notches(16, 0, code)[0]) for code in range(16)]
+    assert notch1[balance] == min(notch1)
+
+
+def test_calibration_circuit_carries_the_model_notches():
+    corner = fake_corner()
+    circuit = corner.calibration_circuit()
+    assert (circuit.notch1, circuit.notch2) == pytest.approx(corner.notches(16))
+    assert circuit.trim_step > 0 and circuit.balance_step > 0
+    assert circuit.notch_errors(20, 0, 8, 0)[1] == pytest.approx(corner.notches(20)[1], rel=0.02)
+    assert circuit.comparator_input_ua(8) == pytest.approx(0.4)
+
+
+def test_corner_model_survives_json():
+    corner = fake_corner()
+    again = model.CornerModel.from_json(corner.to_json())
+    assert again.notches(9, 1, 3, 1) == pytest.approx(corner.notches(9, 1, 3, 1))
+    assert again.input_noise_rms == corner.input_noise_rms
+
+
+def test_corner_noise_grows_with_the_cells():
+    quiet = fake_corner()
+    loud = model.CornerModel.from_blocks(fake_cell(200.0, 2.0, 1000.0), fake_cell(50.0, 1.0, 300.0), fake_copies(),
+                                         {key: 2 * value for key, value in NOISE.items()},
+                                         dict(offset_ua=0.0, step_ua=0.13),
+                                         model.bus_errors(dict(gm_us=1000.0), dict(gm_us=300.0), fake_copies()))
+    assert loud.input_noise_rms == pytest.approx(2 * quiet.input_noise_rms)

@@ -1,3 +1,4 @@
+import json
 import math
 import sys
 from pathlib import Path
@@ -76,22 +77,27 @@ def main():
     copies = blocks.copy_gains(header, netlist, folder / "copies")
     noise = blocks.cell_noise(header, netlist, folder / "noise")
     comparator = blocks.comparator(header, netlist, folder / "comparator")
+    record = dict(cell1=cell1, cell2=cell2, copies=copies, noise=noise, comparator=comparator)
+    (folder / "blocks.json").write_text(json.dumps(record, indent=1, default=float))
 
-    corner = model.CornerModel.from_blocks(cell1, cell2, copies, noise, comparator, environment["temp"])
+    corner = model.CornerModel.from_blocks(cell1, cell2, copies, noise, comparator,
+                                           model.bus_errors(cell1, cell2, copies))
 
     # agreement with the transistors on resonator 1's notch
     notch_transistor, radius_transistor = transistor_ringing(environment, folder / "ringing")
-    notch_model, radius_model = corner.resonator1_pole(corner.trim_mid, corner.balance_mid)
+    notch_model, radius_model = corner.resonator1.pole(model.TRIM_MID)
 
     # calibration with the logic
     circuit = corner.calibration_circuit()
     outcome, = calibration.run_logic([circuit], folder / "logic")
+    if outcome["cycles"] is None:
+        raise model.ModelError("calibration never raised done")
     best_trim, best_balance = corner.best_codes(outcome["trim"])
     code_error = max(abs(outcome["trim"] - best_trim), abs(outcome["balance"] - best_balance))
 
     # long records at the calibrated codes
     resonator1, resonator2 = corner.resonators(outcome["trim"], outcome["balance"])
-    offset = corner.residual_offset(outcome["offset"])
+    offset = corner.residual_offset(circuit.comparator_input_ua(outcome["offset"]))
     snr, snr_amplitude, peaks = snr_sweep(resonator1, resonator2, corner.input_noise_rms, offset)
     im3_db = im3(resonator1, resonator2, corner.input_noise_rms, offset)
 
@@ -115,6 +121,10 @@ def main():
         ("peak_resonator2_fs", peaks["resonator2"], 3),
         ("input_noise_na", 1e3 * corner.input_noise_rms * model.FULL_SCALE_UA, 2),
     ] + [(name, value, 6) for name, value in corner.report()]
+    parameters = dict(corner.to_json(), cal_trim=outcome["trim"], cal_balance=outcome["balance"],
+                      snr_peak_dbfs=snr_amplitude, input_noise_fs=corner.input_noise_rms, comparator_offset_fs=offset,
+                      resonator1_loop=vars(resonator1), resonator2_loop=vars(resonator2))
+    (folder / "model.json").write_text(json.dumps(parameters, indent=1))
     for name, value, digits in figures:
         if not math.isfinite(value):
             raise model.ModelError(f"{name} is not finite")
