@@ -33,12 +33,12 @@ that covers each. A run marked planned comes with the part named beside it.
      - The noise budget was about 11 dB short.
      - serious
      - Resonator 1 cells at J = 200 uA, 1.2 pF of memory capacitance a side, 2/3 scaling.
-     - planned: snr row (model)
+     - snr row (model, cell noise from .noise at each corner)
    * - 4
      - The power budget left out regulation and fold currents.
      - serious
      - Recounted per cell, with no fold current.
-     - power row (modulator bench); planned: per-block currents
+     - power row with the modulator bench's per-block currents
    * - 5
      - The summing node loses the source's load while muted, so the calibrated notch is not the
        one in use.
@@ -74,7 +74,7 @@ that covers each. A run marked planned comes with the part named beside it.
      - The STF of the mapped loop is z^-4.
      - minor
      - Taken into the model's alignment.
-     - planned: the model's STF check
+     - the model's test of its loop's signal transfer (four samples of delay, unit gain)
    * - 11
      - Four half-period cells leave the DAC no slot.
      - minor
@@ -106,8 +106,10 @@ that covers each. A run marked planned comes with the part named beside it.
      - The noise budget counts only the memory cells of resonator 1, not the feedback and
        feedforward copies that conduct into a sampling cell.
      - serious
-     - The model must count every device that conducts into a sampling cell.
-     - planned: snr row (model)
+     - The model counts every device that conducts into a sampling cell: its .noise bench takes
+       the feedback copy, the input stage, DAC 1 and the holding cell into a1, and the feedforward
+       copy and the holding cell into a2.
+     - snr row (model)
    * - A2
      - A comparator offset within its limit hides resonator 2's ringing from the balance search.
      - serious
@@ -285,9 +287,111 @@ that covers each. A run marked planned comes with the part named beside it.
      - serious
      - gm2 against gm1 is written beside the bias source. The headroom at the slow corners is
        still short.
-     - settling bench at both slow corners; planned: snr row
+     - settling bench at both slow corners; snr row (model, gm1 and gm2 of the cells as built)
    * - C6
      - Resonator 2's first integrator reaches 4.9 to 6.6 full scales at -1 dBFS.
      - minor
      - Not changed yet.
      - modulator bench prints each cell's peak; planned: the model at -1 dBFS
+
+.. list-table:: Review of the converting circuit
+   :header-rows: 1
+   :widths: 4 38 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - D1
+     - The telescopic cell cannot fit 1.08 V: 14.1 % static error at ss_1p08V_85C and 9.6 % at
+       ss_1p08V_m20C, because the input node sits at the memory gate.
+     - serious
+     - Open. The input node is to be held at a fixed V_in by a grounded-gate amplifier.
+     - static_error and settling rows at all four corners
+   * - D2
+     - The input stage delivers 0.542 of the source current to bus 1, not 2/3.
+     - serious
+     - Open. Both shares are to end at V_in.
+     - planned: input block bench; function rows
+   * - D3
+     - About 1 dB of the 3.64 dB gain error at typical is not explained, and the bits are read
+       2.2 ns after the latch edge.
+     - serious
+     - Open.
+     - function rows at every corner
+   * - D4
+     - The logic bench printed its failures and exited 0, so it could not fail CI.
+     - serious
+     - The logic bench is a sign-off command bench. logic.failures counts the failed cases outside
+       the listed misses (tests/cases/logic_misses.txt), which print beside it, and a listed
+       miss that passes prints as such.
+     - logic_bench row; the logic fault demodulation_bit
+   * - D5
+     - Nothing tied notch_cal's signs and parities to the transistors, and the ringing bench gave
+       no figure in CI.
+     - serious
+     - The model bench calibrates notch_cal's RTL against the model that its block benches
+       build at each corner, and compares that model's notch with a transistor ringing of
+       resonator 1. The ringing bench's cost is still open.
+     - model_agreement, calibration_code rows; notch and notch_mismatch rows
+   * - D6
+     - The function rows warm-start at the mid codes.
+     - serious
+     - Open.
+     - function rows
+   * - D7
+     - The pending list and documents carried stale figures.
+     - minor
+     - Pending and documents are brought up from the last sign-off run at each landing.
+     - reading at each review
+   * - D8
+     - A test checked kick_neg, an output tied low; modulator_post.py kept a peaks path that no
+       deck fed; the resonator bench drove its controls from ideal sources.
+     - minor
+     - The kick_neg check and the peaks path are removed. The resonator bench drives every
+       control through a kit buffer (the notch moved from -0.55276 % to -0.55259 % at
+       tt_1p20V_27C).
+     - reading at each review; resonator bench
+   * - D9
+     - The converting circuit draws 7.63 mW at typical.
+     - serious
+     - Open.
+     - power row with per-block currents
+
+.. list-table:: Review of the regulated input node
+   :header-rows: 1
+   :widths: 4 38 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - E1
+     - The grounded-gate amplifier cannot follow the bottom of the gate swing unless V_in sits
+       near 0.4 V.
+     - serious
+     - Open, with the regulated input node.
+     - planned: settling bench margins at 0.5 J and 1.5 J at every corner
+   * - E2
+     - A 0.1 J amplifier cannot make the loop both stable and fast.
+     - serious
+     - Open, with the regulated input node.
+     - planned: regulation row with the bus as loaded; settling row
+   * - E3
+     - A holding cell whose amplifier stays biased loads the bus.
+     - serious
+     - Open, with the regulated input node.
+     - planned: static_error row with the bus stepped while the cell holds
+   * - E4
+     - The power line had no room for the amplifiers and the dump replicas.
+     - serious
+     - Open, with the regulated input node.
+     - power row with per-block currents
+   * - E5
+     - The amplifier's noise is stored with the cell's sample.
+     - minor
+     - Open, with the regulated input node. The model's noise already counts every device that
+       conducts into a sampling cell, from .noise.
+     - snr row (model, cell noise from .noise)

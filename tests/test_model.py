@@ -273,3 +273,16 @@ def test_corner_noise_grows_with_the_cells():
                                          dict(offset_ua=0.0, step_ua=0.13),
                                          model.bus_errors(dict(gm_us=1000.0), dict(gm_us=300.0), fake_copies()))
     assert loud.input_noise_rms == pytest.approx(2 * quiet.input_noise_rms)
+
+
+def test_signal_transfer_is_four_samples_of_delay():
+    count = 16384
+    frequency, _ = model.coherent(10.02e6, count)
+    k = np.arange(count)
+    u = 0.5 * np.cos(2 * np.pi * frequency / FS * k)
+    v, _ = model.run_loop(u, model.Resonator(), model.Resonator())
+    window = model.hann(count)
+    phasor = np.exp(-2j * np.pi * frequency / FS * k)
+    ratio = np.sum(window * v * phasor) / np.sum(window * u * phasor)
+    assert abs(ratio) == pytest.approx(1.0, abs=0.01)
+    assert np.angle(ratio) == pytest.approx(np.angle(np.exp(-2j * np.pi * frequency / FS * 4)), abs=0.01)
