@@ -236,15 +236,22 @@ def copy_bus(header, netlist, folder, runner=run_ngspice):
     return figures
 
 
-# a gain is the copy's differential sink current over the copied cell's differential input current, and
-# go is the copy's output conductance a side at zero input
+# a gain is the copy's differential sink current over the differential drain current of the memory
+# transistors that it copies, and go is the copy's output conductance a side at zero input; the held
+# fraction is the part of a cell's differential input that reaches its memory transistors
 def copy_gains(header, netlist, folder, runner=run_ngspice):
     bus = copy_bus(header, netlist, folder, runner)
     copies = list(FEEDBACK) + list(PLAIN)
     names = [f"{copy}_gain" for copy in copies] + [f"go_{copy}_us" for copy in copies]
+    names += ["k4_held_fraction", "k1_held_fraction"]
     figures, _ = run_deck("copy_gains.sp", Path(folder) / "copy_gains", header, netlist, names,
                           {"bus4": f"{bus['bus_k4_v']:.6f}", "bus1": f"{bus['bus_k1_v']:.6f}"}, runner)
     result = {"bus_k4_v": bus["bus_k4_v"], "bus_k1_v": bus["bus_k1_v"]}
+    for k in ("k4", "k1"):
+        held = figures[f"{k}_held_fraction"]
+        if not 0.5 < held < 1.05:
+            raise BenchError(f"the {k} cell's memory transistors carry {held:.4f} of its input")
+        result[f"{k}_held_fraction"] = held
     for copy in copies:
         gain, nominal = figures[f"{copy}_gain"], nominal_ratio(copy)
         if abs(gain / nominal - 1) > 0.1:

@@ -183,13 +183,14 @@ def test_nominal_ratios():
     assert blocks.nominal_ratio("out1") == 0.125
 
 
-def copies_runner(gains):
+def copies_runner(gains, held=0.997):
     def runner(deck, folder):
         if deck.name == "copy_bus.sp":
             return 0, "bus_k4_v = 0.628\nbus_k1_v = 0.6282\nbus_drift_mv = 0.1\n" + INVENTORY, ""
         copies = list(blocks.FEEDBACK) + list(blocks.PLAIN)
         text = "".join(f"{copy}_gain = {gains.get(copy, blocks.nominal_ratio(copy))}\n" for copy in copies)
         text += "".join(f"go_{copy}_us = 0.5\n" for copy in copies)
+        text += f"k4_held_fraction = {held}\nk1_held_fraction = 0.998\n"
         assert "bus4=0.628000" in deck.read_text()
         return 0, text + INVENTORY, ""
     return runner
@@ -201,7 +202,13 @@ def test_copy_gains_against_nominal(tmp_path, header, netlist):
     assert result["ff1_nominal"] == -1.5
     assert result["bus_k4_v"] == 0.628
     assert result["out2_go_us"] == 0.5
+    assert result["k4_held_fraction"] == 0.997
     assert set(result["cost"]) == {"copy_bus", "copy_gains"}
+
+
+def test_cell_that_loses_its_input_fails(tmp_path, header, netlist):
+    with pytest.raises(BenchError, match="k4 cell's memory transistors carry 0.4985"):
+        blocks.copy_gains(header, netlist, tmp_path, runner=copies_runner({}, held=0.4985))
 
 
 def test_uncrossed_feedforward_copy_fails(tmp_path, header, netlist):

@@ -92,21 +92,31 @@ vn_out1 out1_n 0 dc {bus1} ac 0.5 180
 vp_out2 out2_p 0 dc {bus1} ac 0.5
 vn_out2 out2_n 0 dc {bus1} ac 0.5 180
 
+* memory transistors' drain currents, which the copies mirror
+.save all @n.x4.xm1p.nsg13_lv_nmos[ids] @n.x4.xm1n.nsg13_lv_nmos[ids] @n.x1.xm1p.nsg13_lv_nmos[ids] @n.x1.xm1n.nsg13_lv_nmos[ids]
+
 .control
 set num_threads=1
 
-* differential inputs of minus and plus a quarter of j
-let level4 = 50u
-let level1 = 12.5u
+* differential inputs of minus and plus a quarter of j, a step of half of j
+* each gain is taken against the memory transistors' own differential current, because at the slow
+* corners the bias source's conductance keeps several percent of the input out of them
 dc iin4 -25u 25u 50u
+let held4 = @n.x4.xm1p.nsg13_lv_nmos[ids] - @n.x4.xm1n.nsg13_lv_nmos[ids]
+let held1 = @n.x1.xm1p.nsg13_lv_nmos[ids] - @n.x1.xm1n.nsg13_lv_nmos[ids]
+let memory4 = held4[1] - held4[0]
+let memory1 = held1[1] - held1[0]
+let k4_held_fraction = memory4/100u
+let k1_held_fraction = memory1/25u
+print k4_held_fraction k1_held_fraction
 foreach copy fb1_mid fb1_trim0 fb1_trim31 fb1_half fb1_balance0 fb1_balance15 fb1_balance_half ff1 out1
   let sink = i(vn_$copy) - i(vp_$copy)
-  let {$copy}_gain = (sink[1] - sink[0])/(2*level4)
+  let {$copy}_gain = (sink[1] - sink[0])/memory4
   print {$copy}_gain
 end
 foreach copy fb2_mid fb2_trim0 fb2_trim31 fb2_half ff2 out2
   let sink = i(vn_$copy) - i(vp_$copy)
-  let {$copy}_gain = (sink[1] - sink[0])/(2*level1)
+  let {$copy}_gain = (sink[1] - sink[0])/memory1
   print {$copy}_gain
 end
 
