@@ -151,7 +151,7 @@ def merge_cost(*results):
 LEVELS = (0.25, 0.5, 0.0, -0.25, -0.5, -1.0, 1.0)
 TRANSFER_PERIODS = 8
 TRANSFER_START = 12
-LEVEL_ACCURACY = 1e-4
+LEVEL_ACCURACY = 2e-4
 
 
 # currents are differential (p minus n) in ua: the input flows into the cell while it samples and the

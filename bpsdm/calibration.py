@@ -61,9 +61,14 @@ class Circuit:
                 raise ValueError(f"circuit {item.name} is {value!r}, not a finite number")
         if not 0.0 < self.radius <= 1.0:
             raise ValueError(f"pole radius {self.radius} lies outside (0, 1]")
-        for name in ("trim_step", "balance_step", "kick1_ua", "kick2_ua", "offset_step_ua"):
+        for name in ("kick1_ua", "kick2_ua", "offset_step_ua"):
             if getattr(self, name) <= 0.0:
                 raise ValueError(f"circuit {name} must be positive, not {getattr(self, name)}")
+
+        # a leg steered to the wrong side turns its step negative, which the search must meet as it is
+        for name in ("trim_step", "balance_step"):
+            if getattr(self, name) == 0.0:
+                raise ValueError(f"circuit {name} must not be zero")
         if self.noise_ua < 0.0:
             raise ValueError(f"comparator noise {self.noise_ua} uA is negative")
         if self.offset_trim_sign not in (1, -1):

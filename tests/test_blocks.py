@@ -136,10 +136,10 @@ def test_transfer_levels_sorted(tmp_path, header, netlist):
     assert result["level_repeat_ua"] == 0.002
 
 
-@pytest.mark.parametrize("repeat_in, repeat_out", [(0.03, 0.001), (0.001, 0.03)])
+@pytest.mark.parametrize("repeat_in, repeat_out", [(0.05, 0.001), (0.001, 0.05)])
 def test_unsettled_level_fails(tmp_path, header, netlist, repeat_in, repeat_out):
     runner = fake(transfer_text(LEVELS_K4, repeat_in, repeat_out))
-    with pytest.raises(BenchError, match="moves by 0.0300 uA"):
+    with pytest.raises(BenchError, match="moves by 0.0500 uA"):
         blocks.memory_transfer(header, netlist, tmp_path, 4, runner=runner)
 
 

@@ -96,7 +96,7 @@ def test_offset_search_ends_within_a_step(offset, code):
 
 
 @pytest.mark.parametrize("fields", [
-    dict(radius=1.2), dict(radius=0.0), dict(trim_step=-0.001), dict(balance_step=0.0), dict(noise_ua=-0.1),
+    dict(radius=1.2), dict(radius=0.0), dict(trim_step=0.0), dict(balance_step=0.0), dict(noise_ua=-0.1),
     dict(offset_trim_sign=2), dict(comparator_delay=-1), dict(notch1=float("nan")), dict(comparator_inverted=1),
     dict(seed=1.5), dict(notch2="0.01"),
 ])
