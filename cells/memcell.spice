@@ -3,7 +3,7 @@
 * memory pair
 xm1p xp gp vss vss sg13_lv_nmos w={1.5u*k} l=0.5u ng={10*k} $ strong inversion keeps the gate above the switches' dead band at ss cold
 xm1n xn gn vss vss sg13_lv_nmos w={1.5u*k} l=0.5u ng={10*k} $ 0.15 um fingers, the unit of every copy
-xcgp gp vss cap_cmim w=7u l={6.2u*k}                          $ 0.3 pf per unit sets the kt/c floor
+xcgp gp vss cap_cmim w=7u l={6.2u*k}                          $ 66 ff a unit sets the kt/c floor, a quarter of its budget
 xcgn gn vss cap_cmim w=7u l={6.2u*k}
 
 * regulated cascode
