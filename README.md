@@ -31,11 +31,18 @@ kit's buffer cells, and checked on its own by a cocotb bench (`make logic`).
 A decision clears, kicks, waits and reads the comparator on five samples at which an exact fs/4
 ringing is zero, demodulates the signs by (-1)^k and keeps the bit when the sum says the notch is
 low. The cold start ends 254 cycles after reset release. A warm start loads stored codes and
-ends on the third edge. The cocotb bench sweeps the untrimmed notches over every code and tie in
-both directions, with comparator offsets of 1 uA in both signs and 0.5 uA of release offset in
-each resonator, and lists 13 misses of 241 cases, every one a case with release offset: resonator
-1's release offset biases the balance decision by 0.11 % of notch, which no kick within resonator
-2's range cures, and the release offsets add to the comparator's trimmed offset.
+ends on the third edge.
+
+The logic bench (`make logic`, and the sign-off bench `logic`) runs notch_cal in Icarus under
+cocotb around the calibration model in `bpsdm/calibration.py`. It sweeps the untrimmed notches over
+every code and tie in both directions, with comparator offsets of 1 uA in both signs and 0.5 uA of
+release offset in each resonator, and counts as failures the cases that miss outside the listed
+misses of `tests/cases/logic_misses.txt`. The 13 listed misses of 241 cases are every case with
+release offset: resonator 1's release offset biases the balance decision by 0.11 % of notch,
+which no kick within resonator 2's range cures, and the release offsets add to the comparator's
+trimmed offset. The same bench runs the reset test, which asserts and releases reset in every
+state, on the warm-start path and from 32 draws of random register contents, and counts every
+unknown output bit.
 
 ## Results
 
@@ -55,8 +62,25 @@ Each comes from the sign-off run of `.ci/run` on a fresh clone of commit 81f4d62
 | simulation_cost (own) | at most 400000 | 909529 device evaluations a period (656 Newton iterations, 1387 devices) | modulator bench | schematic |
 | notch, pole_radius, notch_mismatch | at most 0.3 %, at least 0.99 | no figure: the ringing runs reached their 30-minute limit at tt_1p20V_27C, ss_1p08V_85C and the five samples, and stopped on a time step at ss_1p08V_m20C (0.47 us) and ff_1p32V_m20C (0.22 us) | ringing bench | schematic |
 
-At the mid codes the resonator bench puts resonator 2 at -0.80 % of fs/4 with a pole radius of
-0.974 and resonator 1 at -1.61 % with 0.973 (tt_1p20V_27C, by hand, the same at trtol=7 and 20).
+The model, logic and flow rows come from runs of `signoff sim` by hand on this commit's
+circuit, the model bench at tt_1p20V_27C and ss_1p08V_85C and the logic and flow benches once.
+
+| Row | Limit | Figure | Run | Source |
+|---|---|---|---|---|
+| model_agreement | at most 0.1 % | 0.484 % at tt_1p20V_27C (model -1.037 %, transistors -0.553 % of fs/4); no figure at ss_1p08V_85C, where the model's resonator has real poles | model bench | model and schematic |
+| calibration_cycles | at most 400 | 254 at tt_1p20V_27C | model bench | model with the logic |
+| calibration_code | at most 1 LSB | 1 at tt_1p20V_27C (trim 20 against 20, balance 8 against 9) | model bench | model with the logic |
+| snr | at least 60 dB | 46.8 dB at tt_1p20V_27C, peak at -1 dBFS; thermal noise estimated from .noise | model bench | model |
+| im3 | at most -55 dBc | -51.7 dBc at tt_1p20V_27C | model bench | model |
+| logic_bench | 0 | 0 failures outside the 13 listed misses | logic bench | RTL |
+| logic_reset | 0 | 0 unknown outputs over 42 resets | logic bench | RTL |
+| flow_drc, flow_antenna | 0 | 0 and 0 | flow bench | routed notch_cal |
+| setup_slow, hold_slow | at least 0 ns | 17.01 ns and 0.341 ns | flow bench | routed notch_cal, slow Liberty, 5 % derate |
+| setup_fast, hold_fast | at least 0 ns | 18.64 ns and 0.111 ns | flow bench | routed notch_cal, fast Liberty, 5 % derate |
+
+At the mid codes the resonator bench puts resonator 1 at -0.553 % of fs/4 with a pole radius of
+0.9735, and at -4.32, -2.37, +1.59 and +3.57 % at trim codes 0, 8, 24 and 31 (tt_1p20V_27C, by
+hand), 0.25 % a code. Resonator 2 rang at -0.80 % with 0.974 in an earlier hand run.
 
 The loop now converts. Two faults had kept it from doing so in every earlier run: the
 common-mode amplifiers wound up in hold and rang the resonators in common mode, and the
@@ -81,9 +105,27 @@ samples, about 4.4 us of the whole circuit):
 
     make modulator
 
+Build the behavioural model from its block benches at the typical corner and print its figures
+(about 20 minutes):
+
+    make model
+
+Run the logic bench and reset test, or the OpenROAD flow on notch_cal (about 6 minutes):
+
+    make logic
+    make flow
+
+Ring resonator 1 at several trim codes and draw the datasheet's plots into `doc/plots`:
+
+    make plots
+
 Run the tests (build, measurement tests, the whole sign-off run, the pending list):
 
     make test
+
+The project needs `signoff`, ngspice, Icarus Verilog, Yosys, OpenROAD with its flow in
+`$FLOW_HOME`, the IHP SG13G2 kit in `$PDK_ROOT`, and Python with numpy, scipy, pytest and cocotb
+(matplotlib for the plots). `.ci/run` installs the Python packages and make.
 
 ## Simulation cost
 
@@ -110,6 +152,11 @@ and the comparator's trim add 183 devices, and the loop now converts, so every s
 ringing bench (8.25 us, a cold start of 254 cycles and two rings of 24 samples) does not finish
 within its 30-minute limit beside the other runs. The sign-off run of the committed circuit took
 61 minutes on 8 cores.
+
+The model bench adds about 20 minutes a corner on one core, run at the four corners and again at
+the four under its circuit fault. Its two memory-cell transfer decks take 13 of those minutes,
+about 30 million device evaluations each (94000 Newton iterations over 316 devices), the
+comparator deck 13 million, and the transistor ringing of resonator 1 about 5 minutes.
 
 ## Memory cell
 
@@ -138,13 +185,39 @@ within the sampling phase. The mean gate voltage reads low as the differential s
 current-domain sense that avoids this was tried and left a common-mode limit cycle across the
 cells (Design failures, "Common mode sensed as a current").
 
-The bias source's gm2 is about 1.1 times the memory transistor's gm1 at J, from operating points
-at every corner, so its noise is not the small share that the first budget assumed.
+The bias source's gm2 is 1.41 times the memory transistor's gm1 at J at tt_1p20V_27C and 1.52 times
+at ss_1p08V_85C (model block bench), so its noise is not the small share that the first budget
+assumed.
 
-## Noise estimate
+## Behavioural model
 
-From the operating-point gm of a resonator 1 cell (gm1 = 1.07 mS, gm2 = 1.13 mS at J,
-tau = 1.1 ns with 1.2 pF), each cell holds (8/3)kT(gm1+gm2)/(4 tau) a side, 74 nA rms, white
-over fs/2. Weighting resonator 1's cells and the copies that conduct into them as 14.5 cells
-gives about 40 nA rms in 200 kHz, and a peak SNR near 54 dB at -3 dBFS (signal 20 uA rms). This is an estimate from
-operating points, not from a .noise run, and it is below the 60 dB row. The model takes it over.
+`bpsdm/model.py` follows the error analysis of J. M. de la Rosa et al., "Analysis of Error
+Mechanisms in Switched-Current Sigma-Delta Modulators". Its functions take the five errors eps_g,
+eps_q, eps_s, eps_F and eps_FB (and the copies' conductance terms eps_gF and eps_gFB) with the
+oversampling ratio, as the paper's expressions do: the resonator coefficients of equation (40),
+the poles of equation (39) and the notch shift of equation (44), the noise transfer function of
+equation (41), the in-band noise of equation (42), IM3 from equations (63) and (69), and the
+stored thermal noise of a cell. The loop runs in time as the plan's difference equations with
+each resonator as equation (39) and resonator 1's static cubic error as equation (61).
+
+The model bench (`benches/model/run.py`, sign-off bench `model`) builds the model at each corner
+from block benches alone (`bpsdm/blocks.py`, decks in `benches/model`):
+
+| Block bench | Figures | Model parameter |
+|---|---|---|
+| memory cell, k = 4 and k = 1 | static transfer at seven held levels, settling after one phase, input conductance in sampling, output conductance in hold, gate capacitance | eps_g = 2 go/gm, eps_q from the linear fit less eps_g, eps_s, the cubic term |
+| copies | gains of the feedback copies at the mid codes, codes 0 and 31, both half-step legs and balance 0 and 15, of the feedforward and output copies, and each copy's output conductance | eps_F and eps_FB against the loop coefficients 3/2, 4/3 (resonator 1) and 1, 2 (resonator 2), the trim and balance steps, eps_gF and eps_gFB |
+| .noise of a sampling cell | stored noise of a1 and a2 with every device that conducts into them | input-referred thermal noise |
+| comparator | offset at the mid code and the step of its trim | comparator offset |
+
+It then rings resonator 1 on transistors with the resonator bench's own deck, calibrates notch_cal's
+RTL in Icarus against the model, and runs 65536-sample records at the calibrated codes: a tone
+at 10.02 MHz swept from -20 to -1 dBFS for the peak SNR, and two -10 dBFS tones at 9.97 and
+10.01 MHz for IM3. The noise is an estimate from .noise, because ngspice has no periodic noise
+analysis. Seeds are fixed and no result is kept between runs.
+
+At tt_1p20V_27C the model is 0.48 % of fs/4 below the transistor ringing (Design failures, "Model
+notch against the transistor ringing"), and its SNR of 46.8 dB is set by thermal noise: the
+memory capacitor is 0.35 pF a side against the 1.2 pF of the budget (Design failures, "Memory
+capacitor a quarter of its budget"). At ss_1p08V_85C the cell's conductance error of 23 % leaves
+the model's resonator without complex poles, so the bench stops there.
