@@ -15,8 +15,9 @@ Status
 ------
 
 This is a schematic design. No layout is drawn, so every transistor figure below comes from the
-schematic netlists with estimated wire loads and junction areas. Rows that are not met are listed
-under Open items with their best figures; they are not hidden in the tables.
+schematic netlists with estimated wire loads and junction areas. Several rows of the
+specification are not met. They are given with their figures in the tables and listed under Open
+items.
 
 Design
 ------
@@ -185,19 +186,247 @@ resonators for two cycles and raises done on the third clock edge, with no searc
 Electrical characteristics
 --------------------------
 
-RESULTS_TABLE
+Transistor figures are from the schematic netlists with estimated wire loads. The run column
+names where each figure comes from: CI is the sign-off run of `.ci/run` on a fresh clone of
+commit 81f4d62, whose circuit differs from this one only in the split of the feedforward and
+output copies into cells of their own (the resonator bench gives the same notch and radius to
+five digits); hand runs are single `signoff sim` runs on this circuit.
+
+.. list-table:: Conditions
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Parameter
+     - Value
+     - Note
+   * - analog and digital supply
+     - 1.08 to 1.32 V, 1.2 V nominal
+     - corners of the specification
+   * - temperature
+     - -20 to 85 C
+     -
+   * - clock
+     - 40 MHz
+     -
+   * - channel
+     - 200 kHz centred on 10 MHz
+     - oversampling ratio 100
+   * - full scale (0 dBFS)
+     - 40 uA differential peak
+     - the DAC 1 step
+   * - reference current
+     - 10 uA
+     -
+
+.. list-table:: Characteristics
+   :header-rows: 1
+   :widths: 28 24 14 12 10 12
+
+   * - Parameter
+     - Condition
+     - Figure
+     - Limit
+     - Source
+     - Run
+   * - power, both supplies
+     - tt_1p20V_27C, converting
+     - 7.63 mW
+     - 7 mW max
+     - schematic
+     - CI
+   * - in-band gain error
+     - -6 dBFS at 10.02 MHz, tt_1p20V_27C
+     - 3.64 dB
+     - 0.5 dB max
+     - schematic
+     - CI
+   * - peak SNR in 200 kHz
+     - tt_1p20V_27C, peak at -1 dBFS
+     - 46.8 dB
+     - 60 dB min
+     - model
+     - hand
+   * - IM3
+     - two -10 dBFS tones at 9.97 and 10.01 MHz, tt_1p20V_27C
+     - -51.7 dBc
+     - -55 dBc max
+     - model
+     - hand
+   * - notch after calibration
+     - every corner and five mismatch samples
+     - no figure
+     - 0.3 % max
+     - schematic
+     - CI
+   * - resonator 1 notch at the mid codes
+     - tt_1p20V_27C
+     - -0.553 % of fs/4
+     -
+     - schematic
+     - hand
+   * - resonator 1 trim range and step
+     - tt_1p20V_27C, codes 0 to 31
+     - -4.32 to +3.57 %, 0.25 % a code
+     -
+     - schematic
+     - hand
+   * - resonator 1 pole radius
+     - tt_1p20V_27C, mid codes
+     - 0.9735
+     - 0.99 min
+     - schematic
+     - hand
+   * - memory-cell settling error
+     - full-scale step, four corners
+     - 0.010 to 0.027 %
+     - 0.3 % max
+     - schematic
+     - CI
+   * - memory-cell static error
+     - tt, ss cold, ss hot, ff
+     - 0.022, 9.65, 14.06, 0.87 %
+     - 0.3 % max
+     - schematic
+     - CI
+   * - regulation phase margin
+     - four corners
+     - 70.5 deg min
+     - 60 deg min
+     - schematic
+     - CI
+   * - common-mode loop phase margin
+     - four corners
+     - 67.3 deg min
+     - 60 deg min
+     - schematic
+     - CI
+   * - calibration time, cold start
+     - from reset release to done
+     - 254 cycles
+     - 400 cycles max
+     - model with the logic
+     - hand
+   * - calibration time, warm start
+     - from reset release to done
+     - 3 cycles
+     - 4 cycles
+     - RTL
+     - logic bench
+   * - calibrated codes against the best
+     - tt_1p20V_27C
+     - 1 LSB
+     - 1 LSB max
+     - model with the logic
+     - hand
+   * - comparator offset, untrimmed
+     - tt_1p20V_27C, mid code
+     - -0.077 uA
+     -
+     - schematic
+     - hand
+   * - comparator offset trim step
+     - tt_1p20V_27C
+     - 0.131 uA a code
+     -
+     - schematic
+     - hand
+   * - notch_cal setup and hold slack
+     - slow Liberty with a 5 % derate, 40 MHz
+     - 17.01 ns, 0.341 ns
+     - 0 ns min
+     - routed
+     - hand
+   * - notch_cal setup and hold slack
+     - fast Liberty with a 5 % derate, 40 MHz
+     - 18.64 ns, 0.111 ns
+     - 0 ns min
+     - routed
+     - hand
+   * - notch_cal routing
+     - stock OpenROAD flow
+     - 0 DRC, 0 antenna violations, 457 cells placed
+     - 0
+     - routed
+     - hand
+
 
 Model
 -----
 
-MODEL_TEXT
+The model follows the paper's Sections III to VI. Each resonator is equation (39) with the
+coefficients of equation (40), built from the errors that the block benches measure at the
+corner:
+
+.. list-table:: Model parameters at tt_1p20V_27C (hand run of the model bench)
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Error
+     - Resonator 1
+     - Resonator 2
+     - From
+   * - eps_g
+     - 0.53 %
+     - 0.50 %
+     - 2 go/gm of the memory cell
+   * - eps_q
+     - -1.53 %
+     - -0.33 %
+     - linear static error less eps_g
+   * - eps_s
+     - 0.009 %
+     - 0.012 %
+     - settling after one phase
+   * - eps_F
+     - 1.36 %
+     - 1.35 %
+     - feedforward copy against 3/2 and 1
+   * - eps_FB at the mid codes
+     - -1.81 %
+     - -1.80 %
+     - feedback copy against 4/3 and 2
+   * - eps_gF, eps_gFB
+     - 2.71 %, 1.43 %
+     - 1.61 %, 1.85 %
+     - copies' output conductance against the cell's input conductance
+
+The input-referred thermal noise is 978 nA rms a sample at tt_1p20V_27C, an estimate from .noise
+of resonator 1's sampling cells with every device that conducts into them, referred to the input
+through the first integrator's weight of 2/3 and, for the second integrator, through |1-z^-1|^2 = 2
+and the feedforward copy. The model and the transistor ringing disagree on resonator 1's notch by
+0.48 % of fs/4 at tt_1p20V_27C, so the model's notch is not yet a stand-in for the transistors.
+
 
 Plots
 -----
 
-PLOTS_TEXT
+The plots are drawn by `doc/plots.py` (`make plots`) from a model bench run and a trim sweep of
+the resonator bench at tt_1p20V_27C.
+
+.. figure:: plots/notch_trim.png
+
+   Resonator 1's notch against the trim code: transistor ringing (resonator bench, hand runs) and
+   the model.
+
+.. figure:: plots/ringing.png
+
+   Resonator 1 rung on transistors at trim code 20, the code that notch_cal reaches against the
+   model at tt_1p20V_27C: the memory-gate difference at each sample after the kick.
+
+.. figure:: plots/spectrum.png
+
+   Model output spectrum at the calibrated codes, -1 dBFS at 10.02 MHz, tt_1p20V_27C, with the
+   thermal noise of the cells; the shaded band is the channel.
+
+No layout is drawn, so there is no layout plot.
+
 
 Open items
 ----------
 
-OPEN_TEXT
+Every unmet row and unbuilt part stands in `signoff/pending` with its attempts and best figure.
+The main ones are the memory cell's headroom at 1.08 V (static error of 9.65 % and 14.06 % at the
+slow corners), the power of 7.63 mW, the gain error of 3.64 dB, the SNR of 46.8 dB from a memory
+capacitor a quarter of its budget, the model's disagreement with the transistors, the ringing
+bench's cost, which leaves the notch rows without a figure, and the drawn resonator.
+
