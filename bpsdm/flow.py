@@ -1,9 +1,3 @@
-"""Figures of the stock OpenROAD flow on notch_cal, read from its reports (flow/run.py).
-
-Every reader raises RecordError when its report lacks the section that holds the figure, so that a
-figure that cannot be read stops the bench instead of passing as zero.
-"""
-
 import math
 import re
 

@@ -1,10 +1,3 @@
-"""The stock OpenROAD flow (ORFS in $FLOW_HOME) on notch_cal, then one OpenSTA session for each Liberty corner.
-
-Run from anywhere: python3 flow/run.py [--reuse]. Everything lands in build/flow/ of the project. Prints, one a line:
-drc_violations, antenna_violations, setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns,
-hold_slack_fast_ns, and the cell count; exits non-zero when the flow fails or a figure can't be read.
-"""
-
 import os
 import shutil
 import subprocess
