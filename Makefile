@@ -44,7 +44,7 @@ corners: all
 
 # resonator 1 rung at several trim codes on transistors (build/signoff/trim)
 trim-sweep: all
-	signoff sim $(CONFIG) resonator --corner $(TYPICAL) --at trim_code=0,8,16,18,20,24,31 -j 7 --out build/signoff/trim
+	signoff sim $(CONFIG) resonator --corner $(TYPICAL) --at trim_code=0,8,16,18,19,20,24,31 -j 8 --out build/signoff/trim
 
 # the datasheet's plots, from the two runs above
 plots: model trim-sweep

@@ -241,17 +241,17 @@ five digits); hand runs are single `signoff sim` runs on this circuit.
      - schematic
      - CI
    * - peak SNR in 200 kHz
-     - tt_1p20V_27C, peak at -1 dBFS
-     - 46.8 dB
+     - tt_1p20V_27C and ff_1p32V_m20C, peak at -1 dBFS
+     - 46.65 dB, 45.98 dB
      - 60 dB min
      - model
-     - hand
+     - CI
    * - IM3
-     - two -10 dBFS tones at 9.97 and 10.01 MHz, tt_1p20V_27C
-     - -51.7 dBc
+     - two -10 dBFS tones at 9.97 and 10.01 MHz, tt_1p20V_27C and ff_1p32V_m20C
+     - -52.13 dBc, -56.48 dBc
      - -55 dBc max
      - model
-     - hand
+     - CI
    * - notch after calibration
      - every corner and five mismatch samples
      - no figure
@@ -301,11 +301,11 @@ five digits); hand runs are single `signoff sim` runs on this circuit.
      - schematic
      - CI
    * - calibration time, cold start
-     - from reset release to done
+     - from reset release to done, tt_1p20V_27C and ff_1p32V_m20C
      - 254 cycles
      - 400 cycles max
      - model with the logic
-     - hand
+     - CI
    * - calibration time, warm start
      - from reset release to done
      - 3 cycles
@@ -313,11 +313,11 @@ five digits); hand runs are single `signoff sim` runs on this circuit.
      - RTL
      - logic bench
    * - calibrated codes against the best
-     - tt_1p20V_27C
-     - 1 LSB
+     - tt_1p20V_27C and ff_1p32V_m20C
+     - 0 LSB, 1 LSB
      - 1 LSB max
      - model with the logic
-     - hand
+     - CI
    * - comparator offset, untrimmed
      - tt_1p20V_27C, mid code
      - -0.077 uA
@@ -335,19 +335,19 @@ five digits); hand runs are single `signoff sim` runs on this circuit.
      - 17.01 ns, 0.341 ns
      - 0 ns min
      - routed
-     - hand
+     - CI
    * - notch_cal setup and hold slack
      - fast Liberty with a 5 % derate, 40 MHz
      - 18.64 ns, 0.111 ns
      - 0 ns min
      - routed
-     - hand
+     - CI
    * - notch_cal routing
      - stock OpenROAD flow
      - 0 DRC, 0 antenna violations, 457 cells placed
      - 0
      - routed
-     - hand
+     - CI
 
 
 Model
@@ -357,7 +357,7 @@ The model follows the paper's Sections III to VI. Each resonator is equation (39
 coefficients of equation (40), built from the errors that the block benches measure at the
 corner:
 
-.. list-table:: Model parameters at tt_1p20V_27C (hand run of the model bench)
+.. list-table:: Model parameters at tt_1p20V_27C (model bench in CI)
    :header-rows: 1
    :widths: 30 20 20 30
 
@@ -378,23 +378,26 @@ corner:
      - 0.012 %
      - settling after one phase
    * - eps_F
-     - 1.36 %
-     - 1.35 %
+     - 1.22 %
+     - 1.22 %
      - feedforward copy against 3/2 and 1
    * - eps_FB at the mid codes
-     - -1.81 %
-     - -1.80 %
+     - -1.95 %
+     - -1.94 %
      - feedback copy against 4/3 and 2
    * - eps_gF, eps_gFB
      - 2.71 %, 1.43 %
      - 1.61 %, 1.85 %
      - copies' output conductance against the cell's input conductance
 
-The input-referred thermal noise is 978 nA rms a sample at tt_1p20V_27C, an estimate from .noise
+The input-referred thermal noise is 978 nA rms a sample at tt_1p20V_27C (1204 nA at ff_1p32V_m20C), an estimate from .noise
 of resonator 1's sampling cells with every device that conducts into them, referred to the input
 through the first integrator's weight of 2/3 and, for the second integrator, through |1-z^-1|^2 = 2
 and the feedforward copy. The model and the transistor ringing disagree on resonator 1's notch by
-0.48 % of fs/4 at tt_1p20V_27C, so the model's notch is not yet a stand-in for the transistors.
+0.31 % of fs/4 at tt_1p20V_27C and 0.78 % at ff_1p32V_m20C, so the model's notch is not yet a
+stand-in for the transistors. At the slow corners the cells' errors are too large for the
+paper's first-order coefficients and the model's resonator has no complex poles, so the model
+bench gives no figure there.
 
 
 Plots
@@ -410,8 +413,9 @@ the resonator bench at tt_1p20V_27C.
 
 .. figure:: plots/ringing.png
 
-   Resonator 1 rung on transistors at trim code 20, the code that notch_cal reaches against the
-   model at tt_1p20V_27C: the memory-gate difference at each sample after the kick.
+   Resonator 1 rung on transistors at trim code 20, the code that notch_cal reached against the
+   model of a hand run at tt_1p20V_27C (the model bench in CI reached 19): the memory-gate
+   difference at each sample after the kick.
 
 .. figure:: plots/spectrum.png
 
@@ -426,7 +430,7 @@ Open items
 
 Every unmet row and unbuilt part stands in `signoff/pending` with its attempts and best figure.
 The main ones are the memory cell's headroom at 1.08 V (static error of 9.65 % and 14.06 % at the
-slow corners), the power of 7.63 mW, the gain error of 3.64 dB, the SNR of 46.8 dB from a memory
+slow corners), the power of 7.63 mW, the gain error of 3.64 dB, the SNR of 46.7 dB from a memory
 capacitor a quarter of its budget, the model's disagreement with the transistors, the ringing
 bench's cost, which leaves the notch rows without a figure, and the drawn resonator.
 

@@ -62,16 +62,16 @@ Each comes from the sign-off run of `.ci/run` on a fresh clone of commit 81f4d62
 | simulation_cost (own) | at most 400000 | 909529 device evaluations a period (656 Newton iterations, 1387 devices) | modulator bench | schematic |
 | notch, pole_radius, notch_mismatch | at most 0.3 %, at least 0.99 | no figure: the ringing runs reached their 30-minute limit at tt_1p20V_27C, ss_1p08V_85C and the five samples, and stopped on a time step at ss_1p08V_m20C (0.47 us) and ff_1p32V_m20C (0.22 us) | ringing bench | schematic |
 
-The model, logic and flow rows come from runs of `signoff sim` by hand on this commit's
-circuit, the model bench at tt_1p20V_27C and ss_1p08V_85C and the logic and flow benches once.
+The model, logic and flow rows come from the sign-off run of `.ci/run` on a fresh clone of
+commit a03ca04.
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
-| model_agreement | at most 0.1 % | 0.484 % at tt_1p20V_27C (model -1.037 %, transistors -0.553 % of fs/4); no figure at ss_1p08V_85C, where the model's resonator has real poles | model bench | model and schematic |
-| calibration_cycles | at most 400 | 254 at tt_1p20V_27C | model bench | model with the logic |
-| calibration_code | at most 1 LSB | 1 at tt_1p20V_27C (trim 20 against 20, balance 8 against 9) | model bench | model with the logic |
-| snr | at least 60 dB | 46.8 dB at tt_1p20V_27C, peak at -1 dBFS; thermal noise estimated from .noise | model bench | model |
-| im3 | at most -55 dBc | -51.7 dBc at tt_1p20V_27C | model bench | model |
+| model_agreement | at most 0.1 % | 0.315 % at tt_1p20V_27C (model -0.867 %, transistors -0.553 % of fs/4), 0.784 % at ff_1p32V_m20C; no figure at the slow corners, where the model's resonator has no complex poles | model bench | model and schematic |
+| calibration_cycles | at most 400 | 254 at tt_1p20V_27C and ff_1p32V_m20C | model bench | model with the logic |
+| calibration_code | at most 1 LSB | 0 at tt_1p20V_27C, 1 at ff_1p32V_m20C | model bench | model with the logic |
+| snr | at least 60 dB | 46.65 dB at tt_1p20V_27C and 45.98 dB at ff_1p32V_m20C, peak at -1 dBFS; thermal noise estimated from .noise | model bench | model |
+| im3 | at most -55 dBc | -52.13 dBc at tt_1p20V_27C, -56.48 dBc at ff_1p32V_m20C | model bench | model |
 | logic_bench | 0 | 0 failures outside the 13 listed misses | logic bench | RTL |
 | logic_reset | 0 | 0 unknown outputs over 42 resets | logic bench | RTL |
 | flow_drc, flow_antenna | 0 | 0 and 0 | flow bench | routed notch_cal |
@@ -216,8 +216,9 @@ at 10.02 MHz swept from -20 to -1 dBFS for the peak SNR, and two -10 dBFS tones 
 10.01 MHz for IM3. The noise is an estimate from .noise, because ngspice has no periodic noise
 analysis. Seeds are fixed and no result is kept between runs.
 
-At tt_1p20V_27C the model is 0.48 % of fs/4 below the transistor ringing (Design failures, "Model
-notch against the transistor ringing"), and its SNR of 46.8 dB is set by thermal noise: the
-memory capacitor is 0.35 pF a side against the 1.2 pF of the budget (Design failures, "Memory
-capacitor a quarter of its budget"). At ss_1p08V_85C the cell's conductance error of 23 % leaves
-the model's resonator without complex poles, so the bench stops there.
+At tt_1p20V_27C the model is 0.31 % of fs/4 below the transistor ringing, and at ff_1p32V_m20C
+0.78 % below it (Design failures, "Model notch against the transistor ringing"). Its SNR of
+46.7 dB is set by thermal noise: the memory capacitor is 0.35 pF a side against the 1.2 pF of
+the budget (Design failures, "Memory capacitor a quarter of its budget"). At the slow corners the
+cell's conductance error (23 % at ss_1p08V_85C) leaves the model's resonator without complex
+poles, so the bench stops there.
