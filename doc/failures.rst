@@ -548,8 +548,9 @@ Memory capacitor a quarter of its budget
 Model notch against the transistor ringing
 ------------------------------------------
 
-:Symptom: At tt_1p20V_27C the model puts resonator 1's notch at -1.037 % of fs/4 with a pole
-  radius of 0.9991, and the transistor ringing of the same resonator at -0.553 % with 0.9735.
+:Symptom: At tt_1p20V_27C the model puts resonator 1's notch at -0.867 % of fs/4 with a pole
+  radius of 0.9991, and the transistor ringing of the same resonator at -0.553 % with 0.9735. At
+  ff_1p32V_m20C the model is at -0.057 % and the transistors at +0.727 %.
 :Cause: Not found. The terms of equation (38), the copies' output conductance against the
   sampling cell's input conductance, lower the model's notch by 1.3 % (eps_gF 0.027, eps_gFB
   0.014). The cell's static transfer from its block bench has an error that changes sign across
@@ -558,13 +559,14 @@ Model notch against the transistor ringing
   resonator does not see in full, or the cell's transfer deck, whose dump node falls to 0.02 V at
   full scale, misstates the cell.
 :Fix: None yet.
-:Run: Model bench at tt_1p20V_27C (signoff sim, by hand).
+:Run: Model bench at tt_1p20V_27C (signoff sim, by hand, -1.037 % with the copy gains taken
+  against the cell's input) and at tt_1p20V_27C and ff_1p32V_m20C in the sign-off run of a03ca04.
 
 Model without complex poles at the slow corner
 ----------------------------------------------
 
-:Symptom: At ss_1p08V_85C the model bench stops with xi1 = -0.65, which leaves equation (39) with
-  real poles.
+:Symptom: At ss_1p08V_85C the model bench stops with xi1 = -0.48, which leaves equation (39) with
+  real poles, and at ss_1p08V_m20C with xi2 = 1.15, which leaves no pole pair.
 :Cause: The cell's output conductance in hold is 39.6 uS against an input conductance of
   343 uS, a conductance error of 23 %, and the copies' output conductance reaches 70 to 88 uS.
   This is the headroom fault of the telescopic cell at 1.08 V (static error 14 %). The paper's
@@ -572,7 +574,8 @@ Model without complex poles at the slow corner
   near fs/4 in the model.
 :Fix: The memory cell with a regulated input node. The bench stops with the reason rather than
   print a figure from coefficients outside their range.
-:Run: Model bench at ss_1p08V_85C (signoff sim, by hand).
+:Run: Model bench at ss_1p08V_85C (signoff sim, by hand) and at both slow corners in the
+  sign-off run of a03ca04.
 
 Circuit fault caught by a bench check instead of a row
 -------------------------------------------------------
