@@ -270,6 +270,12 @@ five digits); hand runs are single `signoff sim` runs on this circuit.
      -
      - schematic
      - hand
+   * - resonator 1 notch at the calibrated code
+     - tt_1p20V_27C, trim 19 from the model with the logic
+     - +0.249 % of fs/4
+     -
+     - schematic
+     - hand
    * - resonator 1 pole radius
      - tt_1p20V_27C, mid codes
      - 0.9735
@@ -403,8 +409,8 @@ bench gives no figure there.
 Plots
 -----
 
-The plots are drawn by `doc/plots.py` (`make plots`) from a model bench run and a trim sweep of
-the resonator bench at tt_1p20V_27C.
+The plots are drawn by `doc/plots.py` (`make plots`) from the model bench's run at
+tt_1p20V_27C in CI and a trim sweep of the resonator bench at tt_1p20V_27C by hand.
 
 .. figure:: plots/notch_trim.png
 
@@ -413,9 +419,9 @@ the resonator bench at tt_1p20V_27C.
 
 .. figure:: plots/ringing.png
 
-   Resonator 1 rung on transistors at trim code 20, the code that notch_cal reached against the
-   model of a hand run at tt_1p20V_27C (the model bench in CI reached 19): the memory-gate
-   difference at each sample after the kick.
+   Resonator 1 rung on transistors at trim code 19, the code that notch_cal reaches against the
+   model at tt_1p20V_27C (model bench in CI); the transistors ring there at +0.25 % of fs/4. The
+   memory-gate difference is shown at each sample after the kick.
 
 .. figure:: plots/spectrum.png
 
