@@ -47,8 +47,9 @@ unknown output bit.
 ## Results
 
 Figures come from the schematic netlists with the kit's device models (no layout is drawn yet).
-Each comes from the sign-off run of `.ci/run` on a fresh clone of commit 81f4d62 (61 minutes on
-8 cores), unless another run is named.
+Each comes from the sign-off run of `.ci/run` on a fresh clone of commit a03ca04, unless another
+run is named. Its circuit is that of 81f4d62 with the feedforward and output copies as cells of
+their own, and every transistor row printed the same figure as in the run of 81f4d62.
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
