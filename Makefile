@@ -6,7 +6,7 @@ TYPICAL = tt_1p20V_27C
 RTL = rtl/notch_cal.sv
 COSIM = rtl/notch_cal_cosim.sv
 
-.PHONY: all rtl test pytest signoff pending modulator ringing settling loops resonator model corners trim-sweep plots logic flow clean
+.PHONY: all rtl test pytest signoff pending modulator ringing settling loops resonator model model-fault corners trim-sweep plots logic flow clean
 
 all: rtl
 
@@ -41,6 +41,14 @@ model: all
 # the whole-circuit benches at every corner, longer than CI allows
 corners: all
 	signoff sim $(CONFIG) modulator ringing
+
+# the model bench at the typical corner on a copy with the balance legs steered crossed, the circuit
+# fault that the calibration_code row must catch (build/model-fault)
+model-fault:
+	rm -rf build/model-fault && mkdir -p build/model-fault
+	git archive HEAD | tar -x -C build/model-fault
+	cd build/model-fault && patch -p1 < tests/faults/balance_legs_crossed.patch && $(MAKE) all
+	cd build/model-fault && signoff sim $(CONFIG) model --corner $(TYPICAL) --out build/signoff/model-fault
 
 # resonator 1 rung at several trim codes on transistors (build/signoff/trim)
 trim-sweep: all
