@@ -154,14 +154,12 @@ ringing bench (8.25 us, a cold start of 254 cycles and two rings of 24 samples) 
 within its 30-minute limit beside the other runs. The sign-off run of the committed circuit took
 61 minutes on 8 cores.
 
-The ringing bench stops at a 20-minute limit, down from 30. None of its runs at the typical
-corner or on the mismatch samples reached the end of the bench within 30 minutes in the last
-three sign-off runs, and the ten minutes go to the model bench's circuit fault, which runs the
-model bench again at every corner after the rows. The model bench adds about 20 minutes a corner
-on one core, run at the four corners and again at
-the four under its circuit fault. Its two memory-cell transfer decks take 13 of those minutes,
-about 30 million device evaluations each (94000 Newton iterations over 316 devices), the
-comparator deck 13 million, and the transistor ringing of resonator 1 about 5 minutes.
+The model bench adds about 20 minutes a corner on one core, run at the four corners. Its two
+memory-cell transfer decks take 13 of those minutes, about 30 million device evaluations each
+(94000 Newton iterations over 316 devices), the comparator deck 13 million, and the transistor
+ringing of resonator 1 about 5 minutes. Its circuit fault (`make model-fault`) is run by hand,
+because in the sign-off run of a03ca04 the fault stage ran the model bench two corners at a time
+after the rows and brought the whole run to about two hours.
 
 ## Memory cell
 
