@@ -588,7 +588,7 @@ Circuit fault caught by a bench check instead of a row
 :Fix: The repeat check holds 0.02 % of J, and the copy-gain deck accepts a copy within a quarter
   of its nominal ratio. The circuit fault that the model catches is now the balance legs steered
   crossed, which turns the balance search the wrong way (balance 15 against a best of 2 at
-  tt_1p20V_27C). It runs by hand (make model-fault), because as a fault entry of the sign-off run
-  it ran the 24-minute model bench two corners at a time after the rows and brought the run of
-  a03ca04 to about two hours.
+  tt_1p20V_27C). It runs by hand (make model-fault). As a fault entry of the sign-off run of
+  a03ca04 it was refused, because calibration_code also fails without it at the slow corners, and
+  its fault stage took 49 minutes and brought the run to 126 minutes.
 :Run: Model bench at tt_1p20V_27C with each fault applied to a copy (signoff sim, by hand).

@@ -157,9 +157,10 @@ within its 30-minute limit beside the other runs. The sign-off run of the commit
 The model bench adds about 20 minutes a corner on one core, run at the four corners. Its two
 memory-cell transfer decks take 13 of those minutes, about 30 million device evaluations each
 (94000 Newton iterations over 316 devices), the comparator deck 13 million, and the transistor
-ringing of resonator 1 about 5 minutes. Its circuit fault (`make model-fault`) is run by hand,
-because in the sign-off run of a03ca04 the fault stage ran the model bench two corners at a time
-after the rows and brought the whole run to about two hours.
+ringing of resonator 1 about 5 minutes. Its circuit fault (`make model-fault`) is run by hand. In
+the sign-off run of a03ca04 signoff refused it as a fault entry, because calibration_code also
+fails without it (no figure at the slow corners), and its fault stage ran the model bench two
+corners at a time for 49 minutes, which brought the whole run to 126 minutes.
 
 ## Memory cell
 
