@@ -6,13 +6,13 @@ modulator: whole circuit, warm start at mid code, then a -6 dBFS tone at 10.02 M
 .include notch_cal.inc
 
 * record timing
-* done rises on the third clock edge after reset release, and the first sample is read 22 ns into the
-* period two periods later. The power window starts on the clock edge before the first kept sample, and
-* the run ends on a clock edge.
-.param period=25n trelease=312.5n skip=32 kept=128
+* done rises on the third clock edge after reset release. Each bit is read where dac 1 takes it, 11 ns
+* into the phase after its decision, so the first is read three periods after done. The power window
+* starts on the clock edge before the first kept sample, and the run ends on a clock edge.
+.param period=25n trelease=312.5n skip=32 kept=128 tread=11n
 .param tdone={(floor(trelease/period)+3)*period}
-.param tfirst={tdone+2*period+22n}
-.param tstart={tfirst+skip*period-22n}
+.param tfirst={tdone+3*period+tread}
+.param tstart={tfirst+skip*period-tread}
 .param tstop={tstart+kept*period}
 .param tend={ceil((tfirst+(skip+kept)*period)/period)*period}
 .csparam period={period} tdone={tdone} tfirst={tfirst} tstart={tstart} tstop={tstop} tend={tend} skip={skip} kept={kept}

@@ -35,7 +35,8 @@ xbkneg kneg low vddd 0 sg13g2_buf_1
 xbvout vout low vddd 0 sg13g2_buf_1
 
 xclk clk p1 p1b p2 p2b p1e p1eb p2e p2eb pg pgb lat latb vddd 0 clkgen
-xbias ref vcm vbj vbc vbl vbt dump ib1 ib2 ib3 ib4 vdd 0 bias
+xbias ref vcm vbj vbc vba vbl vbt ib1 ib2 ib3 ib4 ib5 vdd 0 bias
+xdump vba ib5 dump vdd 0 dump
 xit0 t0b t0 vddd 0 sg13g2_inv_1
 xit1 t1b t1 vddd 0 sg13g2_inv_1
 xit2 t2b t2 vddd 0 sg13g2_inv_1
@@ -53,9 +54,10 @@ rsn srcn inn 100k
 xin inp inn bus1p bus1n mute p1 dump ib1 vdd vddd 0 input
 xr1 bus1p bus1n r1p r1n t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb
 + 0 0 0 vddd vddd vddd vddd 0 0 vddd clear clearb
-+ p1 p1b p2 p2b p1e p1eb p2e p2eb pg pgb vcm vbj vbc vbl vbt dump vdd 0 resonator k=4 nff=60 nmean=5 nffd=4 nffj=24
++ p1 p1b p2 p2b p1e p1eb p2e p2eb pg pgb vcm vbj vbc vba vbl vbt dump vdd 0 resonator k=4 nff=60 nmean=5 nffd=4 nffj=24
 + nfb=59 nfbm=5 nfbd=4 nfbj=22 nout=5 nom=1 nod=2 noj=5
-xd1 r1p r1n bus2p bus2n clear clearb p1 p1b p2 p2b p1e p1eb p2e p2eb pg pgb vcm vbj vbc vbl vbt dump vdd 0 delay k=1
+* the delay delivers into the dump, which stands at V_in as resonator 2's input bus would
+xd1 r1p r1n dump dump clear clearb p1 p1b p2 p2b p1e p1eb p2e p2eb pg pgb vcm vbj vbc vba vbl vbt dump vdd 0 delay k=1
 xdac1 vout dac_en kick kneg p1 bus1p bus1n dump ib3 vdd vddd 0 dac step=2.66667
 
 .save v(xr1.g2p) v(xr1.g2n) v(bus1p) v(bus1n) v(dump)

@@ -4,7 +4,8 @@
 
 * clocks and bias
 xclk clk p1 p1b p2 p2b p1e p1eb p2e p2eb pg pgb lat latb vddd vss clkgen
-xbias iref vcm vbj vbc vbl vbt dump ib1 ib2 ib3 ib4 vdd_bias vss bias
+xbias iref vcm vbj vbc vba vbl vbt ib1 ib2 ib3 ib4 ib5 vdd_bias vss bias
+xdump vba ib5 dump vdd_bias vss dump
 
 * control complements and kick decoding
 xit0 t0b t0 vddd vss sg13g2_inv_1
@@ -30,17 +31,17 @@ xak2 kick2 kick kick_sel vddd vss sg13g2_and2_1
 xin iinp iinn bus1p bus1n mute p1 dump ib1 vdd_input vddd vss input
 xr1 bus1p bus1n r1p r1n t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb
 + bal0 bal1 bal2 bal3 bal0b bal1b bal2b bal3b balh balhb clear1 clear1b
-+ p1 p1b p2 p2b p1e p1eb p2e p2eb pg pgb vcm vbj vbc vbl vbt dump vdd_res1 vss resonator k=4 nff=60 nmean=5 nffd=4 nffj=24
++ p1 p1b p2 p2b p1e p1eb p2e p2eb pg pgb vcm vbj vbc vba vbl vbt dump vdd_res1 vss resonator k=4 nff=60 nmean=5 nffd=4 nffj=24
 + nfb=59 nfbm=5 nfbd=4 nfbj=22 nout=5 nom=1 nod=2 noj=5
-xd1 r1p r1n bus2p bus2n clear1 clear1b p1 p1b p2 p2b p1e p1eb p2e p2eb pg pgb vcm vbj vbc vbl vbt dump vdd_res2 vss delay k=1
+xd1 r1p r1n bus2p bus2n clear1 clear1b p1 p1b p2 p2b p1e p1eb p2e p2eb pg pgb vcm vbj vbc vba vbl vbt dump vdd_res2 vss delay k=1
 * resonator 2 has the same legs, its balance held at the mid code
 xr2 bus2p bus2n r2p r2n t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb
 + vss vss vss vddd vddd vddd vddd vss vss vddd clear2 clear2b
-+ p1 p1b p2 p2b p1e p1eb p2e p2eb pg pgb vcm vbj vbc vbl vbt dump vdd_res2 vss resonator k=1 nff=10 nmean=5 nffd=4 nffj=4
++ p1 p1b p2 p2b p1e p1eb p2e p2eb pg pgb vcm vbj vbc vba vbl vbt dump vdd_res2 vss resonator k=1 nff=10 nmean=5 nffd=4 nffj=4
 + nfb=22 nfbm=5 nfbd=4 nfbj=8 nout=10 nom=1 nod=2 noj=10
 
 * last half delay, read by the comparator half a period early
-xz r2p r2n zp zn gzp gzn rzp rzn rzp rzn cmz cmz p1 p1b p1e p1eb p2 p2b pg pgb clear2 clear2b vcm vbj vbc vbl vbt dump vdd_res2 vss memcell k=1
+xz r2p r2n zp zn gzp gzn rzp rzn rzp rzn cmz cmz p1 p1b p1e p1eb p2 p2b pg pgb clear2 clear2b vcm vbj vbc vba vbl vbt dump vdd_res2 vss memcell k=1
 xcmp zp zn lat offset0 offset1 offset2 offset3 vout voutb ib2 vdd_comparator vddd vss comparator
 
 * feedback dacs into both first integrators in phase 1

@@ -1,18 +1,18 @@
 .subckt resonator inp inn outp outn t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb
 + bal0 bal1 bal2 bal3 bal0b bal1b bal2b bal3b balh balhb clr clrb
-+ p1 p1b p2 p2b p1e p1eb p2e p2eb pg pgb vcm vbj vbc vbl vbt dump vdd vss k=1 nff=10 nmean=5 nffd=4 nffj=4 nfb=21 nfbm=5 nfbd=4 nfbj=8
++ p1 p1b p2 p2b p1e p1eb p2e p2eb pg pgb vcm vbj vbc vba vbl vbt dump vdd vss k=1 nff=10 nmean=5 nffd=4 nffj=4 nfb=21 nfbm=5 nfbd=4 nfbj=8
 + nout=10 nom=1 nod=2 noj=10
 
 * first integrator: a1 takes the input bus in phase 1, b1 returns its state in phase 1
-xa1 inp inn a1op a1on g1p g1n r1p r1n r1p r1n cma1 cma1 p1 p1b p1e p1eb p2 p2b pg pgb clr clrb vcm vbj vbc vbl vbt dump vdd vss memcell k={k}
-xb1 a1op a1on inp inn h1p h1n s1p s1n s1p s1n cmb1 cmb1 p2 p2b p2e p2eb p1 p1b pg pgb clr clrb vcm vbj vbc vbl vbt dump vdd vss memcell k={k}
+xa1 inp inn a1op a1on g1p g1n q1p q1n q1p q1n cma1 cma1 p1 p1b p1e p1eb p2 p2b pg pgb clr clrb vcm vbj vbc vba vbl vbt dump vdd vss memcell k={k}
+xb1 a1op a1on inp inn h1p h1n s1p s1n s1p s1n cmb1 cmb1 p2 p2b p2e p2eb p1 p1b pg pgb clr clrb vcm vbj vbc vba vbl vbt dump vdd vss memcell k={k}
 
 * second integrator: a2 takes the feedforward copy in phase 2
-xa2 bus2p bus2n a2op a2on g2p g2n r2p r2n r2p r2n cma2 cma2 p2 p2b p2e p2eb p1 p1b pg pgb clr clrb vcm vbj vbc vbl vbt dump vdd vss memcell k={k}
-xb2 a2op a2on bus2p bus2n h2p h2n s2p s2n s2p s2n cmb2 cmb2 p1 p1b p1e p1eb p2 p2b pg pgb clr clrb vcm vbj vbc vbl vbt dump vdd vss memcell k={k}
+xa2 bus2p bus2n a2op a2on g2p g2n q2p q2n q2p q2n cma2 cma2 p2 p2b p2e p2eb p1 p1b pg pgb clr clrb vcm vbj vbc vba vbl vbt dump vdd vss memcell k={k}
+xb2 a2op a2on bus2p bus2n h2p h2n s2p s2n s2p s2n cmb2 cmb2 p1 p1b p1e p1eb p2 p2b pg pgb clr clrb vcm vbj vbc vba vbl vbt dump vdd vss memcell k={k}
 
-* feedforward copy of a1, crossed so the loop closes negative; its mean copy takes a1's p-side regulation
-xff g1n g1p r1n r1p r1p ffp ffn vbc vdd vss ffcopy nff={nff} nmean={nmean} nffd={nffd} nffj={nffj}
+* feedforward copy of a1, crossed so the loop closes negative
+xff g1n g1p ffp ffn vba vbc vdd vss ffcopy nff={nff} nmean={nmean} nffd={nffd} nffj={nffj}
 xffsp ffp p2b bus2p vdd sg13_lv_pmos w={2u*k} l=0.13u
 xffspt ffp p2 bus2p vss sg13_lv_nmos w={2u*k/2} l=0.13u
 xffsn ffn p2b bus2n vdd sg13_lv_pmos w={2u*k} l=0.13u
@@ -22,9 +22,9 @@ xffupt ffp p2b dump vss sg13_lv_nmos w={2u*k/2} l=0.13u
 xffun ffn p2 dump vdd sg13_lv_pmos w={2u*k} l=0.13u
 xffunt ffn p2b dump vss sg13_lv_nmos w={2u*k/2} l=0.13u
 
-* feedback copy of a2 with the trim and balance legs, its own regulation closed here
-xfb g2p g2n r2p fbp fbn rfp rfn rfp rfn t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb
-+ bal0 bal1 bal2 bal3 bal0b bal1b bal2b bal3b balh balhb vbl vbc vdd vss fbcopy nfb={nfb} nfbm={nfbm} nfbd={nfbd} nfbj={nfbj}
+* feedback copy of a2 with the trim and balance legs
+xfb g2p g2n fbp fbn t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb
++ bal0 bal1 bal2 bal3 bal0b bal1b bal2b bal3b balh balhb vba vbc vdd vss fbcopy nfb={nfb} nfbm={nfbm} nfbd={nfbd} nfbj={nfbj}
 
 * feedback into the input bus in phase 1
 xfbsp fbp p1b inp vdd sg13_lv_pmos w={2u*k} l=0.13u
@@ -37,7 +37,7 @@ xfbun fbn p1 dump vdd sg13_lv_pmos w={2u*k} l=0.13u
 xfbunt fbn p1b dump vss sg13_lv_nmos w={2u*k/2} l=0.13u
 
 * scaled output copy of a2, valid in phase 1
-xoc g2p g2n r2p r2n r2p ocp ocn vbc vdd vss outcopy nout={nout} nom={nom} nod={nod} noj={noj}
+xoc g2p g2n ocp ocn vba vbc vdd vss outcopy nout={nout} nom={nom} nod={nod} noj={noj}
 xosp ocp p1b outp vdd sg13_lv_pmos w=2u l=0.13u
 xospt ocp p1 outp vss sg13_lv_nmos w=1u l=0.13u
 xosn ocn p1b outn vdd sg13_lv_pmos w=2u l=0.13u
