@@ -1,37 +1,89 @@
 .subckt input inp inn outp outn mute ph dump ib vdd vddd vss
 
-* bias from the 10 ua reference
-xmb ib ib vss vss sg13_lv_nmos w=2u l=1u
-xmsp inp ib vss vss sg13_lv_nmos w=6u l=1u                    $ 30 ua sink, above the 20 ua peak of one side at full scale
-xmsn inn ib vss vss sg13_lv_nmos w=6u l=1u
+* reference and sinks
+* the reference sits under a common-gate unit whose source is held at the input node's voltage, so
+* the sinks copy it at their own drain voltage
+xrefc ib vcgr refd vss sg13_lv_nmos w=8u l=0.5u ng=2
+xref refd ib vss vss sg13_lv_nmos w=16u l=2u ng=2             $ 10 ua, weak inversion so that 0.2 v keeps it saturated
+xsinkp inp ib vss vss sg13_lv_nmos w=48u l=2u ng=6            $ 30 ua, above the 20 ua peak of one side at full scale
+xsinkn inn ib vss vss sg13_lv_nmos w=48u l=2u ng=6
 
-* common-gate split: two thirds to the bus, one third to the supply
-xmap oap vcg inp vss sg13_lv_nmos w=4u l=0.2u ng=2             $ wide, so the input sits low and its impedance stays near 1/gm
-xmbp vdd vcg inp vss sg13_lv_nmos w=2u l=0.2u
-xman oan vcg inn vss sg13_lv_nmos w=4u l=0.2u ng=2
-xmbn vdd vcg inn vss sg13_lv_nmos w=2u l=0.2u
-xmpp oap vbp vdd vdd sg13_lv_pmos w=4u l=1u                   $ 20 ua, two thirds of the sink, so only signal leaves
-xmpn oan vbp vdd vdd sg13_lv_pmos w=4u l=1u
+* common-gate split
+* the split is taken at the common-gate devices and each share gets its own cascode, so both
+* shares see the same drain voltage whatever the bus and the dump do
+xcgop yop vcgp inp vss sg13_lv_nmos w=16u l=0.5u ng=4         $ two units of 10 ua, the delivered two thirds
+xcgdp ydp vcgp inp vss sg13_lv_nmos w=8u l=0.5u ng=2          $ one unit, the third that goes to the dump
+xcgon yon vcgn inn vss sg13_lv_nmos w=16u l=0.5u ng=4
+xcgdn ydn vcgn inn vss sg13_lv_nmos w=8u l=0.5u ng=2
+xcaop oap vcc yop vss sg13_lv_nmos w=16u l=0.5u ng=4
+xcadp dump vcc ydp vss sg13_lv_nmos w=8u l=0.5u ng=2
+xcaon oan vcc yon vss sg13_lv_nmos w=16u l=0.5u ng=4
+xcadn dump vcc ydn vss sg13_lv_nmos w=8u l=0.5u ng=2
 
-* gate bias of the common-gate pair and its pmos load, from replicas
-xmrd vbp vbp vdd vdd sg13_lv_pmos w=2u l=1u                   $ 10 ua
-xmrs vbp ib vss vss sg13_lv_nmos w=2u l=1u
-xmrc vcg vcg rep vss sg13_lv_nmos w=2u l=0.2u                 $ replica of the common-gate device at its density
-xmrr rep rep vss vss sg13_lv_nmos w=4u l=1u                   $ sets the input node near 0.35 v
-xmrq vcg pbias vdd vdd sg13_lv_pmos w=2u l=1u
-xmrp pbias pbias vdd vdd sg13_lv_pmos w=2u l=1u
-xmrm pbias ib vss vss sg13_lv_nmos w=2u l=1u
+* regulation of the input nodes
+* the sinks have an early voltage near 1.6 v at 0.2 v of drain voltage and would take 4 % of the
+* signal, so an amplifier on each side drives its common-gate gates and holds the input node at the
+* reference voltage
+xatp tp vbp vdd vdd sg13_lv_pmos w=2u l=2u                    $ 4 ua tail
+xaip aip inp tp vdd sg13_lv_pmos w=8u l=0.5u
+xarp arp vref tp vdd sg13_lv_pmos w=8u l=0.5u
+xadip aip aip vss vss sg13_lv_nmos w=1u l=1u
+xadrp arp arp vss vss sg13_lv_nmos w=1u l=1u
+xamp amp aip vss vss sg13_lv_nmos w=1u l=1u
+xapdp amp amp vdd vdd sg13_lv_pmos w=1u l=1u
+xapp vcgp amp vdd vdd sg13_lv_pmos w=1u l=1u
+xanp vcgp arp vss vss sg13_lv_nmos w=1u l=1u
+xatn tn vbp vdd vdd sg13_lv_pmos w=2u l=2u
+xain ain inn tn vdd sg13_lv_pmos w=8u l=0.5u
+xarn arn vref tn vdd sg13_lv_pmos w=8u l=0.5u
+xadin ain ain vss vss sg13_lv_nmos w=1u l=1u
+xadrn arn arn vss vss sg13_lv_nmos w=1u l=1u
+xamn amn ain vss vss sg13_lv_nmos w=1u l=1u
+xapdn amn amn vdd vdd sg13_lv_pmos w=1u l=1u
+xapn vcgn amn vdd vdd sg13_lv_pmos w=1u l=1u
+xann vcgn arn vss vss sg13_lv_nmos w=1u l=1u
+xccp vcgp vss cap_cmim w=5u l=5u                              $ about 40 ff, sets the regulation loop's crossover well below the input node's pole
+xccn vcgn vss cap_cmim w=5u l=5u
 
-* steering: to the bus in phase 1 unless muted, to the dump otherwise
-xinv muteb mute vddd vss sg13g2_inv_1
-xnand selb ph muteb vddd vss sg13g2_nand2_1
-xinv2 sel selb vddd vss sg13g2_inv_1
-xssp oap selb outp vdd sg13_lv_pmos w=2u l=0.13u
-xsspt oap sel outp vss sg13_lv_nmos w=1u l=0.13u
-xssn oan selb outn vdd sg13_lv_pmos w=2u l=0.13u
-xssnt oan sel outn vss sg13_lv_nmos w=1u l=0.13u
-xsdp oap sel dump vdd sg13_lv_pmos w=2u l=0.13u
-xsdpt oap selb dump vss sg13_lv_nmos w=1u l=0.13u
-xsdn oan sel dump vdd sg13_lv_pmos w=2u l=0.13u
-xsdnt oan selb dump vss sg13_lv_nmos w=1u l=0.13u
+* cascoded pmos loads, 20 ua each, so only the signal leaves the output node
+xlsp lap vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=2
+xlcp oap vcp lap vdd sg13_lv_pmos w=8u l=0.5u ng=2
+xlsn lan vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=2
+xlcn oan vcp lan vdd sg13_lv_pmos w=8u l=0.5u ng=2
+
+* bias
+xmbp vbp ib vss vss sg13_lv_nmos w=16u l=2u ng=2
+xpbp vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u                   $ a load at half size, 10 ua
+xmcp vcp ib vss vss sg13_lv_nmos w=16u l=2u ng=2
+xpcp vcp vcp vdd vdd sg13_lv_pmos w=2u l=2u                   $ half the width of the vbp diode, so each load keeps a saturation voltage
+
+* reference voltage and cascode gate
+* replica units at 10 ua whose sources the reference current holds on kit resistors. the input node
+* sits at 0.15 v and the split node near 0.265 v, so the common-gate device and the cascode stay
+* saturated from 3 ua to 16 ua a unit, the current range of a side at full scale
+xpg vcgr vbp vdd vdd sg13_lv_pmos w=4u l=2u
+xdg vcgr vcgr vref vss sg13_lv_nmos w=8u l=0.5u ng=2
+xrg vref vss vss rppd w=0.5u l=29u                             $ about 15 kohm
+xpc vcc vbp vdd vdd sg13_lv_pmos w=4u l=2u
+xdc vcc vcc sc vss sg13_lv_nmos w=8u l=0.5u ng=2
+xrc sc vss vss rppd w=0.5u l=51u                               $ about 26.5 kohm
+
+* steering
+* the output goes to the bus while ph is high unless muted, and to the dump otherwise. nmos switches
+* alone, because a pmos switch at 0.4 v is below its threshold at the slow corners
+xmuteb muteb mute vddd vss sg13g2_inv_1
+xselb selb ph muteb vddd vss sg13g2_nand2_1
+xsel sel selb vddd vss sg13g2_inv_1
+xsbp oap sel outp vss sg13_lv_nmos w=8u l=0.13u ng=2          $ about 0.5 kohm, so the output node moves by 8 mv at most
+xsdp oap selb dump vss sg13_lv_nmos w=8u l=0.13u ng=2
+xsbn oan sel outn vss sg13_lv_nmos w=8u l=0.13u ng=2
+xsdn oan selb dump vss sg13_lv_nmos w=8u l=0.13u ng=2
+
+* wire loads
+cwinp inp vss 20f                                              $ input pads to the stage, 200 um
+cwinn inn vss 20f
+cwoap oap vss 5f
+cwoan oan vss 5f
+cwsel sel vss 5f
+cwselb selb vss 5f
 .ends
