@@ -18,10 +18,10 @@ xfs gate ib vss vss sg13_lv_nmos w=4u l=2u                    $ 10 ua
 xsn out gate vss vss sg13_lv_nmos w=24u l=0.5u ng=4           $ 0.3 ma within 0.3 v of gate swing
 
 * sourcing side
-* a pair compares the sinking gate with the gate of a small copy of the sinking device at 1 ua, so
+* a pair compares the sinking gate with the gate of a small copy of the sinking device at 2.5 ua, so
 * the sourcing device takes over as the sinking device turns off and the standing current stays
 * near 40 ua at every corner
-xrs vr vbp vdd vdd sg13_lv_pmos w=0.4u l=2u                   $ 1 ua
+xrs vr vbp vdd vdd sg13_lv_pmos w=1u l=2u                     $ 2.5 ua
 xrn vr vr vss vss sg13_lv_nmos w=2.4u l=0.5u                 $ a tenth of the sinking device
 xtl tail ib vss vss sg13_lv_nmos w=4u l=2u                    $ 10 ua
 xk1 vdd gate tail vss sg13_lv_nmos w=8u l=0.5u
@@ -31,10 +31,10 @@ xsp out src vdd vdd sg13_lv_pmos w=120u l=0.5u ng=30          $ sixty times the 
 
 * compensation and hold capacitor
 * the loop cannot follow a 1 ns edge, so the capacitor takes the charge of a switching edge: 1.5 pc
-* moves 40 pf by 37 mv. the series resistor puts a zero under the loop's crossover
+* moves 62 pf by 24 mv. the series resistor puts a zero under the loop's crossover
 xrz sense zc vss rppd w=0.5u l=60u                             $ about 30 kohm
 xcz zc vss cap_cmim w=45u l=45u                                $ about 3 pf
-xch out vss cap_cmim w=160u l=160u                             $ about 40 pf
+xch out vss cap_cmim w=200u l=200u                             $ about 62 pf
 
 * wire loads
 cwout out vss 50f
