@@ -1,33 +1,60 @@
 .subckt dump vba ib out vdd vss
 
 * bias
-xref ib ib vss vss sg13_lv_nmos w=4u l=2u                     $ 10 ua
-xmp vbp ib vss vss sg13_lv_nmos w=4u l=2u
-xpd vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u
+* the reference and its copy both sit under a cascode on vba, so their drains match at every corner
+* and the grounded-gate current does not follow the supply
+xrefc ib vba refd vss sg13_lv_nmos w=4u l=0.5u
+xref refd ib vss vss sg13_lv_nmos w=1u l=4u                   $ 10 ua, narrow and long so its gate clears the cascode
+xmc vbp vba mirror vss sg13_lv_nmos w=2u l=0.5u
+xmp mirror ib vss vss sg13_lv_nmos w=0.5u l=4u                $ 5 ua
+xpd vbp vbp vdd vdd sg13_lv_pmos w=8u l=4u                    $ long, so the loads copy it at other drain voltages
 
-* grounded-gate sense at the memory cell's current density
-* the unit of the memory cell's amplifier is w=2u l=0.5u at 12.5 ua; two units here at 25 ua
-xcg sense vba out vss sg13_lv_nmos w=4u l=0.5u ng=2
-xld sense vbp vdd vdd sg13_lv_pmos w=10u l=2u ng=2            $ 25 ua, two and a half times the diode
+* tail bias, wide so that the tails keep saturated at 0.2 v
+xpb nb vbp vdd vdd sg13_lv_pmos w=4u l=4u                     $ 2.5 ua
+xnb nb nb vss vss sg13_lv_nmos w=4u l=2u
+
+* grounded-gate sense
+* two instances of the memory cell's amplifier unit (w=2u l=0.5u) at its 12.5 ua each
+xcg1 sense vba out vss sg13_lv_nmos w=2u l=0.5u
+xcg2 sense vba out vss sg13_lv_nmos w=2u l=0.5u
+xld sense vbp vdd vdd sg13_lv_pmos w=40u l=4u ng=5            $ 25 ua
+
+* sense level
+* the sense node alone has a gain near 15, which leaves 20 mv of static error over the load range.
+* a second stage holds the sense node 0.3 v above a local copy of the dump's level, as a memory gate
+* sits above its input node, so the grounded-gate devices keep their drain voltage and current
+* density at every load and corner. the copy is not taken from the dump itself, because a
+* reference that rises with the dump has a second stable state with the sense devices off
+xls local vba vdd vss sg13_lv_nmos w=2u l=0.5u                   $ a unit at 12.5 ua
+xlk local nb vss vss sg13_lv_nmos w=28u l=2u ng=4             $ 17.5 ua, the unit and the resistor's 5 ua
+xsrs sref vbp vdd vdd sg13_lv_pmos w=8u l=4u                  $ 5 ua
+xsrr sref local vss rppd w=0.5u l=115u                         $ about 60 kohm, 0.3 v
+xat atail nb vss vss sg13_lv_nmos w=4u l=2u                   $ 2.5 ua
+xa1 adiode sense atail vss sg13_lv_nmos w=8u l=0.5u ng=2
+xa2 drive sref atail vss sg13_lv_nmos w=8u l=0.5u ng=2
+xap1 adiode adiode vdd vdd sg13_lv_pmos w=2u l=1u
+xap2 drive adiode vdd vdd sg13_lv_pmos w=2u l=1u
+xrc drive lag vss rppd w=0.5u l=17u                            $ about 9 kohm, the second stage's gain near 0.3 above 3 mhz
+xcc lag vss cap_cmim w=60u l=60u                               $ about 5.6 pf
 
 * sinking side
-* a follower shifts the sense node down to the sinking gate, so the sense node sits high enough to
-* keep the grounded-gate device saturated
-xfl vdd sense gate vss sg13_lv_nmos w=20u l=0.5u ng=4         $ weak inversion, a small and steady shift
-xfs gate ib vss vss sg13_lv_nmos w=4u l=2u                    $ 10 ua
-xsn out gate vss vss sg13_lv_nmos w=24u l=0.5u ng=4           $ 0.3 ma within 0.3 v of gate swing
+* a follower shifts the drive down to the sinking gate
+xfl vdd drive gate vss sg13_lv_nmos w=20u l=0.5u ng=4         $ weak inversion, a small and steady shift
+xfs gate nb vss vss sg13_lv_nmos w=4u l=2u                    $ 2.5 ua
+xsn out gate vss vss sg13_lv_nmos w=48u l=0.5u ng=8           $ 0.3 ma within 0.25 v of gate swing
 
 * sourcing side
-* a pair compares the sinking gate with the gate of a small copy of the sinking device at 2.5 ua, so
-* the sourcing device takes over as the sinking device turns off and the standing current stays
+* a pair compares the drive with a copy of the follower on a quarter-size copy of the sinking device,
+* so the sourcing device takes over as the sinking device turns off and the standing current stays
 * near 40 ua at every corner
-xrs vr vbp vdd vdd sg13_lv_pmos w=1u l=2u                     $ 2.5 ua
-xrn vr vr vss vss sg13_lv_nmos w=2.4u l=0.5u                 $ a tenth of the sinking device
-xtl tail ib vss vss sg13_lv_nmos w=4u l=2u                    $ 10 ua
-xk1 vdd gate tail vss sg13_lv_nmos w=8u l=0.5u
-xk2 src vr tail vss sg13_lv_nmos w=8u l=0.5u
+xrs rtop vbp vdd vdd sg13_lv_pmos w=0.8u l=4u                 $ 0.5 ua
+xrf rtop rtop vr vss sg13_lv_nmos w=4u l=0.5u                 $ a fifth of the follower at a fifth of its current
+xrn vr vr vss vss sg13_lv_nmos w=12u l=0.5u ng=2              $ a quarter of the sinking device
+xtl tail nb vss vss sg13_lv_nmos w=12u l=2u ng=2              $ 7.5 ua
+xk1 vdd drive tail vss sg13_lv_nmos w=8u l=0.5u ng=2
+xk2 src rtop tail vss sg13_lv_nmos w=8u l=0.5u ng=2
 xsd src src vdd vdd sg13_lv_pmos w=2u l=0.5u
-xsp out src vdd vdd sg13_lv_pmos w=120u l=0.5u ng=30          $ sixty times the diode, 0.6 ma at the full tail
+xsp out src vdd vdd sg13_lv_pmos w=120u l=0.5u ng=30          $ sixty times the diode, 0.45 ma at the full tail
 
 * compensation and hold capacitor
 * the loop cannot follow a 1 ns edge, so the capacitor takes the charge of a switching edge: 1.5 pc
@@ -37,6 +64,9 @@ xcz zc vss cap_cmim w=45u l=45u                                $ about 3 pf
 xch out vss cap_cmim w=200u l=200u                             $ about 62 pf
 
 * wire loads
-cwout out vss 50f
+cwout out vss 50f                                              $ across the hold capacitor, 500 um
 cwsense sense vss 5f
+cwdrive drive vss 5f
+cwgate gate vss 10f
+cwsrc src vss 10f
 .ends
