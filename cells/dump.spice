@@ -26,47 +26,52 @@ xld sense vbp vdd vdd sg13_lv_pmos w=40u l=4u ng=5            $ 25 ua
 * density at every load and corner. the copy is not taken from the dump itself, because a
 * reference that rises with the dump has a second stable state with the sense devices off
 xls local vba vdd vss sg13_lv_nmos w=2u l=0.5u                   $ a unit at 12.5 ua
-xlk local nb vss vss sg13_lv_nmos w=28u l=2u ng=4             $ 17.5 ua, the unit and the resistor's 5 ua
-xsrs sref vbp vdd vdd sg13_lv_pmos w=8u l=4u                  $ 5 ua
-xsrr sref local vss rppd w=0.5u l=115u                         $ about 60 kohm, 0.3 v
-xat atail nb vss vss sg13_lv_nmos w=4u l=2u                   $ 2.5 ua
-xa1 adiode sense atail vss sg13_lv_nmos w=8u l=0.5u ng=2
-xa2 drive sref atail vss sg13_lv_nmos w=8u l=0.5u ng=2
-xap1 adiode adiode vdd vdd sg13_lv_pmos w=2u l=1u
-xap2 drive adiode vdd vdd sg13_lv_pmos w=2u l=1u
-xrc drive lag vss rppd w=0.5u l=17u                            $ about 9 kohm, the second stage's gain near 0.3 above 3 mhz
-xcc lag vss cap_cmim w=60u l=60u                               $ about 5.6 pf
+xlk local nb vss vss sg13_lv_nmos w=24u l=2u ng=4             $ 15 ua, the unit and the resistor's 2.5 ua
+xsrs sref vbp vdd vdd sg13_lv_pmos w=4u l=4u                  $ 2.5 ua
+xsrr sref local vss rppd w=0.5u l=230u                         $ about 120 kohm, 0.3 v
+xfs shifted sense vdd vss sg13_lv_nmos w=8u l=0.5u ng=2        $ followers shift both inputs down, so the
+xfss shifted nb vss vss sg13_lv_nmos w=4u l=2u                $ amplifier keeps working with the sense node at the supply
+xfr shiftref sref vdd vss sg13_lv_nmos w=8u l=0.5u ng=2
+xfrs shiftref nb vss vss sg13_lv_nmos w=4u l=2u
+xat atail vbp vdd vdd sg13_lv_pmos w=8u l=4u                  $ 5 ua
+xa1 adiode shifted atail vdd sg13_lv_pmos w=8u l=0.5u ng=2
+xa2 drive shiftref atail vdd sg13_lv_pmos w=8u l=0.5u ng=2
+xan1 adiode adiode vss vss sg13_lv_nmos w=4u l=1u
+xan2 drive adiode vss vss sg13_lv_nmos w=4u l=1u
+xrc drive lag vss rppd w=0.5u l=29u                            $ about 15 kohm, the second stage's gain near 0.9 above 3 mhz
+xcc lag vss cap_cmim w=49u l=49u                               $ about 3.7 pf
+* the amplifier slews its lag capacitor at under 2 v/us. with the sense devices off the sense node
+* reaches the supply and this follower lifts the drive at once, so a dump pushed high by start-up
+* or a long edge comes back within tens of ns. near the operating point it conducts nanoamperes
+xas vdd sense drive vss sg13_lv_nmos w=0.5u l=1u
 
 * sinking side
-* a follower shifts the drive down to the sinking gate
-xfl vdd drive gate vss sg13_lv_nmos w=20u l=0.5u ng=4         $ weak inversion, a small and steady shift
-xfs gate nb vss vss sg13_lv_nmos w=4u l=2u                    $ 2.5 ua
-xsn out gate vss vss sg13_lv_nmos w=48u l=0.5u ng=8           $ 0.3 ma within 0.25 v of gate swing
+xsn out drive vss vss sg13_lv_nmos w=48u l=0.5u ng=8          $ 0.3 ma within 0.25 v of gate swing
 
 * sourcing side
-* a pair compares the drive with a copy of the follower on a quarter-size copy of the sinking device,
-* so the sourcing device takes over as the sinking device turns off and the standing current stays
-* near 40 ua at every corner
-xrs rtop vbp vdd vdd sg13_lv_pmos w=0.8u l=4u                 $ 0.5 ua
-xrf rtop rtop vr vss sg13_lv_nmos w=4u l=0.5u                 $ a fifth of the follower at a fifth of its current
+* a pair compares the drive with the gate of a quarter-size copy of the sinking device at 0.25 ua, so
+* the sourcing device takes over as the sinking device turns off and the standing current stays
+* near 50 ua at every corner
+xrs vr vbp vdd vdd sg13_lv_pmos w=0.4u l=4u                   $ 0.25 ua
 xrn vr vr vss vss sg13_lv_nmos w=12u l=0.5u ng=2              $ a quarter of the sinking device
-xtl tail nb vss vss sg13_lv_nmos w=12u l=2u ng=2              $ 7.5 ua
-xk1 vdd drive tail vss sg13_lv_nmos w=8u l=0.5u ng=2
-xk2 src rtop tail vss sg13_lv_nmos w=8u l=0.5u ng=2
-xsd src src vdd vdd sg13_lv_pmos w=2u l=0.5u
-xsp out src vdd vdd sg13_lv_pmos w=120u l=0.5u ng=30          $ sixty times the diode, 0.45 ma at the full tail
+xtl tail vbp vdd vdd sg13_lv_pmos w=12u l=4u                  $ 7.5 ua
+xk1 kd drive tail vdd sg13_lv_pmos w=8u l=0.5u ng=2
+xk2 vss vr tail vdd sg13_lv_pmos w=8u l=0.5u ng=2
+xkd kd kd vss vss sg13_lv_nmos w=2u l=0.5u
+xkm src kd vss vss sg13_lv_nmos w=2u l=0.5u
+xsd src src vdd vdd sg13_lv_pmos w=1.4u l=0.35u
+xsp out src vdd vdd sg13_lv_pmos w=84u l=0.35u ng=30          $ sixty times the diode, 0.45 ma at the full tail, short for a small gate
 
 * compensation and hold capacitor
 * the loop cannot follow a 1 ns edge, so the capacitor takes the charge of a switching edge: 1.5 pc
 * moves 62 pf by 24 mv. the series resistor puts a zero under the loop's crossover
-xrz sense zc vss rppd w=0.5u l=60u                             $ about 30 kohm
-xcz zc vss cap_cmim w=45u l=45u                                $ about 3 pf
+xrz sense zc vss rppd w=0.5u l=40u                             $ about 20 kohm
+xcz zc vss cap_cmim w=55u l=55u                                $ about 4.5 pf
 xch out vss cap_cmim w=200u l=200u                             $ about 62 pf
 
 * wire loads
 cwout out vss 50f                                              $ across the hold capacitor, 500 um
 cwsense sense vss 5f
 cwdrive drive vss 5f
-cwgate gate vss 10f
 cwsrc src vss 10f
 .ends
