@@ -54,36 +54,55 @@ xlcn oan vcp lan vdd sg13_lv_pmos w=8u l=0.5u ng=2
 * bias
 xmbp vbp ib vss vss sg13_lv_nmos w=16u l=2u ng=2
 xpbp vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u                   $ a load at half size, 10 ua
-xmcp vcp ib vss vss sg13_lv_nmos w=16u l=2u ng=2
-xpcp vcp vcp vdd vdd sg13_lv_pmos w=2u l=2u                   $ half the width of the vbp diode, so each load keeps a saturation voltage
+xmcp vcp ib vss vss sg13_lv_nmos w=8u l=2u                    $ 5 ua
+xpcp vcp vcp vdd vdd sg13_lv_pmos w=1u l=2u                   $ a quarter of the vbp diode's density, so each load keeps a saturation voltage
 
 * reference voltage and cascode gate
-* replica units at 10 ua whose sources the reference current holds on kit resistors. the input node
+* replica units at 10 ua a unit whose sources the reference current holds on kit resistors. the input node
 * sits at 0.15 v and the split node near 0.265 v, so the common-gate device and the cascode stay
 * saturated from 3 ua to 16 ua a unit, the current range of a side at full scale
-xpg vcgr vbp vdd vdd sg13_lv_pmos w=4u l=2u
-xdg vcgr vcgr vref vss sg13_lv_nmos w=8u l=0.5u ng=2
-xrg vref vss vss rppd w=0.5u l=29u                             $ about 15 kohm
-xpc vcc vbp vdd vdd sg13_lv_pmos w=4u l=2u
-xdc vcc vcc sc vss sg13_lv_nmos w=8u l=0.5u ng=2
-xrc sc vss vss rppd w=0.5u l=51u                               $ about 26.5 kohm
+xpg vcgr vbp vdd vdd sg13_lv_pmos w=2u l=2u                   $ 5 ua
+xdg vcgr vcgr vref vss sg13_lv_nmos w=4u l=0.5u               $ one finger of a unit at half its current
+xrg vref vss vss rppd w=0.5u l=58u                             $ about 30 kohm
+xpc vcc vbp vdd vdd sg13_lv_pmos w=2u l=2u
+xdc vcc vcc sc vss sg13_lv_nmos w=4u l=0.5u
+xrc sc vss vss rppd w=0.5u l=102u                              $ about 53 kohm
 
 * steering
 * the output goes to the bus while ph is high unless muted, and to the dump otherwise. nmos switches
-* alone, because a pmos switch at 0.4 v is below its threshold at the slow corners
+* alone, because a pmos switch at 0.4 v is below its threshold at the slow corners. while muted an
+* idle node of the same capacitance takes the output's place on the bus, so the bus meets the same
+* switch and load in both modes
 xmuteb muteb mute vddd vss sg13g2_inv_1
 xselb selb ph muteb vddd vss sg13g2_nand2_1
 xsel sel selb vddd vss sg13g2_inv_1
+xidleb idleb ph mute vddd vss sg13g2_nand2_1
+xidle idle idleb vddd vss sg13g2_inv_1
 xsbp oap sel outp vss sg13_lv_nmos w=8u l=0.13u ng=2          $ about 0.5 kohm, so the output node moves by 8 mv at most
 xsdp oap selb dump vss sg13_lv_nmos w=8u l=0.13u ng=2
 xsbn oan sel outn vss sg13_lv_nmos w=8u l=0.13u ng=2
 xsdn oan selb dump vss sg13_lv_nmos w=8u l=0.13u ng=2
+xibp idlep idle outp vss sg13_lv_nmos w=8u l=0.13u ng=2
+xidp idlep idleb dump vss sg13_lv_nmos w=8u l=0.13u ng=2
+xibn idlen idle outn vss sg13_lv_nmos w=8u l=0.13u ng=2
+xidn idlen idleb dump vss sg13_lv_nmos w=8u l=0.13u ng=2
+xcip idlep vss cap_cmim w=4.3u l=4.3u                          $ about 28 ff, the output node's cascode drains
+xcin idlen vss cap_cmim w=4.3u l=4.3u
 
 * wire loads
 cwinp inp vss 20f                                              $ input pads to the stage, 200 um
 cwinn inn vss 20f
 cwoap oap vss 5f
 cwoan oan vss 5f
+cwidlep idlep vss 5f
+cwidlen idlen vss 5f
 cwsel sel vss 5f
 cwselb selb vss 5f
+cwidle idle vss 5f
+cwidleb idleb vss 5f
+cwvbp vbp vss 10f                                              $ bias lines across the stage, 100 um
+cwvcp vcp vss 10f
+cwvcc vcc vss 10f
+cwvcgr vcgr vss 5f
+cwvref vref vss 10f
 .ends
