@@ -24,7 +24,7 @@ xcadn dump vcc ydn vss sg13_lv_nmos w=8u l=0.5u ng=2
 * the sinks have an early voltage near 1.6 v at 0.2 v of drain voltage and would take 4 % of the
 * signal, so an amplifier on each side drives its common-gate gates and holds the input node at the
 * reference voltage
-xatp tp vbp vdd vdd sg13_lv_pmos w=2u l=2u                    $ 4 ua tail
+xatp tp vbp vdd vdd sg13_lv_pmos w=2u l=2u                    $ 5 ua tail
 xaip aip inp tp vdd sg13_lv_pmos w=8u l=0.5u
 xarp arp vref tp vdd sg13_lv_pmos w=8u l=0.5u
 xadip aip aip vss vss sg13_lv_nmos w=1u l=1u
@@ -55,18 +55,19 @@ xlcn oan vcp lan vdd sg13_lv_pmos w=8u l=0.5u ng=2
 xmbp vbp ib vss vss sg13_lv_nmos w=16u l=2u ng=2
 xpbp vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u                   $ a load at half size, 10 ua
 xmcp vcp ib vss vss sg13_lv_nmos w=8u l=2u                    $ 5 ua
-xpcp vcp vcp vdd vdd sg13_lv_pmos w=1u l=2u                   $ a quarter of the vbp diode's density, so each load keeps a saturation voltage
+xpcp vcp vcp vdd vdd sg13_lv_pmos w=0.5u l=2u                 $ four times the vbp diode's density, so each load keeps a saturation voltage
 
 * reference voltage and cascode gate
-* replica units at 10 ua a unit whose sources the reference current holds on kit resistors. the input node
-* sits at 0.15 v and the split node near 0.265 v, so the common-gate device and the cascode stay
-* saturated from 3 ua to 16 ua a unit, the current range of a side at full scale
+* replica units at the density of 10 ua a unit, whose sources the reference current holds on kit
+* resistors. the input node sits near 0.16 v and the split node near 0.29 v, so the common-gate
+* devices and the cascodes share the 0.4 v below the output over the current range of a side at
+* full scale, 3 ua to 16 ua a unit
 xpg vcgr vbp vdd vdd sg13_lv_pmos w=2u l=2u                   $ 5 ua
 xdg vcgr vcgr vref vss sg13_lv_nmos w=4u l=0.5u               $ one finger of a unit at half its current
-xrg vref vss vss rppd w=0.5u l=58u                             $ about 30 kohm
+xrg vref vss vss rppd w=0.5u l=50u                             $ about 32 kohm with its heads
 xpc vcc vbp vdd vdd sg13_lv_pmos w=2u l=2u
 xdc vcc vcc sc vss sg13_lv_nmos w=4u l=0.5u
-xrc sc vss vss rppd w=0.5u l=102u                              $ about 53 kohm
+xrc sc vss vss rppd w=0.5u l=96u                               $ about 58 kohm with its heads
 
 * steering
 * the output goes to the bus while ph is high unless muted, and to the dump otherwise. nmos switches
