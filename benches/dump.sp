@@ -9,33 +9,35 @@ ireference_zero refsupply ib_zero 10u
 ireference_high refsupply ib_high 10u
 ireference_sweep refsupply ib_sweep 10u
 
-* vba stands in for the bias block: a grounded-gate unit at 12.5 uA whose source a bench source holds at 0.40 V
+* vba stands in for the bias block: a grounded-gate unit whose source a bench source holds at 0.40 V.
+* the unit is the memory cell amplifier's device and current
+.param unit_w=2u unit_l=0.5u unit_current=12.5u
 vinput_level vin 0 0.4
-ireplica vdd vba 12.5u
-xreplica vba vba vin 0 sg13_lv_nmos w=2u l=0.5u
+ireplica vdd vba {unit_current}
+xreplica vba vba vin 0 sg13_lv_nmos w={unit_w} l={unit_l}
 
 * memory cell input node at the same vba, the amplifier's drain at a memory gate level
 vmemory_drain memory_drain 0 0.7
-xmemory memory_drain vba memory_input 0 sg13_lv_nmos w=2u l=0.5u
-imemory memory_input 0 12.5u
+xmemory memory_drain vba memory_input 0 sg13_lv_nmos w={unit_w} l={unit_l}
+imemory memory_input 0 {unit_current}
 
 * load sweep
 iload_sweep 0 out_sweep 0
-xsweep vba ib_sweep out_sweep vdd 0 dump
+xsweep vba ib_sweep out_sweep vdd 0 dump unit_w={unit_w} unit_l={unit_l}
 
 * switching edges: 1.5 mA for 1 ns, alternating in sign every 12.5 ns, on a steady load of -200, 0 and +200 uA
 .param first=50n period=12.5n
 ipositive_low 0 out_low pulse(0 1.5m {first} 0.1n 0.1n 0.9n {2*period})
 inegative_low out_low 0 pulse(0 1.5m {first+period} 0.1n 0.1n 0.9n {2*period})
 isteady_low out_low 0 200u
-xlow vba ib_low out_low vdd 0 dump
+xlow vba ib_low out_low vdd 0 dump unit_w={unit_w} unit_l={unit_l}
 ipositive_zero 0 out_zero pulse(0 1.5m {first} 0.1n 0.1n 0.9n {2*period})
 inegative_zero out_zero 0 pulse(0 1.5m {first+period} 0.1n 0.1n 0.9n {2*period})
-xzero vba ib_zero out_zero vdd_dut 0 dump
+xzero vba ib_zero out_zero vdd_dut 0 dump unit_w={unit_w} unit_l={unit_l}
 ipositive_high 0 out_high pulse(0 1.5m {first} 0.1n 0.1n 0.9n {2*period})
 inegative_high out_high 0 pulse(0 1.5m {first+period} 0.1n 0.1n 0.9n {2*period})
 isteady_high 0 out_high 200u
-xhigh vba ib_high out_high vdd 0 dump
+xhigh vba ib_high out_high vdd 0 dump unit_w={unit_w} unit_l={unit_l}
 
 .options method=gear reltol=1e-4
 

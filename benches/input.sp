@@ -8,15 +8,17 @@ vreference refsupply 0 {vdd}
 ireference refsupply ib 10u
 idump_reference refsupply ib_dump 10u
 
-* vba stands in for the bias block: a grounded-gate unit at 12.5 uA whose source a bench source holds at 0.40 V
+* vba stands in for the bias block: a grounded-gate unit whose source a bench source holds at 0.40 V.
+* the unit is the memory cell amplifier's device and current
+.param unit_w=2u unit_l=0.5u unit_current=12.5u
 vinput_level vin 0 0.4
-ireplica vdd vba 12.5u
-xreplica vba vba vin 0 sg13_lv_nmos w=2u l=0.5u
+ireplica vdd vba {unit_current}
+xreplica vba vba vin 0 sg13_lv_nmos w={unit_w} l={unit_l}
 
 * bus held at V_in, dump held by its own block
 vbus_p bus_p vin 0
 vbus_n bus_n vin 0
-xdump vba ib_dump dump vdd 0 dump
+xdump vba ib_dump dump vdd 0 dump unit_w={unit_w} unit_l={unit_l}
 
 * source: 20 uA a side through 100 kohm around 0.35 V
 * segment k covers periods 4k to 4k+3: full scale up and down unmuted, the same muted, then zero

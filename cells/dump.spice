@@ -1,4 +1,7 @@
-.subckt dump vba ib out vdd vss
+.subckt dump vba ib out vdd vss unit_w=2u unit_l=0.5u
+
+* unit_w and unit_l are the memory cell amplifier's unit, which runs at 12.5 ua. xld carries two
+* units' current and xlk one unit's current plus the 2.5 ua of xsrr, and both follow it
 
 * bias
 * the reference and its copy both sit under a cascode on vba, so their drains match at every corner
@@ -13,33 +16,37 @@ xpd vbp vbp vdd vdd sg13_lv_pmos w=8u l=4u                    $ long, so the loa
 xpb nb vbp vdd vdd sg13_lv_pmos w=4u l=4u                     $ 2.5 ua
 xnb nb nb vss vss sg13_lv_nmos w=4u l=2u
 
-* grounded-gate sense
-* two instances of the memory cell's amplifier unit (w=2u l=0.5u) at its 12.5 ua each
-xcg1 sense vba out vss sg13_lv_nmos w=2u l=0.5u
-xcg2 sense vba out vss sg13_lv_nmos w=2u l=0.5u
+* grounded-gate sense, two units
+xcg1 sense vba out vss sg13_lv_nmos w={unit_w} l={unit_l}
+xcg2 sense vba out vss sg13_lv_nmos w={unit_w} l={unit_l}
 xld sense vbp vdd vdd sg13_lv_pmos w=40u l=4u ng=5            $ 25 ua
 
 * sense level
 * the sense node alone has a gain near 15, which leaves 20 mv of static error over the load range.
-* a second stage holds the sense node 0.3 v above a local copy of the dump's level, as a memory gate
+* a second stage holds the sense node 0.3 v above a local unit at the dump's level, as a memory gate
 * sits above its input node, so the grounded-gate devices keep their drain voltage and current
-* density at every load and corner. the copy is not taken from the dump itself, because a
+* density at every load and corner. the level is not taken from the dump itself, because a
 * reference that rises with the dump has a second stable state with the sense devices off
-xls local vba vdd vss sg13_lv_nmos w=2u l=0.5u                   $ a unit at 12.5 ua
+xls local vba vdd vss sg13_lv_nmos w={unit_w} l={unit_l}
 xlk local nb vss vss sg13_lv_nmos w=24u l=2u ng=4             $ 15 ua, the unit and the resistor's 2.5 ua
 xsrs sref vbp vdd vdd sg13_lv_pmos w=4u l=4u                  $ 2.5 ua
 xsrr sref local vss rppd w=0.5u l=230u                         $ about 120 kohm, 0.3 v
-xfs shifted sense vdd vss sg13_lv_nmos w=8u l=0.5u ng=2        $ followers shift both inputs down, so the
-xfss shifted nb vss vss sg13_lv_nmos w=4u l=2u                $ amplifier keeps working with the sense node at the supply
+
+* sense amplifier
+* followers shift both inputs down, so the amplifier keeps working with the sense node at the supply
+xfs shifted sense vdd vss sg13_lv_nmos w=8u l=0.5u ng=2
+xfss shifted nb vss vss sg13_lv_nmos w=4u l=2u                $ 2.5 ua
 xfr shiftref sref vdd vss sg13_lv_nmos w=8u l=0.5u ng=2
 xfrs shiftref nb vss vss sg13_lv_nmos w=4u l=2u
 xat atail vbp vdd vdd sg13_lv_pmos w=8u l=4u                  $ 5 ua
-xa1 adiode shifted atail vdd sg13_lv_pmos w=8u l=0.5u ng=2
+xa1 adiode shifted atail vdd sg13_lv_pmos w=8u l=0.5u ng=2     $ weak inversion, so the tail keeps its headroom at 1.08 v
 xa2 drive shiftref atail vdd sg13_lv_pmos w=8u l=0.5u ng=2
 xan1 adiode adiode vss vss sg13_lv_nmos w=4u l=1u
 xan2 drive adiode vss vss sg13_lv_nmos w=4u l=1u
 xrc drive lag vss rppd w=0.5u l=29u                            $ about 15 kohm, the second stage's gain near 0.9 above 3 mhz
 xcc lag vss cap_cmim w=49u l=49u                               $ about 3.7 pf
+
+* slew assist
 * the amplifier slews its lag capacitor at under 2 v/us. with the sense devices off the sense node
 * reaches the supply and this follower lifts the drive at once, so a dump pushed high by start-up
 * or a long edge comes back within tens of ns. near the operating point it conducts nanoamperes
@@ -51,7 +58,7 @@ xsn out drive vss vss sg13_lv_nmos w=48u l=0.5u ng=8          $ 0.3 ma within 0.
 * sourcing side
 * a pair compares the drive with the gate of a quarter-size copy of the sinking device at 0.25 ua, so
 * the sourcing device takes over as the sinking device turns off and the standing current stays
-* near 50 ua at every corner
+* within 30 to 50 ua over the corners
 xrs vr vbp vdd vdd sg13_lv_pmos w=0.4u l=4u                   $ 0.25 ua
 xrn vr vr vss vss sg13_lv_nmos w=12u l=0.5u ng=2              $ a quarter of the sinking device
 xtl tail vbp vdd vdd sg13_lv_pmos w=12u l=4u                  $ 7.5 ua
@@ -74,4 +81,7 @@ cwout out vss 50f                                              $ across the hold
 cwsense sense vss 5f
 cwdrive drive vss 5f
 cwsrc src vss 10f
+cwvbp vbp vss 10f                                              $ bias line across the block, 100 um
+cwnb nb vss 5f
+cwsref sref vss 5f
 .ends

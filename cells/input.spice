@@ -52,7 +52,10 @@ xlsn lan vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=2
 xlcn oan vcp lan vdd sg13_lv_pmos w=8u l=0.5u ng=2
 
 * bias
-xmbp vbp ib vss vss sg13_lv_nmos w=16u l=2u ng=2
+* the copy for the loads sits under a common-gate unit like the reference, because at 0.5 v of drain
+* voltage it would carry 25 % more and put 3 ua of common mode on the bus
+xmbc vbp vcgr mbd vss sg13_lv_nmos w=8u l=0.5u ng=2
+xmbp mbd ib vss vss sg13_lv_nmos w=16u l=2u ng=2
 xpbp vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u                   $ a load at half size, 10 ua
 xmcp vcp ib vss vss sg13_lv_nmos w=8u l=2u                    $ 5 ua
 xpcp vcp vcp vdd vdd sg13_lv_pmos w=0.5u l=2u                 $ four times the vbp diode's density, so each load keeps a saturation voltage
@@ -64,10 +67,10 @@ xpcp vcp vcp vdd vdd sg13_lv_pmos w=0.5u l=2u                 $ four times the v
 * full scale, 3 ua to 16 ua a unit
 xpg vcgr vbp vdd vdd sg13_lv_pmos w=2u l=2u                   $ 5 ua
 xdg vcgr vcgr vref vss sg13_lv_nmos w=4u l=0.5u               $ one finger of a unit at half its current
-xrg vref vss vss rppd w=0.5u l=50u                             $ about 32 kohm with its heads
+xrg vref vss vss rppd w=0.5u l=55u                             $ about 32 kohm with its heads, 0.16 v at the slow corners
 xpc vcc vbp vdd vdd sg13_lv_pmos w=2u l=2u
 xdc vcc vcc sc vss sg13_lv_nmos w=4u l=0.5u
-xrc sc vss vss rppd w=0.5u l=96u                               $ about 58 kohm with its heads
+xrc sc vss vss rppd w=0.5u l=106u                              $ about 58 kohm with its heads
 
 * steering
 * the output goes to the bus while ph is high unless muted, and to the dump otherwise. nmos switches
