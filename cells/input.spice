@@ -25,9 +25,9 @@ xcadn dump vcc ydn vss sg13_lv_nmos w=8u l=0.5u ng=2
 * signal, so an amplifier on each side drives its common-gate gates and holds the input node at the
 * reference voltage
 xatp tp vbp vdd vdd sg13_lv_pmos w=2u l=2u                    $ 5 ua tail
-xaip aip inp tp vdd sg13_lv_pmos w=8u l=0.5u
+xaip aip inp tp vdd sg13_lv_pmos w=8u l=0.5u                  $ pmos pair, because the input node sits below an nmos threshold
 xarp arp vref tp vdd sg13_lv_pmos w=8u l=0.5u
-xadip aip aip vss vss sg13_lv_nmos w=1u l=1u
+xadip aip aip vss vss sg13_lv_nmos w=1u l=1u                  $ small mirrors, 2.5 ua each, the gate nodes carry little capacitance
 xadrp arp arp vss vss sg13_lv_nmos w=1u l=1u
 xamp amp aip vss vss sg13_lv_nmos w=1u l=1u
 xapdp amp amp vdd vdd sg13_lv_pmos w=1u l=1u
@@ -42,7 +42,7 @@ xamn amn ain vss vss sg13_lv_nmos w=1u l=1u
 xapdn amn amn vdd vdd sg13_lv_pmos w=1u l=1u
 xapn vcgn amn vdd vdd sg13_lv_pmos w=1u l=1u
 xann vcgn arn vss vss sg13_lv_nmos w=1u l=1u
-xccp vcgp vss cap_cmim w=5u l=5u                              $ about 40 ff, sets the regulation loop's crossover well below the input node's pole
+xccp vcgp vss cap_cmim w=5u l=5u                              $ about 40 ff, keeps the regulation loop's crossover below the input node's pole
 xccn vcgn vss cap_cmim w=5u l=5u
 
 * cascoded pmos loads, 20 ua each, so only the signal leaves the output node
@@ -62,9 +62,10 @@ xpcp vcp vcp vdd vdd sg13_lv_pmos w=0.5u l=2u                 $ four times the v
 
 * reference voltage and cascode gate
 * replica units at the density of 10 ua a unit, whose sources the reference current holds on kit
-* resistors. the input node sits near 0.16 v and the split node near 0.29 v, so the common-gate
-* devices and the cascodes share the 0.4 v below the output over the current range of a side at
-* full scale, 3 ua to 16 ua a unit
+* resistors. the input node sits at 0.14 to 0.16 v and the split node near 0.29 v, so the
+* common-gate devices and the cascodes share the 0.4 v below the output over the current range of
+* a side at full scale, 3 ua to 16 ua a unit. the resistors are centred at the slow corners, where
+* the headroom is least
 xpg vcgr vbp vdd vdd sg13_lv_pmos w=2u l=2u                   $ 5 ua
 xdg vcgr vcgr vref vss sg13_lv_nmos w=4u l=0.5u               $ one finger of a unit at half its current
 xrg vref vss vss rppd w=0.5u l=55u                             $ about 32 kohm with its heads, 0.16 v at the slow corners
