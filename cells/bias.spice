@@ -1,4 +1,4 @@
-.subckt bias iref vcm vbj vbc vbl vbt dump ib1 ib2 ib3 ib4 vdd vss
+.subckt bias iref vcm vbj vbc vba vbl vbt ib1 ib2 ib3 ib4 ib5 vdd vss
 
 * reference mirror
 xmr iref iref vss vss sg13_lv_nmos w=2u l=1u                  $ 10 ua master, long for matching
@@ -10,32 +10,35 @@ xmo1 ib1 pd vdd vdd sg13_lv_pmos w=4u l=1u
 xmo2 ib2 pd vdd vdd sg13_lv_pmos w=4u l=1u
 xmo3 ib3 pd vdd vdd sg13_lv_pmos w=4u l=1u
 xmo4 ib4 pd vdd vdd sg13_lv_pmos w=4u l=1u
+xmo5 ib5 pd vdd vdd sg13_lv_pmos w=4u l=1u
 
-* half-size replica of a sampling memory cell, so vcm is the gate of a memory transistor at 50 ua
-* with its drain held where the regulated cascode holds it
-xmcs vcm pd vdd vdd sg13_lv_pmos w=10u l=1u                   $ 25 ua
-xmc2 vcm rr xr vss sg13_lv_nmos w=4u l=0.2u ng=1                  $ the cell's cascode density
-xmc1 xr vcm vss vss sg13_lv_nmos w=0.75u l=0.5u ng=5
-xmca rr xr vss vss sg13_lv_nmos w=4u l=1u ng=1
-xmcl rr vbl vdd vdd sg13_lv_pmos w=2u l=1u                  $ the cell's regulation load at half size
+* grounded-gate replica at the cell's density over a kit resistor, so v_in is 12.5 ua times it
+xmas vba pd vdd vdd sg13_lv_pmos w=5u l=1u                    $ 12.5 ua
+xmar vba vba vin vss sg13_lv_nmos w=4u l=0.5u ng=2
+xrin vin vss vss rppd w=1u l=120u
 
-* bias source gate, set by a second replica at the same gate and drain voltages
-xmj2 vbj rr xj vss sg13_lv_nmos w=4u l=0.2u ng=1
-xmj1 xj vcm vss vss sg13_lv_nmos w=0.75u l=0.5u ng=5
-xmjd jr vbj vdd vdd sg13_lv_pmos w=10u l=1u ng=2               $ half a unit bias source
-xmjh vbj vbc jr vdd sg13_lv_pmos w=10u l=0.5u ng=2              $ its cascode, so the replica sees the cell's drain voltage
+* memory transistor at j with its input node held at v_in, at 0.4 scale
+xmcs xr pd vdd vdd sg13_lv_pmos w=6u l=1u                     $ 15 ua, the bias source's share
+xmcl vcm pd vdd vdd sg13_lv_pmos w=2u l=1u                    $ 5 ua, the amplifier load's share
+xmca vcm vba xr vss sg13_lv_nmos w=1.6u l=0.5u
+xmc1 xr vcm vss vss sg13_lv_nmos w=0.6u l=0.5u ng=4
+xccm vcm vss cap_cmim w=10u l=10u                              $ dominant pole of the replica's own loop
 
-* regulation load and cmfb tail biases
-xmbl vbl vbt vss vss sg13_lv_nmos w=2.5u l=1u                 $ 5 ua
-xmbd vbl vbl vdd vdd sg13_lv_pmos w=4u l=1u
+* bias source gate, from a second replica at the same gate and input node voltages
+* the amplifier load's replica takes its share first, so the source carries exactly the rest of j
+xmj1 xj vcm vss vss sg13_lv_nmos w=0.6u l=0.5u ng=4
+xmjl xj vbl vdd vdd sg13_lv_pmos w=4u l=2u
+xmja vbj vba xj vss sg13_lv_nmos w=4.8u l=0.5u
+xmjd jr vbj vdd vdd sg13_lv_pmos w=6u l=1u                    $ 0.4 of a unit bias source
+xmjh vbj vbc jr vdd sg13_lv_pmos w=6u l=0.5u
+
+* amplifier load and cmfb tail biases
+xmbl vbl iref vss vss sg13_lv_nmos w=2u l=1u                  $ 10 ua
+xmbd vbl vbl vdd vdd sg13_lv_pmos w=8u l=2u ng=2              $ 0.8 of a cell's load
 xmbs vbt pd vdd vdd sg13_lv_pmos w=6.4u l=1u ng=4            $ 16 ua, so the sink gates of every cell settle in tens of ns
 xmbt vbt vbt vss vss sg13_lv_nmos w=8u l=1u ng=4               $ 4 ua a 2 um finger, the unit of every sink
 
 * pmos cascode gate, a diode at five times the density of a bias source
-xmcb vbc vbc vdd vdd sg13_lv_pmos w=6u l=2u ng=3             $ leaves each bias source 0.33 v at typical: a wider diode left it 0.16 v and 1.7 % of transfer error
+xmcb vbc vbc vdd vdd sg13_lv_pmos w=6u l=2u ng=3
 xmcs2 vbc vbt vss vss sg13_lv_nmos w=20u l=1u ng=8             $ 40 ua: vbc drives about 10 pf of cascode gates and must settle within the start-up
-
-* dump node for steered currents
-xmds dump pd vdd vdd sg13_lv_pmos w=40u l=1u                  $ 100 ua standing, more than any dumped common mode
-xmdd dump dump vss vss sg13_lv_nmos w=3u l=0.5u ng=20          $ a memory transistor at twice j, so the dump sits where the buses sit
 .ends

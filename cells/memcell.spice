@@ -1,36 +1,50 @@
-.subckt memcell inp inn outp outn gp gn rp rn cp cn cm cmg ps psb pe peb ph phb pg pgb clr clrb vcm vbj vbc vbl vbt dump vdd vss k=1
+.subckt memcell inp inn outp outn gp gn ap an bp bn cm cmg ps psb pe peb ph phb pg pgb clr clrb vcm vbj vbc vba vbl vbt dump vdd vss k=1
 
 * memory pair
-xm1p xp gp vss vss sg13_lv_nmos w={1.5u*k} l=0.5u ng={10*k} $ strong inversion keeps the gate above the switches' dead band at ss cold
-xm1n xn gn vss vss sg13_lv_nmos w={1.5u*k} l=0.5u ng={10*k} $ 0.15 um fingers, the unit of every copy
-xcgp gp vss cap_cmim w=7u l={6.2u*k}                          $ 66 ff a unit sets the kt/c floor, a quarter of its budget
-xcgn gn vss cap_cmim w=7u l={6.2u*k}
+xm1p dp gp vss vss sg13_lv_nmos w={1.5u*k} l=0.5u ng={10*k}  $ 0.15 um fingers, the unit of every copy
+xm1n dn gn vss vss sg13_lv_nmos w={1.5u*k} l=0.5u ng={10*k}
+xcgp gp vss cap_cmim w=14u l={14u*k}                           $ 0.3 pf a unit, tau at 0.5 j against the phase margin on the bus
+xcgn gn vss cap_cmim w=14u l={14u*k}
 
-* regulated cascode
-xm2p dp cp xp vss sg13_lv_nmos w={8u*k} l=0.2u ng={2*k}         $ 4 um fingers at the current density of every copy cascode
-xm2n dn cn xn vss sg13_lv_nmos w={8u*k} l=0.2u ng={2*k}
-xmap rp xp vss vss sg13_lv_nmos w={8u*k} l=1u ng={2*k}         $ weak inversion at 5 ua holds x near 0.35 v
-xman rn xn vss vss sg13_lv_nmos w={8u*k} l=1u ng={2*k}
-xmlp rp vbl vdd vdd sg13_lv_pmos w={4u*k} l=1u ng={k}         $ 5 ua regulation load
-xmln rn vbl vdd vdd sg13_lv_pmos w={4u*k} l=1u ng={k}
-xccp rp vss cap_cmim w=6u l={6u*k}                               $ dominant pole of the regulation loop
-xccn rn vss cap_cmim w=6u l={6u*k}
+* bias source, three quarters of j
+xmjp jp vbj vdd vdd sg13_lv_pmos w={15u*k} l=1u ng={3*k}      $ 5 um fingers, the unit of every bias copy
+xmjn jn vbj vdd vdd sg13_lv_pmos w={15u*k} l=1u ng={3*k}
+xmhp dp vbc jp vdd sg13_lv_pmos w={15u*k} l=0.5u ng={3*k}
+xmhn dn vbc jn vdd sg13_lv_pmos w={15u*k} l=0.5u ng={3*k}
 
-* bias source j, held at the current that a memory transistor carries at vcm
-xmjp jp vbj vdd vdd sg13_lv_pmos w={20u*k} l=1u ng={4*k}      $ 5 um fingers, the unit of every bias copy
-xmjn jn vbj vdd vdd sg13_lv_pmos w={20u*k} l=1u ng={4*k}      $ gm2 is about 1.1 gm1 at j at every corner, a noise cost of the headroom
-xmhp dp vbc jp vdd sg13_lv_pmos w={20u*k} l=0.5u ng={4*k}      $ cascode, else the source's conductance costs 3 % a cell
-xmhn dn vbc jn vdd sg13_lv_pmos w={20u*k} l=0.5u ng={4*k}
+* grounded-gate amplifier, the last quarter of j
+xmap lp vba dp vss sg13_lv_nmos w={4u*k} l=0.5u ng={2*k}       $ 6.25 ua a 2 um unit: weak inversion leaves the most vds at 0.5 j
+xman ln vba dn vss sg13_lv_nmos w={4u*k} l=0.5u ng={2*k}
+xmlp lp vbl vdd vdd sg13_lv_pmos w={10u*k} l=2u ng={2*k}       $ no room for a cascode under the peak gate, so long for its output conductance
+xmln ln vbl vdd vdd sg13_lv_pmos w={10u*k} l=2u ng={2*k}
+
+* load onto the output in sampling and straight onto the input node in hold
+* in hold the switch to the input node shorts the device's drain to its source, so it carries no current
+* and its gm never loads the bus, while its gate stays at vba and draws no charge from it
+xslap lp ph ap vdd sg13_lv_pmos w={2u*k} l=0.13u
+xslan lp phb ap vss sg13_lv_nmos w={1u*k} l=0.13u
+xsldp lp phb dp vdd sg13_lv_pmos w={1u*k} l=0.13u
+xsldn lp ph dp vss sg13_lv_nmos w={1u*k} l=0.13u
+xslbp ln ph an vdd sg13_lv_pmos w={2u*k} l=0.13u
+xslbn ln phb an vss sg13_lv_nmos w={1u*k} l=0.13u
+xsdbp ln phb dn vdd sg13_lv_pmos w={1u*k} l=0.13u
+xsdbn ln ph dn vss sg13_lv_nmos w={1u*k} l=0.13u
+
+* output parked at vcm in hold
+xspkp ap ph vcm vss sg13_lv_nmos w=0.5u l=0.13u
+xspkpp ap phb vcm vdd sg13_lv_pmos w=1u l=0.13u
+xspkn an ph vcm vss sg13_lv_nmos w=0.5u l=0.13u
+xspknp an phb vcm vdd sg13_lv_pmos w=1u l=0.13u
 
 * memory switch with half-size dummies
-xswnp dp pe gp vss sg13_lv_nmos w={0.6u*k} l=0.13u
-xswpp dp peb gp vdd sg13_lv_pmos w={1.2u*k} l=0.13u
+xswnp bp pe gp vss sg13_lv_nmos w={0.6u*k} l=0.13u
+xswpp bp peb gp vdd sg13_lv_pmos w={2.4u*k} l=0.13u            $ the gate sits in the nmos dead band at ss cold
 xdnp gp peb gp vss sg13_lv_nmos w={0.3u*k} l=0.13u
-xdpp gp pe gp vdd sg13_lv_pmos w={0.6u*k} l=0.13u
-xswnn dn pe gn vss sg13_lv_nmos w={0.6u*k} l=0.13u
-xswpn dn peb gn vdd sg13_lv_pmos w={1.2u*k} l=0.13u
+xdpp gp pe gp vdd sg13_lv_pmos w={1.2u*k} l=0.13u
+xswnn bn pe gn vss sg13_lv_nmos w={0.6u*k} l=0.13u
+xswpn bn peb gn vdd sg13_lv_pmos w={2.4u*k} l=0.13u
 xdnn gn peb gn vss sg13_lv_nmos w={0.3u*k} l=0.13u
-xdpn gn pe gn vdd sg13_lv_pmos w={0.6u*k} l=0.13u
+xdpn gn pe gn vdd sg13_lv_pmos w={1.2u*k} l=0.13u
 
 * clear
 xclrn gp clr gn vss sg13_lv_nmos w=1u l=0.13u
@@ -43,58 +57,55 @@ xsgn dp pg dn vss sg13_lv_nmos w={2u*k} l=0.13u
 xsgp dp pgb dn vdd sg13_lv_pmos w={4u*k} l=0.13u
 
 * input switches
-xsinp inp ps dp vss sg13_lv_nmos w={4u*k} l=0.13u              $ wide, because the bus sits in the dead band of a cmos pair at ss cold
-xsipp inp psb dp vdd sg13_lv_pmos w={8u*k} l=0.13u
+xsinp inp ps dp vss sg13_lv_nmos w={4u*k} l=0.13u              $ the bus sits at v_in, where only the nmos conducts at ss cold
+xsipp inp psb dp vdd sg13_lv_pmos w={2u*k} l=0.13u
 xsinn inn ps dn vss sg13_lv_nmos w={4u*k} l=0.13u
-xsipn inn psb dn vdd sg13_lv_pmos w={8u*k} l=0.13u
+xsipn inn psb dn vdd sg13_lv_pmos w={2u*k} l=0.13u
 
 * output switches
-xsonp outp ph dp vss sg13_lv_nmos w={4u*k} l=0.13u
-xsopp outp phb dp vdd sg13_lv_pmos w={8u*k} l=0.13u
-xsonn outn ph dn vss sg13_lv_nmos w={4u*k} l=0.13u
-xsopn outn phb dn vdd sg13_lv_pmos w={8u*k} l=0.13u
+xsonp2 outp ph dp vss sg13_lv_nmos w={4u*k} l=0.13u
+xsopp2 outp phb dp vdd sg13_lv_pmos w={2u*k} l=0.13u
+xsonn2 outn ph dn vss sg13_lv_nmos w={4u*k} l=0.13u
+xsopn2 outn phb dn vdd sg13_lv_pmos w={2u*k} l=0.13u
 
 * common-mode feedback on the memory gates
-* the correction reaches the memory drain in every phase but hold, so a common-mode input is absorbed
-* while sampling and never passed on, and the drains keep their balance through the gaps. the memory
-* drain is held at the same voltage on both sides, so the correction's own conductance adds no
-* differential error. in hold it is steered to the dump, so its node never slews to a rail.
-xmcp sense gp tail vss sg13_lv_nmos w={2u*k} l=1u ng={k}     $ gates sensed in parallel give their mean; scaled with k, so every cell's loop crosses near 50 mhz
+* the correction reaches the input node in every phase but hold, so a common-mode input is absorbed
+* while sampling and never passed on. in hold it is steered to the dump.
+xmcp sense gp tail vss sg13_lv_nmos w={2u*k} l=1u ng={k}       $ gates sensed in parallel give their mean
 xmcn sense gn tail vss sg13_lv_nmos w={2u*k} l=1u ng={k}
 xmcr ao vcm tail vss sg13_lv_nmos w={4u*k} l=1u ng={k}
-xmct tail vbt vss vss sg13_lv_nmos w={2u*k} l=1u ng={k}     $ 4 ua a k
+xmct tail vbt vss vss sg13_lv_nmos w={2u*k} l=1u ng={k}       $ 4 ua a k
 xmcd sense sense vdd vdd sg13_lv_pmos w={2u*k} l=1u ng={k}
 xmco ao sense vdd vdd sg13_lv_pmos w={2u*k} l=1u ng={k}
+
 * amplifier parked in hold
 * a held gate cannot follow the correction, so an amplifier left on its capacitor in hold integrates
-* the held error for a whole phase and overshoots in the next: the cells of a resonator then rang in
-* common mode from near cut-off to twice j. in hold its output leaves the capacitor for its own diode.
-* switching the tail off instead moved the sensing pair's channel charge onto the gates and gave each
-* cell 5 % of gain.
+* the held error for a whole phase and overshoots in the next. in hold its output leaves the capacitor
+* for its own diode.
 xsan ao phb cm vss sg13_lv_nmos w={1u*k} l=0.13u
 xsap ao ph cm vdd sg13_lv_pmos w={2u*k} l=0.13u
 xspn ao ph sense vss sg13_lv_nmos w={1u*k} l=0.13u
 xspp ao phb sense vdd sg13_lv_pmos w={2u*k} l=0.13u
-xccm cmz vss cap_cmim w=5u l={5u*(k+1)}                      $ dominant pole of the common-mode loop
-xrcm cm cmz vss rppd w=0.5u l=9.51u                          $ about 5 kohm: a zero, so the loop crosses within a phase with 69 degrees
-xmqp qp cmg vdd vdd sg13_lv_pmos w={5u*k} l=0.2u ng={2*k}       $ controlled source, short: its gates load the amplifier output ten times less than at 1 um
-xmqn qn cmg vdd vdd sg13_lv_pmos w={5u*k} l=0.2u ng={2*k}
-xmwp ccp vbc qp vdd sg13_lv_pmos w={10u*k} l=0.3u ng={2*k}        $ cascoded, else the signal swing leaks through it
-xmwn ccn vbc qn vdd sg13_lv_pmos w={10u*k} l=0.3u ng={2*k}
-xmkp ccp vbt vss vss sg13_lv_nmos w={6u*k} l=1u ng={3*k}       $ fixed sink of three tail units a k, the correction range either way
-xmkn ccn vbt vss vss sg13_lv_nmos w={6u*k} l=1u ng={3*k}
-xsqp ccp phb xp vss sg13_lv_nmos w={1u*k} l=0.13u            $ onto the regulated memory drain, which sits near 0.35 v on both sides
-xsqn ccn phb xn vss sg13_lv_nmos w={1u*k} l=0.13u
+xccm cmz vss cap_cmim w=5u l={5u*(k+1)}                        $ dominant pole of the common-mode loop
+xrcm cm cmz vss rppd w=0.5u l=9.51u                            $ about 5 kohm, a zero near the crossing
+
+* correction current, one sink unit a k either way
+xmqp qp cmg vdd vdd sg13_lv_pmos w={2u*k} l=0.2u ng={k}
+xmqn qn cmg vdd vdd sg13_lv_pmos w={2u*k} l=0.2u ng={k}
+xmwp ccp vbc qp vdd sg13_lv_pmos w={4u*k} l=0.3u ng={k}        $ cascoded, else the gate swing leaks through it
+xmwn ccn vbc qn vdd sg13_lv_pmos w={4u*k} l=0.3u ng={k}
+xmkp ccp vbt vss vss sg13_lv_nmos w={2u*k} l=1u ng={k}
+xmkn ccn vbt vss vss sg13_lv_nmos w={2u*k} l=1u ng={k}
+xsqp ccp phb dp vss sg13_lv_nmos w={1u*k} l=0.13u
+xsqn ccn phb dn vss sg13_lv_nmos w={1u*k} l=0.13u
 xsdp ccp ph dump vss sg13_lv_nmos w={1u*k} l=0.13u
-xsdpp ccp phb dump vdd sg13_lv_pmos w={2u*k} l=0.13u
 xsdn ccn ph dump vss sg13_lv_nmos w={1u*k} l=0.13u
-xsdnp ccn phb dump vdd sg13_lv_pmos w={2u*k} l=0.13u
 
 * wire loads
 cwgp gp vss 4f                                                 $ memory gate to switch and copies, 40 um
 cwgn gn vss 4f
-cwdp dp vss 5f                                                 $ drain to the switches, 50 um
+cwdp dp vss 5f                                                 $ input node to the switches, 50 um
 cwdn dn vss 5f
-cwxp xp vss 2f                                                 $ memory drain to amplifier, 20 um
-cwxn xn vss 2f
+cwap ap vss 2f                                                 $ amplifier output to its switches, 20 um
+cwan an vss 2f
 .ends
