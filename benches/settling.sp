@@ -135,13 +135,13 @@ foreach node xdut.dp xdut.dn
   meas tran hold_high avg v($node) from=494n to=499n
   meas tran hold_low avg v($node) from=744n to=749n
   foreach level sample_high sample_low
-    if 1e3*abs($level-vin_v) > node_sample_mv
-      let node_sample_mv = 1e3*abs($level-vin_v)
+    if 1e3*abs($level - vin_v) > node_sample_mv
+      let node_sample_mv = 1e3*abs($level - vin_v)
     end
   end
   foreach level hold_high hold_low
-    if 1e3*abs($level-vin_v) > node_hold_mv
-      let node_hold_mv = 1e3*abs($level-vin_v)
+    if 1e3*abs($level - vin_v) > node_hold_mv
+      let node_hold_mv = 1e3*abs($level - vin_v)
     end
   end
 end

@@ -1,8 +1,8 @@
 .subckt memcell inp inn outp outn gp gn ap an bp bn cm cmg ps psb pe peb ph phb pg pgb clr clrb vcm vbj vbc vba vbl vbt dump vdd vss k=1
 
 * memory pair
-xm1p dp gp vss vss sg13_lv_nmos w={1.5u*k} l=0.5u ng={10*k}  $ 0.15 um fingers, the unit of every copy
-xm1n dn gn vss vss sg13_lv_nmos w={1.5u*k} l=0.5u ng={10*k}
+xm1p dp gp vss vss sg13_lv_nmos w={3u*k} l=1u ng={20*k}      $ 0.15 um fingers, 1 um long: at 0.5 um its gds took 2 % through the switches' drop
+xm1n dn gn vss vss sg13_lv_nmos w={3u*k} l=1u ng={20*k}
 xcgp gp vss cap_cmim w=14u l={14u*k}                           $ 0.3 pf a unit, tau at 0.5 j against the phase margin on the bus
 xcgn gn vss cap_cmim w=14u l={14u*k}
 
@@ -57,15 +57,15 @@ xsgn dp pg dn vss sg13_lv_nmos w={2u*k} l=0.13u
 xsgp dp pgb dn vdd sg13_lv_pmos w={4u*k} l=0.13u
 
 * input switches
-xsinp inp ps dp vss sg13_lv_nmos w={4u*k} l=0.13u              $ the bus sits at v_in, where only the nmos conducts at ss cold
+xsinp inp ps dp vss sg13_lv_nmos w={12u*k} l=0.13u              $ the bus sits at v_in, where only the nmos conducts at ss cold
 xsipp inp psb dp vdd sg13_lv_pmos w={2u*k} l=0.13u
-xsinn inn ps dn vss sg13_lv_nmos w={4u*k} l=0.13u
+xsinn inn ps dn vss sg13_lv_nmos w={12u*k} l=0.13u
 xsipn inn psb dn vdd sg13_lv_pmos w={2u*k} l=0.13u
 
 * output switches
-xsonp2 outp ph dp vss sg13_lv_nmos w={4u*k} l=0.13u
+xsonp2 outp ph dp vss sg13_lv_nmos w={12u*k} l=0.13u
 xsopp2 outp phb dp vdd sg13_lv_pmos w={2u*k} l=0.13u
-xsonn2 outn ph dn vss sg13_lv_nmos w={4u*k} l=0.13u
+xsonn2 outn ph dn vss sg13_lv_nmos w={12u*k} l=0.13u
 xsopn2 outn phb dn vdd sg13_lv_pmos w={2u*k} l=0.13u
 
 * common-mode feedback on the memory gates
@@ -90,8 +90,8 @@ xccm cmz vss cap_cmim w=5u l={5u*(k+1)}                        $ dominant pole o
 xrcm cm cmz vss rppd w=0.5u l=9.51u                            $ about 5 kohm, a zero near the crossing
 
 * correction current, one sink unit a k either way
-xmqp qp cmg vdd vdd sg13_lv_pmos w={2u*k} l=0.2u ng={k}
-xmqn qn cmg vdd vdd sg13_lv_pmos w={2u*k} l=0.2u ng={k}
+xmqp qp cmg vdd vdd sg13_lv_pmos w={4u*k} l=1u ng={k}       $ the density of the amplifier's diode, so its output stays saturated
+xmqn qn cmg vdd vdd sg13_lv_pmos w={4u*k} l=1u ng={k}
 xmwp ccp vbc qp vdd sg13_lv_pmos w={4u*k} l=0.3u ng={k}        $ cascoded, else the gate swing leaks through it
 xmwn ccn vbc qn vdd sg13_lv_pmos w={4u*k} l=0.3u ng={k}
 xmkp ccp vbt vss vss sg13_lv_nmos w={2u*k} l=1u ng={k}
