@@ -14,21 +14,21 @@ xmo5 ib5 pd vdd vdd sg13_lv_pmos w=4u l=1u
 
 * grounded-gate replica at the cell's density over a kit resistor, so v_in is 12.5 ua times it
 xmas vba pd vdd vdd sg13_lv_pmos w=5u l=1u                    $ 12.5 ua
-xmar vba vba vin vss sg13_lv_nmos w=4u l=0.5u ng=2
+xmar vba vba vin vss sg13_lv_nmos w=8u l=0.5u ng=4
 xrin vin vss vss rppd w=1u l=120u
 
 * memory transistor at j with its input node held at v_in, at 0.4 scale
 xmcs xr pd vdd vdd sg13_lv_pmos w=6u l=1u                     $ 15 ua, the bias source's share
 xmcl vcm pd vdd vdd sg13_lv_pmos w=2u l=1u                    $ 5 ua, the amplifier load's share
-xmca vcm vba xr vss sg13_lv_nmos w=1.6u l=0.5u
-xmc1 xr vcm vss vss sg13_lv_nmos w=0.6u l=0.5u ng=4
+xmca vcm vba xr vss sg13_lv_nmos w=3.2u l=0.5u ng=2
+xmc1 xr vcm vss vss sg13_lv_nmos w=1.2u l=1u ng=8
 xccm vcm vss cap_cmim w=10u l=10u                              $ dominant pole of the replica's own loop
 
 * bias source gate, from a second replica at the same gate and input node voltages
 * the amplifier load's replica takes its share first, so the source carries exactly the rest of j
-xmj1 xj vcm vss vss sg13_lv_nmos w=0.6u l=0.5u ng=4
+xmj1 xj vcm vss vss sg13_lv_nmos w=1.2u l=1u ng=8
 xmjl xj vbl vdd vdd sg13_lv_pmos w=4u l=2u
-xmja vbj vba xj vss sg13_lv_nmos w=4.8u l=0.5u
+xmja vbj vba xj vss sg13_lv_nmos w=9.6u l=0.5u ng=4
 xmjd jr vbj vdd vdd sg13_lv_pmos w=6u l=1u                    $ 0.4 of a unit bias source
 xmjh vbj vbc jr vdd sg13_lv_pmos w=6u l=0.5u
 

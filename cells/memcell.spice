@@ -13,8 +13,8 @@ xmhp dp vbc jp vdd sg13_lv_pmos w={15u*k} l=0.5u ng={3*k}
 xmhn dn vbc jn vdd sg13_lv_pmos w={15u*k} l=0.5u ng={3*k}
 
 * grounded-gate amplifier, the last quarter of j
-xmap lp vba dp vss sg13_lv_nmos w={4u*k} l=0.5u ng={2*k}       $ 6.25 ua a 2 um unit: weak inversion leaves the most vds at 0.5 j
-xman ln vba dn vss sg13_lv_nmos w={4u*k} l=0.5u ng={2*k}
+xmap lp vba dp vss sg13_lv_nmos w={8u*k} l=0.5u ng={4*k}       $ 3.1 ua a 2 um unit: weak inversion leaves the most vds at 0.5 j
+xman ln vba dn vss sg13_lv_nmos w={8u*k} l=0.5u ng={4*k}
 xmlp lp vbl vdd vdd sg13_lv_pmos w={10u*k} l=2u ng={2*k}       $ no room for a cascode under the peak gate, so long for its output conductance
 xmln ln vbl vdd vdd sg13_lv_pmos w={10u*k} l=2u ng={2*k}
 
