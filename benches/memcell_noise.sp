@@ -6,7 +6,7 @@ von on 0 {vdd_digital}
 voff off 0 0
 iref vdd ref 10u
 xbias ref vcm vbj vbc vba vbl vbt ib1 ib2 ib3 ib4 ib5 vdd 0 bias
-xdmp vdd vba dump 0 sg13_lv_nmos w=32u l=0.5u ng=16     $ follower standing in for the dump block
+xdmp vdd vba dump 0 sg13_lv_nmos w=64u l=0.5u ng=32     $ follower standing in for the dump block
 idmp dump 0 100u
 
 * noise in the gate voltage of the sampling cell, referred to its input by gm1

@@ -13,7 +13,7 @@ xclk clk p1 p1b p2 p2b p1e p1eb p2e p2eb pg pgb lat latb vddd 0 clkgen
 xbias ref vcm vbj vbc vba vbl vbt ib1 ib2 ib3 ib4 ib5 vdd 0 bias
 
 * follower at the amplifier's density, standing in for the dump block
-xdmp vdd vba dump 0 sg13_lv_nmos w=32u l=0.5u ng=16
+xdmp vdd vba dump 0 sg13_lv_nmos w=64u l=0.5u ng=32
 idmp dump 0 100u
 
 * step of 120 ua on each side, the largest state swing of a resonator 1 cell, steered into the driver in phase 2

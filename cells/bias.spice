@@ -12,16 +12,18 @@ xmo3 ib3 pd vdd vdd sg13_lv_pmos w=4u l=1u
 xmo4 ib4 pd vdd vdd sg13_lv_pmos w=4u l=1u
 xmo5 ib5 pd vdd vdd sg13_lv_pmos w=4u l=1u
 
-* grounded-gate replica at the cell's density over a kit resistor, so v_in is 12.5 ua times it
-xmas vba pd vdd vdd sg13_lv_pmos w=5u l=1u                    $ 12.5 ua
-xmar vba vba vin vss sg13_lv_nmos w=8u l=0.5u ng=4
-xrin vin vss vss rppd w=1u l=120u
+* amplifier gate: a memory transistor at the density of 0.5 j over a kit resistor
+* v_in is then the lowest memory gate less the amplifier's vgs plus the resistor's drop, so the
+* amplifier's drain room follows the process instead of a fixed v_in running out at the fast corners
+xmas vba pd vdd vdd sg13_lv_pmos w=4u l=1u                    $ 10 ua
+xmar vba vba vr vss sg13_lv_nmos w=1.2u l=1u ng=8
+xrin vr vss vss rppd w=1u l=102u
 
 * memory transistor at j with its input node held at v_in, at 0.4 scale
-xmcs xr pd vdd vdd sg13_lv_pmos w=6u l=1u                     $ 15 ua, the bias source's share
+xmcs vin pd vdd vdd sg13_lv_pmos w=6u l=1u                     $ 15 ua, the bias source's share
 xmcl vcm pd vdd vdd sg13_lv_pmos w=2u l=1u                    $ 5 ua, the amplifier load's share
-xmca vcm vba xr vss sg13_lv_nmos w=3.2u l=0.5u ng=2
-xmc1 xr vcm vss vss sg13_lv_nmos w=1.2u l=1u ng=8
+xmca vcm vba vin vss sg13_lv_nmos w=3.2u l=0.5u ng=2
+xmc1 vin vcm vss vss sg13_lv_nmos w=1.2u l=1u ng=8
 xccm vcm vss cap_cmim w=10u l=10u                              $ dominant pole of the replica's own loop
 
 * bias source gate, from a second replica at the same gate and input node voltages

@@ -3,8 +3,10 @@
 * memory pair
 xm1p dp gp vss vss sg13_lv_nmos w={3u*k} l=1u ng={20*k}      $ 0.15 um fingers, 1 um long: at 0.5 um its gds took 2 % through the switches' drop
 xm1n dn gn vss vss sg13_lv_nmos w={3u*k} l=1u ng={20*k}
-xcgp gp vss cap_cmim w=14u l={14u*k}                           $ 0.3 pf a unit, tau at 0.5 j against the phase margin on the bus
-xcgn gn vss cap_cmim w=14u l={14u*k}
+xrgp gp gcp vss rppd w={0.5u*k} l=7.6u                        $ about 4 kohm a unit: a zero near the crossing, which the bus pole alone left at 50 degrees
+xcgp gcp vss cap_cmim w=14u l={10u*k}                          $ 0.22 pf a unit, for tau below 1.8 ns at 0.5 j at ss hot
+xrgn gn gcn vss rppd w={0.5u*k} l=7.6u
+xcgn gcn vss cap_cmim w=14u l={10u*k}
 
 * bias source, three quarters of j
 xmjp jp vbj vdd vdd sg13_lv_pmos w={15u*k} l=1u ng={3*k}      $ 5 um fingers, the unit of every bias copy
