@@ -9,7 +9,7 @@ xbias ref vcm vbj vbc vba vbl vbt ib1 ib2 ib3 ib4 ib5 vdd 0 bias
 xdmp vdd vba dump 0 sg13_lv_nmos w=64u l=0.5u ng=32     $ follower standing in for the dump block
 idmp dump 0 100u
 
-* noise in the gate voltage of the sampling cell, referred to its input by gm1
+* noise in the sampling cell's gate voltage, referred to a current into one side of the bus
 xs busp busn dump dump gp gn ap an ap an cm cm on off on off off on off on off on vcm vbj vbc vba vbl vbt dump vdd 0 memcell k=4
 eh h 0 vcm 0 1
 xh dump dump busp busn h h ahp ahn ahp ahn ch ch off on off on on off off on off on vcm vbj vbc vba vbl vbt dump vdd 0 memcell k=4

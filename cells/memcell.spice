@@ -3,9 +3,9 @@
 * memory pair
 xm1p dp gp vss vss sg13_lv_nmos w={3u*k} l=1u ng={20*k}      $ 0.15 um fingers, 1 um long: at 0.5 um its gds took 2 % through the switches' drop
 xm1n dn gn vss vss sg13_lv_nmos w={3u*k} l=1u ng={20*k}
-xrgp gp gcp vss rppd w={0.5u*k} l=7.6u                        $ about 4 kohm a unit: a zero near the crossing, which the bus pole alone left at 50 degrees
+xrgp gp gcp vss rppd w={0.5u*k} l=15u                         $ about 8 kohm a unit: a zero below the crossing, which the bus pole alone left at 50 degrees
 xcgp gcp vss cap_cmim w=14u l={10u*k}                          $ 0.22 pf a unit, for tau below 1.8 ns at 0.5 j at ss hot
-xrgn gn gcn vss rppd w={0.5u*k} l=7.6u
+xrgn gn gcn vss rppd w={0.5u*k} l=15u
 xcgn gcn vss cap_cmim w=14u l={10u*k}
 
 * bias source, three quarters of j
