@@ -73,7 +73,7 @@ xsopn2 outn phb dn vdd sg13_lv_pmos w={2u*k} l=0.13u
 * common-mode feedback on the memory gates
 * the correction reaches the input node in every phase but hold, so a common-mode input is absorbed
 * while sampling and never passed on. in hold it is steered to the dump.
-xmcp sense gp tail vss sg13_lv_nmos w={2u*k} l=1u ng={k}       $ gates sensed in parallel give their mean
+xmcp sense gp tail vss sg13_lv_nmos w={2u*k} l=1u ng={k}       $ gates sensed in parallel; in weak inversion the higher gate dominates at the ends of the swing
 xmcn sense gn tail vss sg13_lv_nmos w={2u*k} l=1u ng={k}
 xmcr ao vcm tail vss sg13_lv_nmos w={4u*k} l=1u ng={k}
 xmct tail vbt vss vss sg13_lv_nmos w={2u*k} l=1u ng={k}       $ 4 ua a k
