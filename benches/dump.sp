@@ -9,12 +9,10 @@ ireference_zero refsupply ib_zero 10u
 ireference_high refsupply ib_high 10u
 ireference_sweep refsupply ib_sweep 10u
 
-* vba stands in for the bias block: a grounded-gate unit whose source a bench source holds at 0.40 V.
-* the unit is the memory cell amplifier's device and current
-.param unit_w=2u unit_l=0.5u unit_current=12.5u
-vinput_level vin 0 0.4
-ireplica vdd vba {unit_current}
-xreplica vba vba vin 0 sg13_lv_nmos w={unit_w} l={unit_l}
+* bias block; the amplifier unit and its current are the memory cell's
+.param unit_w=2u unit_l=0.5u unit_current=3.125u
+ireference_bias refsupply ib_bias 10u
+xbias ib_bias vcm vbj vbc vba vbl vbt ib1 ib2 ib3 ib4 ib5 vdd 0 bias
 
 * memory cell input node at the same vba, the amplifier's drain at a memory gate level
 vmemory_drain memory_drain 0 0.7

@@ -8,27 +8,28 @@ vreference refsupply 0 {vdd}
 ireference refsupply ib 10u
 idump_reference refsupply ib_dump 10u
 
-* vba stands in for the bias block: a grounded-gate unit whose source a bench source holds at 0.40 V.
-* the unit is the memory cell amplifier's device and current
-.param unit_w=2u unit_l=0.5u unit_current=12.5u
-vinput_level vin 0 0.4
-ireplica vdd vba {unit_current}
-xreplica vba vba vin 0 sg13_lv_nmos w={unit_w} l={unit_l}
+* bias block, and V_in as a memory cell's input node sets it: an amplifier unit at its current under vba
+.param unit_w=2u unit_l=0.5u unit_current=3.125u
+ireference_bias refsupply ib_bias 10u
+xbias ib_bias vcm vbj vbc vba vbl vbt ib1 ib2 ib3 ib4 ib5 vdd 0 bias
+xreplica vdd vba replica 0 sg13_lv_nmos w={unit_w} l={unit_l}
+ireplica replica 0 {unit_current}
+evin vin 0 replica 0 1
 
 * bus held at V_in, dump held by its own block
 vbus_p bus_p vin 0
 vbus_n bus_n vin 0
 xdump vba ib_dump dump vdd 0 dump unit_w={unit_w} unit_l={unit_l}
 
-* source: 20 uA a side through 100 kohm around 0.35 V
+* source: 20 uA a side through 100 kohm around the input node's 0.15 V
 * segment k covers periods 4k to 4k+3: full scale up and down unmuted, the same muted, then zero
 * unmuted and muted
 .param rs=100k swing={20u*rs} period=25n start=5n edge=0.5n
 .param t1={start+4*period} t2={start+8*period} t3={start+12*period} t4={start+16*period} t5={start+20*period}
-vsource_p source_p 0 pwl(0 {0.35+swing} {t1} {0.35+swing} {t1+edge} {0.35-swing} {t2} {0.35-swing} {t2+edge} {0.35+swing}
-+ {t3} {0.35+swing} {t3+edge} {0.35-swing} {t4} {0.35-swing} {t4+edge} 0.35)
-vsource_n source_n 0 pwl(0 {0.35-swing} {t1} {0.35-swing} {t1+edge} {0.35+swing} {t2} {0.35+swing} {t2+edge} {0.35-swing}
-+ {t3} {0.35-swing} {t3+edge} {0.35+swing} {t4} {0.35+swing} {t4+edge} 0.35)
+vsource_p source_p 0 pwl(0 {0.15+swing} {t1} {0.15+swing} {t1+edge} {0.15-swing} {t2} {0.15-swing} {t2+edge} {0.15+swing}
++ {t3} {0.15+swing} {t3+edge} {0.15-swing} {t4} {0.15-swing} {t4+edge} 0.15)
+vsource_n source_n 0 pwl(0 {0.15-swing} {t1} {0.15-swing} {t1+edge} {0.15+swing} {t2} {0.15+swing} {t2+edge} {0.15-swing}
++ {t3} {0.15-swing} {t3+edge} {0.15+swing} {t4} {0.15+swing} {t4+edge} 0.15)
 rsource_p source_p feed_p {rs}
 rsource_n source_n feed_n {rs}
 vfeed_p feed_p inp 0

@@ -44,8 +44,8 @@ vlow low 0 0
 
 * tone source: 20.05 ua of differential amplitude through 100 kohm on each side
 .param rs=100k ftone=10.02meg iamp=20.05u
-vsp srcp 0 sin(0.35 {iamp*rs/2} {ftone})
-vsn srcn 0 sin(0.35 {-iamp*rs/2} {ftone})
+vsp srcp 0 sin(0.15 {iamp*rs/2} {ftone})
+vsn srcn 0 sin(0.15 {-iamp*rs/2} {ftone})
 rsp srcp inp {rs}
 rsn srcn inn {rs}
 

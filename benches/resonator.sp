@@ -46,8 +46,8 @@ xith halfb half vddd 0 sg13g2_inv_1
 xicl clearb clear vddd 0 sg13g2_inv_2
 
 * source at zero signal, 100 kohm on each side
-vsp srcp 0 0.35
-vsn srcn 0 0.35
+vsp srcp 0 0.15
+vsn srcn 0 0.15
 rsp srcp inp 100k
 rsn srcn inn 100k
 

@@ -21,8 +21,8 @@ vtest test 0 pwl(0 0 6.8u 0 6.8001u {vdd_digital} 7.45u {vdd_digital} 7.4501u 0 
 vsel test_sel 0 pwl(0 0 7.47u 0 7.4701u {vdd_digital})
 
 * source at zero signal, 100 kohm on each side
-vsp srcp 0 0.35
-vsn srcn 0 0.35
+vsp srcp 0 0.15
+vsn srcn 0 0.15
 rsp srcp inp 100k
 rsn srcn inn 100k
 

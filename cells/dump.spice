@@ -1,7 +1,7 @@
 .subckt dump vba ib out vdd vss unit_w=2u unit_l=0.5u
 
-* unit_w and unit_l are the memory cell amplifier's unit, which runs at 12.5 ua. xld carries two
-* units' current and xlk one unit's current plus the 2.5 ua of xsrr, and both follow it
+* unit_w and unit_l are the memory cell amplifier's unit, which runs at 3.1 ua. xld carries eight
+* units' current and xlk four units' current plus the 2.5 ua of xsrr, and both follow it
 
 * bias
 * the reference and its copy both sit under a cascode on vba, so their drains match at every corner
@@ -16,9 +16,9 @@ xpd vbp vbp vdd vdd sg13_lv_pmos w=8u l=4u                    $ long, so the loa
 xpb nb vbp vdd vdd sg13_lv_pmos w=4u l=4u                     $ 2.5 ua
 xnb nb nb vss vss sg13_lv_nmos w=4u l=2u
 
-* grounded-gate sense, two units
-xcg1 sense vba out vss sg13_lv_nmos w={unit_w} l={unit_l}
-xcg2 sense vba out vss sg13_lv_nmos w={unit_w} l={unit_l}
+* grounded-gate sense, eight units
+xcg1 sense vba out vss sg13_lv_nmos w={4*unit_w} l={unit_l} ng=4
+xcg2 sense vba out vss sg13_lv_nmos w={4*unit_w} l={unit_l} ng=4
 xld sense vbp vdd vdd sg13_lv_pmos w=40u l=4u ng=5            $ 25 ua
 
 * sense level
@@ -27,8 +27,8 @@ xld sense vbp vdd vdd sg13_lv_pmos w=40u l=4u ng=5            $ 25 ua
 * sits above its input node, so the grounded-gate devices keep their drain voltage and current
 * density at every load and corner. the level is not taken from the dump itself, because a
 * reference that rises with the dump has a second stable state with the sense devices off
-xls local vba vdd vss sg13_lv_nmos w={unit_w} l={unit_l}
-xlk local nb vss vss sg13_lv_nmos w=24u l=2u ng=4             $ 15 ua, the unit and the resistor's 2.5 ua
+xls local vba vdd vss sg13_lv_nmos w={4*unit_w} l={unit_l} ng=4
+xlk local nb vss vss sg13_lv_nmos w=24u l=2u ng=4             $ 15 ua, four units and the resistor's 2.5 ua
 xsrs sref vbp vdd vdd sg13_lv_pmos w=4u l=4u                  $ 2.5 ua
 xsrr sref local vss rppd w=0.5u l=230u                         $ about 120 kohm, 0.3 v
 

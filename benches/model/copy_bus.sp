@@ -12,7 +12,8 @@ rclk clks clk 50
 vclr clr 0 0
 vclrb clrb 0 {vdd_digital}
 xclk clk p1 p1b p2 p2b p1e p1eb p2e p2eb pg pgb lat latb vddd 0 clkgen
-xbias ref vcm vbj vbc vbl vbt dump ib1 ib2 ib3 ib4 vdd 0 bias
+xbias ref vcm vbj vbc vba vbl vbt ib1 ib2 ib3 ib4 ib5 vdd 0 bias
+xdump vba ib5 dump vdd 0 dump
 
 * phase-line loads of the converting circuit
 xlp1 p1 0 cap_cmim w=20u l=20u
@@ -30,10 +31,10 @@ xlpgb pgb 0 cap_cmim w=10u l=10u
 * and holds into the dump node in phase 2
 cb4p bus4p 0 20f
 cb4n bus4n 0 20f
-x4 bus4p bus4n dump dump g4p g4n r4p r4n r4p r4n cm4 cm4 p1 p1b p1e p1eb p2 p2b pg pgb clr clrb vcm vbj vbc vbl vbt dump vdd 0 memcell k=4
+x4 bus4p bus4n dump dump g4p g4n r4p r4n r4p r4n cm4 cm4 p1 p1b p1e p1eb p2 p2b pg pgb clr clrb vcm vbj vbc vba vbl vbt dump vdd 0 memcell k=4
 cb1p bus1p 0 20f
 cb1n bus1n 0 20f
-x1 bus1p bus1n dump dump g1p g1n r1p r1n r1p r1n cm1 cm1 p1 p1b p1e p1eb p2 p2b pg pgb clr clrb vcm vbj vbc vbl vbt dump vdd 0 memcell k=1
+x1 bus1p bus1n dump dump g1p g1n r1p r1n r1p r1n cm1 cm1 p1 p1b p1e p1eb p2 p2b pg pgb clr clrb vcm vbj vbc vba vbl vbt dump vdd 0 memcell k=1
 
 .save v(bus4p) v(bus4n) v(bus1p) v(bus1n)
 .tran 0.1n {(at+2)*period} 0 0.5n uic

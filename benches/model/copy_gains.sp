@@ -10,7 +10,8 @@ vdd vdd 0 {vdd}
 von on 0 {vdd_digital}
 voff off 0 0
 iref vdd ref 10u
-xbias ref vcm vbj vbc vbl vbt dump ib1 ib2 ib3 ib4 vdd 0 bias
+xbias ref vcm vbj vbc vba vbl vbt ib1 ib2 ib3 ib4 ib5 vdd 0 bias
+xdump vba ib5 dump vdd 0 dump
 
 * copied cells, phases static in sampling; the memory transistors then carry j plus the
 * input current at the gate and regulation voltages that they hold in conversion. a floating
@@ -18,11 +19,11 @@ xbias ref vcm vbj vbc vbl vbt dump ib1 ib2 ib3 ib4 vdd 0 bias
 * quarter of it.
 iin4 in4n in4s dc 0
 vin4 in4s in4p 0
-x4 in4p in4n o4p o4n g4p g4n r4p r4n r4p r4n cm4 cm4 on off on off off on off on off on vcm vbj vbc vbl vbt dump vdd 0 memcell k=4
+x4 in4p in4n o4p o4n g4p g4n r4p r4n r4p r4n cm4 cm4 on off on off off on off on off on vcm vbj vbc vba vbl vbt dump vdd 0 memcell k=4
 ro4p o4p dump 100k
 ro4n o4n dump 100k
 fin1 in1n in1p vin4 0.25
-x1 in1p in1n o1p o1n g1p g1n r1p r1n r1p r1n cm1 cm1 on off on off off on off on off on vcm vbj vbc vbl vbt dump vdd 0 memcell k=1
+x1 in1p in1n o1p o1n g1p g1n r1p r1n r1p r1n cm1 cm1 on off on off off on off on off on vcm vbj vbc vba vbl vbt dump vdd 0 memcell k=1
 ro1p o1p dump 100k
 ro1n o1n dump 100k
 

@@ -8,12 +8,13 @@ vdd vdd 0 {vdd}
 von on 0 {vdd_digital}
 voff off 0 0
 iref vdd ref 10u
-xbias ref vcm vbj vbc vbl vbt dump ib1 ib2 ib3 ib4 vdd 0 bias
+xbias ref vcm vbj vbc vba vbl vbt ib1 ib2 ib3 ib4 ib5 vdd 0 bias
+xdump vba ib5 dump vdd 0 dump
 
 * sampling cell, open input, so the memory transistor carries j
 isp 0 inp dc 0 ac 0.5
 isn 0 inn dc 0 ac 0.5 180
-xs inp inn outp outn gp gn rp rn rp rn cm cm on off on off off on off on off on vcm vbj vbc vbl vbt dump vdd 0 memcell k={k}
+xs inp inn outp outn gp gn rp rn rp rn cm cm on off on off off on off on off on vcm vbj vbc vba vbl vbt dump vdd 0 memcell k={k}
 rsop outp dump 100k
 rson outn dump 100k
 
@@ -21,7 +22,7 @@ rson outn dump 100k
 vhgp hgp 0 dc 0.6 ac 0.5
 vhgn hgn 0 dc 0.6 ac 0.5 180
 vhcm hcmg 0 dc 0.6
-xh hip hin hop hon hgp hgn hrp hrn hrp hrn hcm hcmg off on off on on off off on off on vcm vbj vbc vbl vbt dump vdd 0 memcell k={k}
+xh hip hin hop hon hgp hgn hrp hrn hrp hrn hcm hcmg off on off on on off off on off on vcm vbj vbc vba vbl vbt dump vdd 0 memcell k={k}
 rhip hip dump 100k
 rhin hin dump 100k
 vhop hop 0 dc 0.6 ac 0.5

@@ -22,7 +22,8 @@ rclk clks clk 50
 vclr clr 0 0
 vclrb clrb 0 {vdd_digital}
 xclk clk p1 p1b p2 p2b p1e p1eb p2e p2eb pg pgb lat latb vddd 0 clkgen
-xbias ref vcm vbj vbc vbl vbt dump ib1 ib2 ib3 ib4 vdd 0 bias
+xbias ref vcm vbj vbc vba vbl vbt ib1 ib2 ib3 ib4 ib5 vdd 0 bias
+xdump vba ib5 dump vdd 0 dump
 
 * phase-line loads of the converting circuit, so the switch edges are the ones it sees
 xlp1 p1 0 cap_cmim w=20u l=20u
@@ -58,13 +59,13 @@ xdnn sn p1 dump 0 sg13_lv_nmos w=4u l=0.13u
 xdnp sn p1b dump vdd sg13_lv_pmos w=8u l=0.13u
 
 * driver holds in phase 1, the cell under test samples then and holds in phase 2 into the load
-xdrv dinp dinn drp drn gdp gdn rdp rdn rdp rdn cmd cmd p2 p2b p2e p2eb p1 p1b pg pgb clr clrb vcm vbj vbc vbl vbt dump vdd 0 memcell k={k}
+xdrv dinp dinn drp drn gdp gdn rdp rdn rdp rdn cmd cmd p2 p2b p2e p2eb p1 p1b pg pgb clr clrb vcm vbj vbc vba vbl vbt dump vdd 0 memcell k={k}
 vinp drp dutp 0
 vinn drn dutn 0
-xdut dutp dutn outp outn gp gn rp rn rp rn cm cm p1 p1b p1e p1eb p2 p2b pg pgb clr clrb vcm vbj vbc vbl vbt dump vcell 0 memcell k={k}
+xdut dutp dutn outp outn gp gn rp rn rp rn cm cm p1 p1b p1e p1eb p2 p2b pg pgb clr clrb vcm vbj vbc vba vbl vbt dump vcell 0 memcell k={k}
 voutp outp ldp 0
 voutn outn ldn 0
-xload ldp ldn lop lon glp gln rlp rln rlp rln cml cml p2 p2b p2e p2eb p1 p1b pg pgb clr clrb vcm vbj vbc vbl vbt dump vdd 0 memcell k={k}
+xload ldp ldn lop lon glp gln rlp rln rlp rln cml cml p2 p2b p2e p2eb p1 p1b pg pgb clr clrb vcm vbj vbc vba vbl vbt dump vdd 0 memcell k={k}
 rlop lop dump 1meg
 rlon lon dump 1meg
 
