@@ -1,128 +1,119 @@
-.subckt fbcopy gp gn rm outp outn ap an cp cn t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb
-+ bal0 bal1 bal2 bal3 bal0b bal1b bal2b bal3b balh balhb vbl vbc vdd vss nfb=22 nfbm=5 nfbd=4 nfbj=8
+.subckt fbcopy gp gn outp outn t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb
++ bal0 bal1 bal2 bal3 bal0b bal1b bal2b bal3b balh balhb vba vbc vdd vss nfb=22 nfbm=5 nfbd=4 nfbj=8
 
-* the cascodes share one source and 0.15 um fingers, so their currents divide by finger count: a unit is
-* 0.3 % of kfb. their fingers are far narrower than the memory cell's cascode, so its regulation cannot bias them:
-* at the same gate their common source sat 56 mv above the memory drain and the copy ran 7 % high.
-* they have a regulation amplifier of their own, the same device at the same current as the cell's.
-xfbcp fbxp gp vss vss sg13_lv_nmos w={0.15u*nfb} l=0.5u ng={nfb}   $ kfb at the mid codes is 0.931 nfb over 10 k
-xfbcn fbxn gn vss vss sg13_lv_nmos w={0.15u*nfb} l=0.5u ng={nfb}
-xfbmp outp cp fbxp vss sg13_lv_nmos w=42.9u l=1u ng=286            $ 1 um: a short cascode's conductance leaked the bus voltage into the copy
-xfbmn outn cn fbxn vss sg13_lv_nmos w=42.9u l=1u ng=286
-xfap ap fbxp vss vss sg13_lv_nmos w=8u l=1u ng=2                   $ the cell's regulation amplifier, so the copy's drain sits at its memory drain
-xfan an fbxn vss vss sg13_lv_nmos w=8u l=1u ng=2
-xflp ap vbl vdd vdd sg13_lv_pmos w=4u l=1u                         $ 5 ua, the load of every regulation amplifier
-xfln an vbl vdd vdd sg13_lv_pmos w=4u l=1u
-xfcp ap vss cap_cmim w=6u l=6u                                     $ dominant pole, as in a memory cell
-xfcn an vss cap_cmim w=6u l=6u
+* trim source and divider
+* ntrim copy fingers feed a divider of legs instead of the output. the legs share the gate, the
+* source and the v_in drains, so their currents divide exactly by finger count, and each leg is
+* always steered to one output or the other, so the common mode never depends on the code. a trim
+* step, one unit from crossed to straight, is four divider fingers, about 0.19 % of the copy, and the
+* rest of the divider, half straight and half crossed, only dilutes the unit. every side sinks
+* nfb + ntrim fingers, so nfbj/nfbd must equal (nfb + ntrim)/(2 nfbm).
+.param ntrim={max(1, floor(0.0456*nfb+0.5))}
+.param nrest={max(1, floor((ntrim/(0.000485*nfb)-94)/2+0.5))}
 
-* the standing current is returned by a pmos mirror of a mean copy of the gates, as in the
-* feedforward copy, so a common-mode error of the copied cell never reaches the input bus: a fixed bias here
-* turned a2's common mode into input current and latched resonator 1 in common mode
-xfbap fbxm gp vss vss sg13_lv_nmos w={0.15u*nfbm} l=0.5u ng={nfbm}  $ mean copy, nfbm fingers on each gate
-xfban fbxm gn vss vss sg13_lv_nmos w={0.15u*nfbm} l=0.5u ng={nfbm}
-xfbam fbdm rm fbxm vss sg13_lv_nmos w={nfbm*1.6u} l=0.2u ng={nfbm*2/5}
-xfbdc fbdm vbc fbdj vdd sg13_lv_pmos w={5u*nfbd} l=0.5u ng={nfbd}
-xfbdj fbdj fbdm vdd vdd sg13_lv_pmos w={5u*nfbd} l=1u ng={nfbd}      $ cascoded diode at the density of a bias source
-xfbjp fbjp fbdm vdd vdd sg13_lv_pmos w={5u*nfbj} l=1u ng={nfbj}   $ nfbj/nfbd of the mean copy, the copy's current at the mid codes
-xfbjn fbjn fbdm vdd vdd sg13_lv_pmos w={5u*nfbj} l=1u ng={nfbj}
-xfbkp outp vbc fbjp vdd sg13_lv_pmos w={5u*nfbj} l=0.5u ng={nfbj}
-xfbkn outn vbc fbjn vdd sg13_lv_pmos w={5u*nfbj} l=0.5u ng={nfbj}
+* copy of the state, its drain at v_in through the steering switches
+xfbcp outp gp vss vss sg13_lv_nmos w={0.15u*nfb} l=0.5u ng={nfb}
+xfbcn outn gn vss vss sg13_lv_nmos w={0.15u*nfb} l=0.5u ng={nfb}
+xftp fbtp gp vss vss sg13_lv_nmos w={0.15u*ntrim} l=0.5u ng={ntrim}
+xftn fbtn gn vss vss sg13_lv_nmos w={0.15u*ntrim} l=0.5u ng={ntrim}
+xfrp outp gp fbtp vss sg13_lv_nmos w={0.15u*nrest} l=0.5u ng={nrest}
+xfrn outn gn fbtn vss sg13_lv_nmos w={0.15u*nrest} l=0.5u ng={nrest}
+xfxp outn gp fbtp vss sg13_lv_nmos w={0.15u*nrest} l=0.5u ng={nrest}
+xfxn outp gn fbtn vss sg13_lv_nmos w={0.15u*nrest} l=0.5u ng={nrest}
 
-* trim legs, binary, and the half-step leg
-xu0p u0p cp fbxp vss sg13_lv_nmos w=0.15u l=1u
-xu0n u0n cn fbxn vss sg13_lv_nmos w=0.15u l=1u
-xu1p u1p cp fbxp vss sg13_lv_nmos w=0.3u l=1u ng=2
-xu1n u1n cn fbxn vss sg13_lv_nmos w=0.3u l=1u ng=2
-xu2p u2p cp fbxp vss sg13_lv_nmos w=0.6u l=1u ng=4
-xu2n u2n cn fbxn vss sg13_lv_nmos w=0.6u l=1u ng=4
-xu3p u3p cp fbxp vss sg13_lv_nmos w=1.2u l=1u ng=8
-xu3n u3n cn fbxn vss sg13_lv_nmos w=1.2u l=1u ng=8
-xu4p u4p cp fbxp vss sg13_lv_nmos w=2.4u l=1u ng=16
-xu4n u4n cn fbxn vss sg13_lv_nmos w=2.4u l=1u ng=16
-xuhp uhp cp fbxp vss sg13_lv_nmos w=0.15u l=2u          $ half a unit by its length
-xuhn uhn cn fbxn vss sg13_lv_nmos w=0.15u l=2u
+* trim legs, binary, two divider fingers a unit
+xu0p u0p gp fbtp vss sg13_lv_nmos w=0.30u l=0.5u ng=2
+xu0n u0n gn fbtn vss sg13_lv_nmos w=0.30u l=0.5u ng=2
+xu1p u1p gp fbtp vss sg13_lv_nmos w=0.60u l=0.5u ng=4
+xu1n u1n gn fbtn vss sg13_lv_nmos w=0.60u l=0.5u ng=4
+xu2p u2p gp fbtp vss sg13_lv_nmos w=1.20u l=0.5u ng=8
+xu2n u2n gn fbtn vss sg13_lv_nmos w=1.20u l=0.5u ng=8
+xu3p u3p gp fbtp vss sg13_lv_nmos w=2.40u l=0.5u ng=16
+xu3n u3n gn fbtn vss sg13_lv_nmos w=2.40u l=0.5u ng=16
+xu4p u4p gp fbtp vss sg13_lv_nmos w=4.80u l=0.5u ng=32
+xu4n u4n gn fbtn vss sg13_lv_nmos w=4.80u l=0.5u ng=32
 
-* balance legs, binary, and their half-step leg
-xv0p v0p cp fbxp vss sg13_lv_nmos w=0.15u l=1u
-xv0n v0n cn fbxn vss sg13_lv_nmos w=0.15u l=1u
-xv1p v1p cp fbxp vss sg13_lv_nmos w=0.3u l=1u ng=2
-xv1n v1n cn fbxn vss sg13_lv_nmos w=0.3u l=1u ng=2
-xv2p v2p cp fbxp vss sg13_lv_nmos w=0.6u l=1u ng=4
-xv2n v2n cn fbxn vss sg13_lv_nmos w=0.6u l=1u ng=4
-xv3p v3p cp fbxp vss sg13_lv_nmos w=1.2u l=1u ng=8
-xv3n v3n cn fbxn vss sg13_lv_nmos w=1.2u l=1u ng=8
-xvhp vhp cp fbxp vss sg13_lv_nmos w=0.15u l=2u
-xvhn vhn cn fbxn vss sg13_lv_nmos w=0.15u l=2u
+* balance legs, binary
+xv0p v0p gp fbtp vss sg13_lv_nmos w=0.30u l=0.5u ng=2
+xv0n v0n gn fbtn vss sg13_lv_nmos w=0.30u l=0.5u ng=2
+xv1p v1p gp fbtp vss sg13_lv_nmos w=0.60u l=0.5u ng=4
+xv1n v1n gn fbtn vss sg13_lv_nmos w=0.60u l=0.5u ng=4
+xv2p v2p gp fbtp vss sg13_lv_nmos w=1.20u l=0.5u ng=8
+xv2n v2n gn fbtn vss sg13_lv_nmos w=1.20u l=0.5u ng=8
+xv3p v3p gp fbtp vss sg13_lv_nmos w=2.40u l=0.5u ng=16
+xv3n v3n gn fbtn vss sg13_lv_nmos w=2.40u l=0.5u ng=16
+
+* half-step legs, one finger each
+xuhp uhp gp fbtp vss sg13_lv_nmos w=0.15u l=0.5u
+xuhn uhn gn fbtn vss sg13_lv_nmos w=0.15u l=0.5u
+xvhp vhp gp fbtp vss sg13_lv_nmos w=0.15u l=0.5u
+xvhn vhn gn fbtn vss sg13_lv_nmos w=0.15u l=0.5u
 
 * static steering
-* a leg that is off is held at the supply, where its cascode stays saturated, so the dump
-* never sinks the legs' current
-xsu0p u0p t0b outp vdd sg13_lv_pmos w=0.5u l=0.13u
-xsu0pt u0p t0 outp vss sg13_lv_nmos w=0.25u l=0.13u
-xdu0p u0p t0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xsu0n u0n t0b outn vdd sg13_lv_pmos w=0.5u l=0.13u
-xsu0nt u0n t0 outn vss sg13_lv_nmos w=0.25u l=0.13u
-xdu0n u0n t0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xsu1p u1p t1b outp vdd sg13_lv_pmos w=0.5u l=0.13u
-xsu1pt u1p t1 outp vss sg13_lv_nmos w=0.25u l=0.13u
-xdu1p u1p t1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xsu1n u1n t1b outn vdd sg13_lv_pmos w=0.5u l=0.13u
-xsu1nt u1n t1 outn vss sg13_lv_nmos w=0.25u l=0.13u
-xdu1n u1n t1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xsu2p u2p t2b outp vdd sg13_lv_pmos w=0.5u l=0.13u
-xsu2pt u2p t2 outp vss sg13_lv_nmos w=0.25u l=0.13u
-xdu2p u2p t2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xsu2n u2n t2b outn vdd sg13_lv_pmos w=0.5u l=0.13u
-xsu2nt u2n t2 outn vss sg13_lv_nmos w=0.25u l=0.13u
-xdu2n u2n t2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xsu3p u3p t3b outp vdd sg13_lv_pmos w=0.5u l=0.13u
-xsu3pt u3p t3 outp vss sg13_lv_nmos w=0.25u l=0.13u
-xdu3p u3p t3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xsu3n u3n t3b outn vdd sg13_lv_pmos w=0.5u l=0.13u
-xsu3nt u3n t3 outn vss sg13_lv_nmos w=0.25u l=0.13u
-xdu3n u3n t3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xsu4p u4p t4b outp vdd sg13_lv_pmos w=0.5u l=0.13u
-xsu4pt u4p t4 outp vss sg13_lv_nmos w=0.25u l=0.13u
-xdu4p u4p t4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xsu4n u4n t4b outn vdd sg13_lv_pmos w=0.5u l=0.13u
-xsu4nt u4n t4 outn vss sg13_lv_nmos w=0.25u l=0.13u
-xdu4n u4n t4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xsv0p v0p bal0b outp vdd sg13_lv_pmos w=0.5u l=0.13u
-xsv0pt v0p bal0 outp vss sg13_lv_nmos w=0.25u l=0.13u
-xdv0p v0p bal0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xsv0n v0n bal0b outn vdd sg13_lv_pmos w=0.5u l=0.13u
-xsv0nt v0n bal0 outn vss sg13_lv_nmos w=0.25u l=0.13u
-xdv0n v0n bal0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xsv1p v1p bal1b outp vdd sg13_lv_pmos w=0.5u l=0.13u
-xsv1pt v1p bal1 outp vss sg13_lv_nmos w=0.25u l=0.13u
-xdv1p v1p bal1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xsv1n v1n bal1b outn vdd sg13_lv_pmos w=0.5u l=0.13u
-xsv1nt v1n bal1 outn vss sg13_lv_nmos w=0.25u l=0.13u
-xdv1n v1n bal1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xsv2p v2p bal2b outp vdd sg13_lv_pmos w=0.5u l=0.13u
-xsv2pt v2p bal2 outp vss sg13_lv_nmos w=0.25u l=0.13u
-xdv2p v2p bal2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xsv2n v2n bal2b outn vdd sg13_lv_pmos w=0.5u l=0.13u
-xsv2nt v2n bal2 outn vss sg13_lv_nmos w=0.25u l=0.13u
-xdv2n v2n bal2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xsv3p v3p bal3b outp vdd sg13_lv_pmos w=0.5u l=0.13u
-xsv3pt v3p bal3 outp vss sg13_lv_nmos w=0.25u l=0.13u
-xdv3p v3p bal3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xsv3n v3n bal3b outn vdd sg13_lv_pmos w=0.5u l=0.13u
-xsv3nt v3n bal3 outn vss sg13_lv_nmos w=0.25u l=0.13u
-xdv3n v3n bal3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-* the half-step legs are crossed, so each lowers its notch
-xsuhp uhp halfb outn vdd sg13_lv_pmos w=0.5u l=0.13u
-xsuhpt uhp half outn vss sg13_lv_nmos w=0.25u l=0.13u
-xduhp uhp half vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xsuhn uhn halfb outp vdd sg13_lv_pmos w=0.5u l=0.13u
-xsuhnt uhn half outp vss sg13_lv_nmos w=0.25u l=0.13u
-xduhn uhn half vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xsvhp vhp balhb outn vdd sg13_lv_pmos w=0.5u l=0.13u
-xsvhpt vhp balh outn vss sg13_lv_nmos w=0.25u l=0.13u
-xdvhp vhp balh vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xsvhn vhn balhb outp vdd sg13_lv_pmos w=0.5u l=0.13u
-xsvhnt vhn balh outp vss sg13_lv_nmos w=0.25u l=0.13u
-xdvhn vhn balh vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+* a set bit sends its leg straight and a clear bit crossed. nmos alone, because every leg ends at v_in;
+* a switch finger for each leg finger, so every leg sees the same drop and the division stays exact
+xsu0pa u0p t0 outp vss sg13_lv_nmos w=0.30u l=0.13u ng=2
+xsu0pb u0p t0b outn vss sg13_lv_nmos w=0.30u l=0.13u ng=2
+xsu0na u0n t0 outn vss sg13_lv_nmos w=0.30u l=0.13u ng=2
+xsu0nb u0n t0b outp vss sg13_lv_nmos w=0.30u l=0.13u ng=2
+xsu1pa u1p t1 outp vss sg13_lv_nmos w=0.60u l=0.13u ng=4
+xsu1pb u1p t1b outn vss sg13_lv_nmos w=0.60u l=0.13u ng=4
+xsu1na u1n t1 outn vss sg13_lv_nmos w=0.60u l=0.13u ng=4
+xsu1nb u1n t1b outp vss sg13_lv_nmos w=0.60u l=0.13u ng=4
+xsu2pa u2p t2 outp vss sg13_lv_nmos w=1.20u l=0.13u ng=8
+xsu2pb u2p t2b outn vss sg13_lv_nmos w=1.20u l=0.13u ng=8
+xsu2na u2n t2 outn vss sg13_lv_nmos w=1.20u l=0.13u ng=8
+xsu2nb u2n t2b outp vss sg13_lv_nmos w=1.20u l=0.13u ng=8
+xsu3pa u3p t3 outp vss sg13_lv_nmos w=2.40u l=0.13u ng=16
+xsu3pb u3p t3b outn vss sg13_lv_nmos w=2.40u l=0.13u ng=16
+xsu3na u3n t3 outn vss sg13_lv_nmos w=2.40u l=0.13u ng=16
+xsu3nb u3n t3b outp vss sg13_lv_nmos w=2.40u l=0.13u ng=16
+xsu4pa u4p t4 outp vss sg13_lv_nmos w=4.80u l=0.13u ng=32
+xsu4pb u4p t4b outn vss sg13_lv_nmos w=4.80u l=0.13u ng=32
+xsu4na u4n t4 outn vss sg13_lv_nmos w=4.80u l=0.13u ng=32
+xsu4nb u4n t4b outp vss sg13_lv_nmos w=4.80u l=0.13u ng=32
+xsv0pa v0p bal0 outp vss sg13_lv_nmos w=0.30u l=0.13u ng=2
+xsv0pb v0p bal0b outn vss sg13_lv_nmos w=0.30u l=0.13u ng=2
+xsv0na v0n bal0 outn vss sg13_lv_nmos w=0.30u l=0.13u ng=2
+xsv0nb v0n bal0b outp vss sg13_lv_nmos w=0.30u l=0.13u ng=2
+xsv1pa v1p bal1 outp vss sg13_lv_nmos w=0.60u l=0.13u ng=4
+xsv1pb v1p bal1b outn vss sg13_lv_nmos w=0.60u l=0.13u ng=4
+xsv1na v1n bal1 outn vss sg13_lv_nmos w=0.60u l=0.13u ng=4
+xsv1nb v1n bal1b outp vss sg13_lv_nmos w=0.60u l=0.13u ng=4
+xsv2pa v2p bal2 outp vss sg13_lv_nmos w=1.20u l=0.13u ng=8
+xsv2pb v2p bal2b outn vss sg13_lv_nmos w=1.20u l=0.13u ng=8
+xsv2na v2n bal2 outn vss sg13_lv_nmos w=1.20u l=0.13u ng=8
+xsv2nb v2n bal2b outp vss sg13_lv_nmos w=1.20u l=0.13u ng=8
+xsv3pa v3p bal3 outp vss sg13_lv_nmos w=2.40u l=0.13u ng=16
+xsv3pb v3p bal3b outn vss sg13_lv_nmos w=2.40u l=0.13u ng=16
+xsv3na v3n bal3 outn vss sg13_lv_nmos w=2.40u l=0.13u ng=16
+xsv3nb v3n bal3b outp vss sg13_lv_nmos w=2.40u l=0.13u ng=16
+* the half-step legs cross when set, so each lowers its notch
+xsuhpa uhp halfb outp vss sg13_lv_nmos w=0.15u l=0.13u
+xsuhpb uhp half outn vss sg13_lv_nmos w=0.15u l=0.13u
+xsuhna uhn halfb outn vss sg13_lv_nmos w=0.15u l=0.13u
+xsuhnb uhn half outp vss sg13_lv_nmos w=0.15u l=0.13u
+xsvhpa vhp balhb outp vss sg13_lv_nmos w=0.15u l=0.13u
+xsvhpb vhp balh outn vss sg13_lv_nmos w=0.15u l=0.13u
+xsvhna vhn balhb outn vss sg13_lv_nmos w=0.15u l=0.13u
+xsvhnb vhn balh outp vss sg13_lv_nmos w=0.15u l=0.13u
+
+* standing current
+* returned by a pmos mirror of a mean copy of the gates, so a common-mode error of the copied cell
+* never reaches the input bus
+xfbap fbxm gp vss vss sg13_lv_nmos w={0.15u*nfbm} l=0.5u ng={nfbm}  $ mean copy, nfbm fingers on each gate
+xfban fbxm gn vss vss sg13_lv_nmos w={0.15u*nfbm} l=0.5u ng={nfbm}
+xfbam fbdm vba fbxm vss sg13_lv_nmos w={1.6u*nfbm} l=0.5u ng={max(1, floor(0.8*nfbm+0.5))}  $ the grounded-gate unit's density, so the mean copy's drain sits at v_in
+xfbdc fbdm vbc fbdj vdd sg13_lv_pmos w={2.5u*nfbd} l=1u ng={nfbd}  $ dense and long, so it stays saturated above the diode on the bias block's vbc
+xfbdj fbdj fbdm vdd vdd sg13_lv_pmos w={25u*nfbd} l=0.5u ng={5*nfbd}      $ a fifth of a bias source's density, so the diode sits high enough for the mean copy's cascode at ss_1p08V_85C
+xfbjp fbjp fbdm vdd vdd sg13_lv_pmos w={25u*nfbj} l=0.5u ng={5*nfbj}
+xfbjn fbjn fbdm vdd vdd sg13_lv_pmos w={25u*nfbj} l=0.5u ng={5*nfbj}
+xfbkp outp vbc fbjp vdd sg13_lv_pmos w={2.5u*nfbj} l=1u ng={nfbj}
+xfbkn outn vbc fbjn vdd sg13_lv_pmos w={2.5u*nfbj} l=1u ng={nfbj}
+
+* wire loads
+cwftp fbtp vss 3f                                             $ divider source across the leg array, 30 um
+cwftn fbtn vss 3f
+cwfbm fbxm vss 2f                                             $ mean copy to its cascode, 20 um
+cwfbd fbdm vss 3f                                             $ diode gate to both source gates, 30 um
 .ends
