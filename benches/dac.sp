@@ -1,4 +1,4 @@
-dac bench: step, common mode, kick and disabled output into 0.7 V summing-node stand-ins, output conductance
+dac bench: step, common mode, kick and disabled output into 0.4 V summing-node stand-ins, output conductance
 .param vdd=1.2 vdd_digital=1.2 step=2.6667 kick_size=2
 .param period=25n start=1n
 .param late={start+0.2n} middle={start+0.75*period}
@@ -9,9 +9,9 @@ vdut vdd_dut 0 {vdd}
 vdigital vddd 0 {vdd_digital}
 vreference refsupply 0 {vdd}
 ireference refsupply ib 10u
-vdump dump 0 0.7
-voutp outp 0 0.7
-voutn outn 0 0.7
+vdump dump 0 0.4
+voutp outp 0 0.4
+voutn outn 0 0.4
 
 * control through kit buffers
 * cycle k starts at start+k*period with ph high for its first half. d changes in the
@@ -31,14 +31,14 @@ xbuffer_kneg kneg sign_in vddd 0 sg13g2_buf_1
 xdut d en kick kneg ph outp outn dump ib vdd_dut vddd 0 dac step={step} kick_size={kick_size}
 
 * output conductance
-* two more copies sit steered to their outputs with d=1, outputs at 0.8 V and 0.6 V,
+* two more copies sit steered to their outputs with d=1, outputs at 0.5 V and 0.3 V,
 * so their currents are the static characteristic without bias-node recovery
 ireference_high refsupply ib_high 10u
 ireference_low refsupply ib_low 10u
-vhigh_p high_p 0 0.8
-vhigh_n high_n 0 0.8
-vlow_p low_p 0 0.6
-vlow_n low_n 0 0.6
+vhigh_p high_p 0 0.5
+vhigh_n high_n 0 0.5
+vlow_p low_p 0 0.3
+vlow_n low_n 0 0.3
 xhigh vddd vddd 0 0 vddd high_p high_n dump ib_high vdd vddd 0 dac step={step} kick_size={kick_size}
 xlow vddd vddd 0 0 vddd low_p low_n dump ib_low vdd vddd 0 dac step={step} kick_size={kick_size}
 
