@@ -12,42 +12,42 @@
 .param nrest={max(1, floor((ntrim/(0.000485*nfb)-94)/2+0.5))}
 
 * copy of the state, its drain at v_in through the steering switches
-xfbcp outp gp vss vss sg13_lv_nmos w={0.15u*nfb} l=0.5u ng={nfb}
-xfbcn outn gn vss vss sg13_lv_nmos w={0.15u*nfb} l=0.5u ng={nfb}
-xftp fbtp gp vss vss sg13_lv_nmos w={0.15u*ntrim} l=0.5u ng={ntrim}
-xftn fbtn gn vss vss sg13_lv_nmos w={0.15u*ntrim} l=0.5u ng={ntrim}
-xfrp outp gp fbtp vss sg13_lv_nmos w={0.15u*nrest} l=0.5u ng={nrest}
-xfrn outn gn fbtn vss sg13_lv_nmos w={0.15u*nrest} l=0.5u ng={nrest}
-xfxp outn gp fbtp vss sg13_lv_nmos w={0.15u*nrest} l=0.5u ng={nrest}
-xfxn outp gn fbtn vss sg13_lv_nmos w={0.15u*nrest} l=0.5u ng={nrest}
+xfbcp outp gp vss vss sg13_lv_nmos w={0.15u*nfb} l=1u ng={nfb}
+xfbcn outn gn vss vss sg13_lv_nmos w={0.15u*nfb} l=1u ng={nfb}
+xftp fbtp gp vss vss sg13_lv_nmos w={0.15u*ntrim} l=1u ng={ntrim}
+xftn fbtn gn vss vss sg13_lv_nmos w={0.15u*ntrim} l=1u ng={ntrim}
+xfrp outp gp fbtp vss sg13_lv_nmos w={0.15u*nrest} l=1u ng={nrest}
+xfrn outn gn fbtn vss sg13_lv_nmos w={0.15u*nrest} l=1u ng={nrest}
+xfxp outn gp fbtp vss sg13_lv_nmos w={0.15u*nrest} l=1u ng={nrest}
+xfxn outp gn fbtn vss sg13_lv_nmos w={0.15u*nrest} l=1u ng={nrest}
 
 * trim legs, binary, two divider fingers a unit
-xu0p u0p gp fbtp vss sg13_lv_nmos w=0.30u l=0.5u ng=2
-xu0n u0n gn fbtn vss sg13_lv_nmos w=0.30u l=0.5u ng=2
-xu1p u1p gp fbtp vss sg13_lv_nmos w=0.60u l=0.5u ng=4
-xu1n u1n gn fbtn vss sg13_lv_nmos w=0.60u l=0.5u ng=4
-xu2p u2p gp fbtp vss sg13_lv_nmos w=1.20u l=0.5u ng=8
-xu2n u2n gn fbtn vss sg13_lv_nmos w=1.20u l=0.5u ng=8
-xu3p u3p gp fbtp vss sg13_lv_nmos w=2.40u l=0.5u ng=16
-xu3n u3n gn fbtn vss sg13_lv_nmos w=2.40u l=0.5u ng=16
-xu4p u4p gp fbtp vss sg13_lv_nmos w=4.80u l=0.5u ng=32
-xu4n u4n gn fbtn vss sg13_lv_nmos w=4.80u l=0.5u ng=32
+xu0p u0p gp fbtp vss sg13_lv_nmos w=0.30u l=1u ng=2
+xu0n u0n gn fbtn vss sg13_lv_nmos w=0.30u l=1u ng=2
+xu1p u1p gp fbtp vss sg13_lv_nmos w=0.60u l=1u ng=4
+xu1n u1n gn fbtn vss sg13_lv_nmos w=0.60u l=1u ng=4
+xu2p u2p gp fbtp vss sg13_lv_nmos w=1.20u l=1u ng=8
+xu2n u2n gn fbtn vss sg13_lv_nmos w=1.20u l=1u ng=8
+xu3p u3p gp fbtp vss sg13_lv_nmos w=2.40u l=1u ng=16
+xu3n u3n gn fbtn vss sg13_lv_nmos w=2.40u l=1u ng=16
+xu4p u4p gp fbtp vss sg13_lv_nmos w=4.80u l=1u ng=32
+xu4n u4n gn fbtn vss sg13_lv_nmos w=4.80u l=1u ng=32
 
 * balance legs, binary
-xv0p v0p gp fbtp vss sg13_lv_nmos w=0.30u l=0.5u ng=2
-xv0n v0n gn fbtn vss sg13_lv_nmos w=0.30u l=0.5u ng=2
-xv1p v1p gp fbtp vss sg13_lv_nmos w=0.60u l=0.5u ng=4
-xv1n v1n gn fbtn vss sg13_lv_nmos w=0.60u l=0.5u ng=4
-xv2p v2p gp fbtp vss sg13_lv_nmos w=1.20u l=0.5u ng=8
-xv2n v2n gn fbtn vss sg13_lv_nmos w=1.20u l=0.5u ng=8
-xv3p v3p gp fbtp vss sg13_lv_nmos w=2.40u l=0.5u ng=16
-xv3n v3n gn fbtn vss sg13_lv_nmos w=2.40u l=0.5u ng=16
+xv0p v0p gp fbtp vss sg13_lv_nmos w=0.30u l=1u ng=2
+xv0n v0n gn fbtn vss sg13_lv_nmos w=0.30u l=1u ng=2
+xv1p v1p gp fbtp vss sg13_lv_nmos w=0.60u l=1u ng=4
+xv1n v1n gn fbtn vss sg13_lv_nmos w=0.60u l=1u ng=4
+xv2p v2p gp fbtp vss sg13_lv_nmos w=1.20u l=1u ng=8
+xv2n v2n gn fbtn vss sg13_lv_nmos w=1.20u l=1u ng=8
+xv3p v3p gp fbtp vss sg13_lv_nmos w=2.40u l=1u ng=16
+xv3n v3n gn fbtn vss sg13_lv_nmos w=2.40u l=1u ng=16
 
 * half-step legs, one finger each
-xuhp uhp gp fbtp vss sg13_lv_nmos w=0.15u l=0.5u
-xuhn uhn gn fbtn vss sg13_lv_nmos w=0.15u l=0.5u
-xvhp vhp gp fbtp vss sg13_lv_nmos w=0.15u l=0.5u
-xvhn vhn gn fbtn vss sg13_lv_nmos w=0.15u l=0.5u
+xuhp uhp gp fbtp vss sg13_lv_nmos w=0.15u l=1u
+xuhn uhn gn fbtn vss sg13_lv_nmos w=0.15u l=1u
+xvhp vhp gp fbtp vss sg13_lv_nmos w=0.15u l=1u
+xvhn vhn gn fbtn vss sg13_lv_nmos w=0.15u l=1u
 
 * static steering
 * a set bit sends its leg straight and a clear bit crossed. nmos alone, because every leg ends at v_in;
@@ -101,9 +101,9 @@ xsvhnb vhn balh outp vss sg13_lv_nmos w=0.15u l=0.13u
 * standing current
 * returned by a pmos mirror of a mean copy of the gates, so a common-mode error of the copied cell
 * never reaches the input bus
-xfbap fbxm gp vss vss sg13_lv_nmos w={0.15u*nfbm} l=0.5u ng={nfbm}  $ mean copy, nfbm fingers on each gate
-xfban fbxm gn vss vss sg13_lv_nmos w={0.15u*nfbm} l=0.5u ng={nfbm}
-xfbam fbdm vba fbxm vss sg13_lv_nmos w={1.6u*nfbm} l=0.5u ng={max(1, floor(0.8*nfbm+0.5))}  $ the grounded-gate unit's density, so the mean copy's drain sits at v_in
+xfbap fbxm gp vss vss sg13_lv_nmos w={0.15u*nfbm} l=1u ng={nfbm}  $ mean copy, nfbm fingers on each gate
+xfban fbxm gn vss vss sg13_lv_nmos w={0.15u*nfbm} l=1u ng={nfbm}
+xfbam fbdm vba fbxm vss sg13_lv_nmos w={3.2u*nfbm} l=0.5u ng={max(1, floor(1.6*nfbm+0.5))}  $ the grounded-gate unit's density, so the mean copy's drain sits at v_in
 xfbdc fbdm vbc fbdj vdd sg13_lv_pmos w={2.5u*nfbd} l=1u ng={nfbd}  $ dense and long, so it stays saturated above the diode on the bias block's vbc
 xfbdj fbdj fbdm vdd vdd sg13_lv_pmos w={25u*nfbd} l=0.5u ng={5*nfbd}      $ a fifth of a bias source's density, so the diode sits high enough for the mean copy's cascode at ss_1p08V_85C
 xfbjp fbjp fbdm vdd vdd sg13_lv_pmos w={25u*nfbj} l=0.5u ng={5*nfbj}
