@@ -2,6 +2,7 @@ comparator bench: offset at mid code and at every trim code by successive approx
 .param vdd=1.2 vdd_digital=1.2
 .param period=25n start=5n first={start+8*period}
 .param sweep_start={first+38*period} segment={9*period}
+.param full=50
 
 * supplies and reference current
 * everything ramps up from zero and the run starts with uic, because the operating point
@@ -18,18 +19,26 @@ vsource clksource 0 pulse(0 {vdd_digital} {start} 100p 100p {period/2-100p} {per
 rsource clksource clk 50
 xclock clk p1 p1b p2 p2b p1e p1eb p2e p2eb pg pgb lat latb clocksupply 0 clkgen
 
+* grounded-gate bias
+* vba is the gate of a grounded-gate unit (2 um, 0.5 um, 12.5 ua) whose source sits at v_in
+.param vin=0.4
+vinput vin 0 pwl(0 0 2n {vin})
+iba refsupply vba pwl(0 0 2n 12.5u)
+xba vba vba vin 0 sg13_lv_nmos w=2u l=0.5u
+
 * memory-cell stand-ins
-* each side is a current source on a cell node that a kit PMOS switch puts onto the
-* comparator in phase 2, and another onto a 0.7 V node in phase 1
-vpark park 0 pwl(0 0 2n 0.7)
+* each side is a current source on a cell node that a kit NMOS switch puts onto the
+* comparator in phase 2, and another onto a node at v_in in phase 1, where a memory cell's
+* bus and the dump sit
+vpark park 0 pwl(0 0 2n {vin})
 bcell_p 0 cell_p i=0.5u*v(stimulus)
 bcell_n 0 cell_n i=-0.5u*v(stimulus)
 xnode_p cell_p 0 cap_cmim w=7u l=7u
 xnode_n cell_n 0 cap_cmim w=7u l=7u
-xswitch_p cell_p p2b inp vdd sg13_lv_pmos w=2u l=0.13u
-xswitch_n cell_n p2b inn vdd sg13_lv_pmos w=2u l=0.13u
-xpark_p cell_p p2 park vdd sg13_lv_pmos w=2u l=0.13u
-xpark_n cell_n p2 park vdd sg13_lv_pmos w=2u l=0.13u
+xswitch_p cell_p p2 inp 0 sg13_lv_nmos w=2u l=0.13u
+xswitch_n cell_n p2 inn 0 sg13_lv_nmos w=2u l=0.13u
+xpark_p cell_p p2b park 0 sg13_lv_nmos w=2u l=0.13u
+xpark_n cell_n p2b park 0 sg13_lv_nmos w=2u l=0.13u
 
 * offset code through kit buffers
 * mid code 8 until the sweep, then codes 0 to 15 for 9 cycles each, every change 2 ns into phase 1
@@ -43,27 +52,27 @@ xbuffer1 offset1 code1 controlsupply 0 sg13g2_buf_1
 xbuffer2 offset2 code2 controlsupply 0 sg13g2_buf_1
 xbuffer3 offset3 code3 controlsupply 0 sg13g2_buf_1
 
-xdut inp inn lat offset0 offset1 offset2 offset3 out outb ib vdd vddd 0 comparator
+xdut inp inn lat offset0 offset1 offset2 offset3 out outb ib vba vdd vddd 0 comparator
 
 * stimulus schedule
 * cycle k starts at first+k*period, eight periods after the clock starts so that the inputs
 * have settled from the supply ramp, and every change falls 2 ns into phase 1.
-* cycles 1 to 9 search the plain threshold. Cycles 10 to 21 alternate +30 uA with a
-* search step around it, and cycles 22 to 33 do the same after -30 uA. Cycles 34 to 37
+* cycles 1 to 9 search the plain threshold. Cycles 10 to 21 alternate +50 uA, the full
+* state of the holding cell, with a search step around it, and cycles 22 to 33 do the same after -50 uA. Cycles 34 to 37
 * flip the output with 1 uA beyond the threshold for the delay. From cycle 38 each code
 * gets a search of its own, which starts from zero input.
 vplain plain 0 pwl(0 0 {first+period+2n} 0 {first+period+2.1n} 1 {first+10*period+2n} 1 {first+10*period+2.1n} 0)
 vpositive positive 0 pwl(0 0 {first+10*period+2n} 0 {first+10*period+2.1n} 1 {first+22*period+2n} 1 {first+22*period+2.1n} 0)
 vnegative negative 0 pwl(0 0 {first+22*period+2n} 0 {first+22*period+2.1n} 1 {first+34*period+2n} 1 {first+34*period+2.1n} 0)
 vlarge large 0 pulse(0 1 {first+10*period+2n} 100p 100p {period-100p} {2*period})
-vflip flip 0 pwl(0 0 {first+34*period+2n} 0 {first+34*period+2.1n} -30 {first+35*period+2n} -30 {first+35*period+2.1n} 1
-+ {first+36*period+2n} 1 {first+36*period+2.1n} 30 {first+37*period+2n} 30 {first+37*period+2.1n} -1
+vflip flip 0 pwl(0 0 {first+34*period+2n} 0 {first+34*period+2.1n} {-full} {first+35*period+2n} {-full} {first+35*period+2.1n} 1
++ {first+36*period+2n} 1 {first+36*period+2.1n} {full} {first+37*period+2n} {full} {first+37*period+2.1n} -1
 + {sweep_start+2n} -1 {sweep_start+2.1n} 0)
 vnear near 0 pwl(0 0 {first+35*period+2n} 0 {first+35*period+2.1n} 1 {first+36*period+2n} 1 {first+36*period+2.1n} 0
 + {first+37*period+2n} 0 {first+37*period+2.1n} 1 {sweep_start+2n} 1 {sweep_start+2.1n} 0)
 vsweep sweep 0 pwl(0 0 {sweep_start+2n} 0 {sweep_start+2.1n} 1)
 bstimulus stimulus 0 v=v(plain)*v(search_a) + (1-v(large))*(v(positive)*(v(search_a) + v(search_b))
-+ + v(negative)*(v(search_a) + v(search_c))) + 30*v(large)*(v(positive) - v(negative)) + v(flip) + v(near)*v(search_a)
++ + v(negative)*(v(search_a) + v(search_c))) + {full}*v(large)*(v(positive) - v(negative)) + v(flip) + v(near)*v(search_a)
 + + v(sweep)*v(search_d)
 
 * successive approximation
@@ -100,7 +109,7 @@ rsearch_d search_d 0 1e12
 
 .control
 set num_threads=1
-save vddd lat out search_a search_b search_c search_d vanalog#branch vdigital#branch
+save vddd lat out search_a search_b search_c search_d vanalog#branch vdigital#branch inp inn
 tran 200p 4767n uic
 let period = 25n
 let start = 5n
@@ -119,12 +128,16 @@ let delay_up = missing
 let delay_down = missing
 let ianalog = missing
 let idigital = missing
+let high_p = missing
+let low_p = missing
+let high_n = missing
+let low_n = missing
 let failed = 0
 
 meas tran supply find v(vddd) at=start
 let half = 0.5*supply
 
-* thresholds at mid code after the plain search and after +30 uA and -30 uA
+* thresholds at mid code after the plain search and after +50 uA and -50 uA
 let at_a = first + 10*period + 10n
 let at_b = first + 23*period + 10n
 let at_c = first + 35*period + 10n
@@ -144,7 +157,31 @@ let to_i = first + 34*period
 meas tran ianalog avg vanalog#branch from=from_i to=to_i
 meas tran idigital avg vdigital#branch from=from_i to=to_i
 
-foreach name supply threshold shift_positive shift_negative delay_up delay_down ianalog idigital
+* input nodes 16 ns into each of the cycles 10 to 33, before the latch edge, so at +-50 uA and
+* at the search steps
+let high_p = 0
+let low_p = 1
+let high_n = 0
+let low_n = 1
+let cycle = 10
+while cycle < 34
+  let at_input = first + cycle*period + 16n
+  let level_p = missing
+  let level_n = missing
+  meas tran level_p find v(inp) at=at_input
+  meas tran level_n find v(inn) at=at_input
+  if min(level_p, level_n) < -1e29
+    echo "measure of the input nodes in cycle $&cycle failed"
+    let failed = failed + 1
+  end
+  let high_p = max(high_p, level_p)
+  let low_p = min(low_p, level_p)
+  let high_n = max(high_n, level_n)
+  let low_n = min(low_n, level_n)
+  let cycle = cycle + 1
+end
+
+foreach name supply threshold shift_positive shift_negative delay_up delay_down ianalog idigital high_p low_p high_n low_n
   if $name < -1e29
     echo "measure $name failed"
     let failed = failed + 1
@@ -173,9 +210,10 @@ if failed > 0
 end
 
 let offset_untrimmed_ua = abs(threshold)
-let memory_pct = 100/30*max(abs(shift_positive), abs(shift_negative))
+let memory_pct = 100/50*max(abs(shift_positive), abs(shift_negative))
 let delay_ns = 1e9*max(delay_up, delay_down)
 let i_vdd_ua = -1e6*(ianalog + idigital)
+let input_deviation_mv = 1e3*max(max(high_p - 0.4, 0.4 - low_p), max(high_n - 0.4, 0.4 - low_n))
 
 * best code and the trim's steps
 let trim_code = 0
@@ -213,5 +251,6 @@ echo "mid_code_repeat_ua = $&mid_code_repeat_ua"
 echo "memory_pct = $&memory_pct"
 echo "delay_ns = $&delay_ns"
 echo "i_vdd_ua = $&i_vdd_ua"
+echo "input_deviation_mv = $&input_deviation_mv"
 .endc
 .end

@@ -1,19 +1,23 @@
-.subckt comparator inp inn lat offset0 offset1 offset2 offset3 out outb ib vdd vddd vss
+.subckt comparator inp inn lat offset0 offset1 offset2 offset3 out outb ib vba vdd vddd vss
 
 * bias from the reference current
 xbias_in ib ib vss vss sg13_lv_nmos w=2u l=2u $ takes the 10 uA reference, long for matching
-xbias_sink bias_p ib vss vss sg13_lv_nmos w=1u l=2u $ half of xbias_in, 5 uA into the pmos reference
+xbias_sink bias_p ib vss vss sg13_lv_nmos w=1u l=2u $ half of xbias_in, 5 uA into the pmos reference of the latch tail
 xbias_p bias_p bias_p vdd vdd sg13_lv_pmos w=4u l=2u $ 5 uA at low overdrive
-xsource_p inp bias_p vdd vdd sg13_lv_pmos w=20u l=2u $ 5x xbias_p, 25 uA keeps the diode on at -15 uA input, large for matching
-xsource_n inn bias_p vdd vdd sg13_lv_pmos w=20u l=2u $ as xsource_p
 
 * current inputs
-* both diodes return through one resistor that carries the constant 50 uA sum, which
-* lifts the inputs into the 0.55 to 0.9 V window at every corner while each diode
-* alone sees the signal
-xdiode_p inp inp common vss sg13_lv_nmos w=12u l=3u ng=2 $ 3.7 to 5.5 mV per uA over the corners shrinks the latch offsets in current, 36 um2 for its own match, small enough to settle in the 17 ns between reads
-xdiode_n inn inn common vss sg13_lv_nmos w=12u l=3u ng=2 $ as xdiode_p
-xlift common vss vss rppd w=1u l=26u $ about 6.7 kohm, 0.33 V at 50 uA keeps the longer diodes within the window
+* each input node is the source of a common-gate device near the grounded-gate unit's density, so it
+* sits at v_in at zero signal, and a sink below it carries the standing current. the input current
+* moves the common-gate current by +-25 ua around 62.5 ua, and the low-density pmos diode above turns it
+* into the voltage that the latch pair compares.
+xsink_p inp ib vss vss sg13_lv_nmos w=12.5u l=2u ng=5 $ 6.25x xbias_in, 62.5 ua, so the common-gate current moves by +-40 % at the largest input and the input node by less than 40 mv
+xsink_n inn ib vss vss sg13_lv_nmos w=12.5u l=2u ng=5 $ as xsink_p
+xgate_p sense_p vba inp vss sg13_lv_nmos w=12u l=0.5u ng=6 $ six grounded-gate units, a little below their density, so the input node is centred on v_in over the input range
+xgate_n sense_n vba inn vss sg13_lv_nmos w=12u l=0.5u ng=6 $ as xgate_p
+xload_p sense_p sense_p vdd vdd sg13_lv_pmos w=125u l=0.5u ng=25 $ 2.5 ua a 5 um finger, so the diode stays above 0.6 v at 1.08 v and the common-gate device saturated
+xload_n sense_n sense_n vdd vdd sg13_lv_pmos w=125u l=0.5u ng=25 $ as xload_p
+cwsp sense_p vss 2f                                           $ sense node to the latch pair, 20 um
+cwsn sense_n vss 2f
 
 * regenerative latch, reset while lat is low
 * the pair runs from a tail source rather than a bare switch, so it integrates in moderate
@@ -24,8 +28,8 @@ xtail tail lat tail_source vss sg13_lv_nmos w=2u l=0.13u $ switch only, the sour
 xtail_feed tail_ref bias_p vdd vdd sg13_lv_pmos w=4u l=2u $ as xbias_p, 5 uA
 xtail_ref tail_ref tail_ref vss vss sg13_lv_nmos w=1u l=2u $ half of xbias_in at half its current, so the same density
 xtail_source tail_source tail_ref vss vss sg13_lv_nmos w=6u l=2u $ 6x xtail_ref, 30 uA decides within 3 ns at ss_1p08V_85C
-xinput_p drain_p inp tail vss sg13_lv_nmos w=16u l=1u ng=8 $ 16 um2 against offset, larger slows the latch and adds memory at ss_1p08V_85C
-xinput_n drain_n inn tail vss sg13_lv_nmos w=16u l=1u ng=8 $ as xinput_p
+xinput_p drain_p sense_p tail vss sg13_lv_nmos w=16u l=1u ng=8 $ 16 um2 against offset, larger slows the latch and adds memory at ss_1p08V_85C
+xinput_n drain_n sense_n tail vss sg13_lv_nmos w=16u l=1u ng=8 $ as xinput_p
 xcross_np decide_p decide_n drain_p vss sg13_lv_nmos w=4u l=1u $ 4 um2, its offset divided by the pair's gain stays below the pair's own
 xcross_nn decide_n decide_p drain_n vss sg13_lv_nmos w=4u l=1u $ as xcross_np
 xcross_pp decide_p decide_n vdd vdd sg13_lv_pmos w=4u l=0.5u $ acts only after the nmos pair has decided, so its offset hardly counts
@@ -36,12 +40,12 @@ xreset_dp drain_p lat vdd vdd sg13_lv_pmos w=1u l=0.13u $ as xreset_op
 xreset_dn drain_n lat vdd vdd sg13_lv_pmos w=1u l=0.13u $ as xreset_op
 
 * kickback cancellation
-* each input also sees a small device whose channel is driven from a buffered lat, so
+* each sense node also sees a small device whose channel is driven from a buffered lat, so
 * the charge that the input device draws when the tail turns on is returned, and the
 * reverse when lat falls
 xcancel_drive cancel lat vddd vss sg13g2_buf_1 $ its delay lines the copies up with the tail
-xcancel_p cancel inp cancel vss sg13_lv_nmos w=2u l=1u $ an eighth of xinput_p, because the pair hardly changes its channel at the edge when its tail is a source
-xcancel_n cancel inn cancel vss sg13_lv_nmos w=2u l=1u $ as xcancel_p
+xcancel_p cancel sense_p cancel vss sg13_lv_nmos w=2u l=1u $ an eighth of xinput_p, because the pair hardly changes its channel at the edge when its tail is a source
+xcancel_n cancel sense_n cancel vss sg13_lv_nmos w=2u l=1u $ as xcancel_p
 
 * offset trim
 * every leg sinks its current from one input or the other and is never switched off, so
