@@ -206,26 +206,37 @@ def memory_cell(header, netlist, folder, k, runner=run_ngspice):
 
 # copies
 
-# resonator, copied cell's k, copy's fingers, delivered units of a feedback copy out of 333
-# (286 main, binary trim 1 to 16, balance 1 to 8, two crossed half-unit legs)
-FEEDBACK_UNITS = 333
+# resonator, copied cell's k, copy's fingers, trim code, balance code and the two half-step legs. A
+# feedback copy sinks nfb fingers and ntrim more through a divider of 94 + 2 nrest fingers, whose trim
+# legs (2 to 32 fingers) and balance legs (2 to 16) go straight when set and crossed when clear, whose
+# half-step legs (one finger each) go crossed when set, and whose nrest pairs always cancel
 FEEDBACK = {
-    "fb1_mid": (4, 59, 310), "fb1_trim0": (4, 59, 294), "fb1_trim31": (4, 59, 325), "fb1_half": (4, 59, 309.5),
-    "fb1_balance0": (4, 59, 302), "fb1_balance15": (4, 59, 317), "fb1_balance_half": (4, 59, 309.5),
-    "fb2_mid": (1, 22, 310), "fb2_trim0": (1, 22, 294), "fb2_trim31": (1, 22, 325), "fb2_half": (1, 22, 309.5),
+    "fb1_mid": (4, 110, 16, 8, 0, 0), "fb1_trim0": (4, 110, 0, 8, 0, 0), "fb1_trim31": (4, 110, 31, 8, 0, 0),
+    "fb1_half": (4, 110, 16, 8, 1, 0), "fb1_balance0": (4, 110, 16, 0, 0, 0), "fb1_balance15": (4, 110, 16, 15, 0, 0),
+    "fb1_balance_half": (4, 110, 16, 8, 0, 1),
+    "fb2_mid": (1, 42, 16, 8, 0, 0), "fb2_trim0": (1, 42, 0, 8, 0, 0), "fb2_trim31": (1, 42, 31, 8, 0, 0),
+    "fb2_half": (1, 42, 16, 8, 1, 0),
 }
 # the feedforward copies are crossed, so their gain is negative
-PLAIN = {"ff1": (4, -60), "ff2": (1, -10), "out1": (4, 5), "out2": (1, 10)}
+PLAIN = {"ff1": (4, -120), "ff2": (1, -20), "out1": (4, 10), "out2": (1, 20)}
 BUS_PERIOD = 12
 BUS_DRIFT_MV = 1.0
 
 
+def divider(fingers):
+    trim = max(1, math.floor(0.0456 * fingers + 0.5))
+    rest = max(1, math.floor((trim / (0.000485 * fingers) - 94) / 2 + 0.5))
+    return trim, 94 + 2 * rest
+
+
 def nominal_ratio(copy):
     if copy in FEEDBACK:
-        k, fingers, units = FEEDBACK[copy]
-        return fingers / (10 * k) * units / FEEDBACK_UNITS
+        k, fingers, trim, balance, half, balance_half = FEEDBACK[copy]
+        trim_fingers, divider_fingers = divider(fingers)
+        net = (4 * trim - 62) + (4 * balance - 30) + (1 - 2 * half) + (1 - 2 * balance_half)
+        return (fingers + trim_fingers * net / divider_fingers) / (20 * k)
     k, fingers = PLAIN[copy]
-    return fingers / (10 * k)
+    return fingers / (20 * k)
 
 
 def copy_bus(header, netlist, folder, runner=run_ngspice):

@@ -42,7 +42,7 @@ xr2 bus2p bus2n r2p r2n t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb
 
 * last half delay, read by the comparator half a period early
 xz r2p r2n zp zn gzp gzn rzp rzn rzp rzn cmz cmz p1 p1b p1e p1eb p2 p2b pg pgb clear2 clear2b vcm vbj vbc vba vbl vbt dump vdd_res2 vss memcell k=1
-xcmp zp zn lat offset0 offset1 offset2 offset3 vout voutb ib2 vdd_comparator vddd vss comparator
+xcmp zp zn lat offset0 offset1 offset2 offset3 vout voutb ib2 vba vdd_comparator vddd vss comparator
 
 * feedback dacs into both first integrators in phase 1
 xdac1 vout dac_en kick1 kick_neg p1 bus1p bus1n dump ib3 vdd_dac vddd vss dac step=2.66667 kick_size=2

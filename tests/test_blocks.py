@@ -176,9 +176,12 @@ def test_small_signal_holding_offset_fails(tmp_path, header, netlist):
 # copies
 
 def test_nominal_ratios():
-    assert blocks.nominal_ratio("fb1_mid") == pytest.approx(59 / 40 * 310 / 333, rel=1e-12)
-    assert blocks.nominal_ratio("fb2_half") == pytest.approx(22 / 10 * 309.5 / 333, rel=1e-12)
-    assert blocks.nominal_ratio("fb1_trim31") - blocks.nominal_ratio("fb1_trim0") == pytest.approx(59 / 40 * 31 / 333)
+    assert blocks.divider(110) == (5, 96)
+    assert blocks.divider(42) == (2, 98)
+    assert blocks.nominal_ratio("fb1_mid") == pytest.approx((110 + 5 * 6 / 96) / 80, rel=1e-12)
+    assert blocks.nominal_ratio("fb2_half") == pytest.approx((42 + 2 * 4 / 98) / 20, rel=1e-12)
+    assert blocks.nominal_ratio("fb1_trim31") - blocks.nominal_ratio("fb1_trim0") == pytest.approx(5 * 124 / 96 / 80)
+    assert blocks.nominal_ratio("fb1_balance15") > blocks.nominal_ratio("fb1_balance0")
     assert blocks.nominal_ratio("ff1") == -1.5
     assert blocks.nominal_ratio("out1") == 0.125
 

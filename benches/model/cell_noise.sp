@@ -48,8 +48,8 @@ ra2on a2on dump 100k noisy=0
 vga2p ha2p 0 0.6
 vga2n ha2n 0 0.6
 vca2 cmga2 0 0.6
-xfb ha2p ha2n r2p bus1p bus1n rfp rfn rfp rfn off off off off on on on on on off off on
-+ off off off on on on on off off on vbl vbc vdd 0 fbcopy nfb=110 nfbm=10 nfbd=4 nfbj=23
+xfb ha2p ha2n bus1p bus1n off off off off on on on on on off off on
++ off off off on on on on off off on vba vbc vdd 0 fbcopy nfb=110 nfbm=10 nfbd=4 nfbj=23
 cw1p bus1p 0 20f
 cw1n bus1n 0 20f
 
@@ -63,7 +63,7 @@ rh1n h1in dump 100k noisy=0
 vgh1p hh1p 0 0.6
 vgh1n hh1n 0 0.6
 vch1 cmgh1 0 0.6
-xff hh1n hh1p q1n q1p q1p bus2p bus2n vbc vdd 0 ffcopy nff=120 nmean=10 nffd=4 nffj=24
+xff hh1n hh1p bus2p bus2n vba vbc vdd 0 ffcopy nff=120 nmean=10 nffd=4 nffj=24
 xb2 b2ip b2in bus2p bus2n hb2p hb2n s2p s2n s2p s2n cmb2 cmgb2 off on off on on off off on off on vcm vbj vbc vba vbl vbt dump vdd 0 memcell k=4
 rb2p b2ip dump 100k noisy=0
 rb2n b2in dump 100k noisy=0

@@ -29,36 +29,36 @@ ro1n o1n dump 100k
 
 * resonator 1 feedback copy at the mid codes, trim 0 and 31, half-step leg on, balance 0 and 15,
 * balance half-step leg on
-xfb1_mid g4p g4n r4p fb1_mid_p fb1_mid_n a1 b1 a1 b1 off off off off on on on on on off off on
-+ off off off on on on on off off on vbl vbc vdd 0 fbcopy nfb=110 nfbm=10 nfbd=4 nfbj=23
-xfb1_trim0 g4p g4n r4p fb1_trim0_p fb1_trim0_n a2 b2 a2 b2 off off off off off on on on on on off on
-+ off off off on on on on off off on vbl vbc vdd 0 fbcopy nfb=110 nfbm=10 nfbd=4 nfbj=23
-xfb1_trim31 g4p g4n r4p fb1_trim31_p fb1_trim31_n a3 b3 a3 b3 on on on on on off off off off off off on
-+ off off off on on on on off off on vbl vbc vdd 0 fbcopy nfb=110 nfbm=10 nfbd=4 nfbj=23
-xfb1_half g4p g4n r4p fb1_half_p fb1_half_n a4 b4 a4 b4 off off off off on on on on on off on off
-+ off off off on on on on off off on vbl vbc vdd 0 fbcopy nfb=110 nfbm=10 nfbd=4 nfbj=23
-xfb1_balance0 g4p g4n r4p fb1_balance0_p fb1_balance0_n a5 b5 a5 b5 off off off off on on on on on off off on
-+ off off off off on on on on off on vbl vbc vdd 0 fbcopy nfb=110 nfbm=10 nfbd=4 nfbj=23
-xfb1_balance15 g4p g4n r4p fb1_balance15_p fb1_balance15_n a6 b6 a6 b6 off off off off on on on on on off off on
-+ on on on on off off off off off on vbl vbc vdd 0 fbcopy nfb=110 nfbm=10 nfbd=4 nfbj=23
-xfb1_balance_half g4p g4n r4p fb1_balance_half_p fb1_balance_half_n a7 b7 a7 b7 off off off off on on on on on off off on
-+ off off off on on on on off on off vbl vbc vdd 0 fbcopy nfb=110 nfbm=10 nfbd=4 nfbj=23
+xfb1_mid g4p g4n fb1_mid_p fb1_mid_n off off off off on on on on on off off on
++ off off off on on on on off off on vba vbc vdd 0 fbcopy nfb=110 nfbm=10 nfbd=4 nfbj=23
+xfb1_trim0 g4p g4n fb1_trim0_p fb1_trim0_n off off off off off on on on on on off on
++ off off off on on on on off off on vba vbc vdd 0 fbcopy nfb=110 nfbm=10 nfbd=4 nfbj=23
+xfb1_trim31 g4p g4n fb1_trim31_p fb1_trim31_n on on on on on off off off off off off on
++ off off off on on on on off off on vba vbc vdd 0 fbcopy nfb=110 nfbm=10 nfbd=4 nfbj=23
+xfb1_half g4p g4n fb1_half_p fb1_half_n off off off off on on on on on off on off
++ off off off on on on on off off on vba vbc vdd 0 fbcopy nfb=110 nfbm=10 nfbd=4 nfbj=23
+xfb1_balance0 g4p g4n fb1_balance0_p fb1_balance0_n off off off off on on on on on off off on
++ off off off off on on on on off on vba vbc vdd 0 fbcopy nfb=110 nfbm=10 nfbd=4 nfbj=23
+xfb1_balance15 g4p g4n fb1_balance15_p fb1_balance15_n off off off off on on on on on off off on
++ on on on on off off off off off on vba vbc vdd 0 fbcopy nfb=110 nfbm=10 nfbd=4 nfbj=23
+xfb1_balance_half g4p g4n fb1_balance_half_p fb1_balance_half_n off off off off on on on on on off off on
++ off off off on on on on off on off vba vbc vdd 0 fbcopy nfb=110 nfbm=10 nfbd=4 nfbj=23
 
 * resonator 2 feedback copy at the mid codes, trim 0 and 31, half-step leg on
-xfb2_mid g1p g1n r1p fb2_mid_p fb2_mid_n a8 b8 a8 b8 off off off off on on on on on off off on
-+ off off off on on on on off off on vbl vbc vdd 0 fbcopy nfb=42 nfbm=10 nfbd=5 nfbj=11
-xfb2_trim0 g1p g1n r1p fb2_trim0_p fb2_trim0_n a9 b9 a9 b9 off off off off off on on on on on off on
-+ off off off on on on on off off on vbl vbc vdd 0 fbcopy nfb=42 nfbm=10 nfbd=5 nfbj=11
-xfb2_trim31 g1p g1n r1p fb2_trim31_p fb2_trim31_n a10 b10 a10 b10 on on on on on off off off off off off on
-+ off off off on on on on off off on vbl vbc vdd 0 fbcopy nfb=42 nfbm=10 nfbd=5 nfbj=11
-xfb2_half g1p g1n r1p fb2_half_p fb2_half_n a11 b11 a11 b11 off off off off on on on on on off on off
-+ off off off on on on on off off on vbl vbc vdd 0 fbcopy nfb=42 nfbm=10 nfbd=5 nfbj=11
+xfb2_mid g1p g1n fb2_mid_p fb2_mid_n off off off off on on on on on off off on
++ off off off on on on on off off on vba vbc vdd 0 fbcopy nfb=42 nfbm=10 nfbd=5 nfbj=11
+xfb2_trim0 g1p g1n fb2_trim0_p fb2_trim0_n off off off off off on on on on on off on
++ off off off on on on on off off on vba vbc vdd 0 fbcopy nfb=42 nfbm=10 nfbd=5 nfbj=11
+xfb2_trim31 g1p g1n fb2_trim31_p fb2_trim31_n on on on on on off off off off off off on
++ off off off on on on on off off on vba vbc vdd 0 fbcopy nfb=42 nfbm=10 nfbd=5 nfbj=11
+xfb2_half g1p g1n fb2_half_p fb2_half_n off off off off on on on on on off on off
++ off off off on on on on off off on vba vbc vdd 0 fbcopy nfb=42 nfbm=10 nfbd=5 nfbj=11
 
 * feedforward copies, crossed as in the resonator, and output copies
-xff1 g4n g4p r4n r4p r4p ff1_p ff1_n vbc vdd 0 ffcopy nff=120 nmean=10 nffd=4 nffj=24
-xff2 g1n g1p r1n r1p r1p ff2_p ff2_n vbc vdd 0 ffcopy nff=20 nmean=10 nffd=4 nffj=4
-xout1 g4p g4n r4p r4n r4p out1_p out1_n vbc vdd 0 outcopy nout=10 nom=2 nod=2 noj=5
-xout2 g1p g1n r1p r1n r1p out2_p out2_n vbc vdd 0 outcopy nout=20 nom=2 nod=2 noj=10
+xff1 g4n g4p ff1_p ff1_n vba vbc vdd 0 ffcopy nff=120 nmean=10 nffd=4 nffj=24
+xff2 g1n g1p ff2_p ff2_n vba vbc vdd 0 ffcopy nff=20 nmean=10 nffd=4 nffj=4
+xout1 g4p g4n out1_p out1_n vba vbc vdd 0 outcopy nout=10 nom=2 nod=2 noj=5
+xout2 g1p g1n out2_p out2_n vba vbc vdd 0 outcopy nout=20 nom=2 nod=2 noj=10
 
 * outputs held at the bus that each copy drives: resonator 1's feedback and feedforward copies a
 * resonator 1 cell, the rest a quarter-scale cell; a differential drive gives the output conductance

@@ -11,7 +11,7 @@ iref vdd ref 10u
 xbias ref vcm vbj vbc vba vbl vbt ib1 ib2 ib3 ib4 ib5 vdd 0 bias
 xdump vba ib5 dump vdd 0 dump
 
-* sampling cell, open input, so the memory transistor carries j
+* sampling cell, open input, so the memory transistor carries j: three quarters from the source, the rest from the amplifier load
 isp 0 inp dc 0 ac 0.5
 isn 0 inn dc 0 ac 0.5 180
 xs inp inn outp outn gp gn rp rn rp rn cm cm on off on off off on off on off on vcm vbj vbc vba vbl vbt dump vdd 0 memcell k={k}
@@ -33,7 +33,7 @@ set num_threads=1
 
 * operating point of the sampling cell
 op
-let j_ua = 1e6*abs(@n.xs.xmjp.nsg13_lv_pmos[ids])
+let j_ua = 1e6*abs(@n.xs.xm1p.nsg13_lv_nmos[ids])
 let gm1_us = 1e6*@n.xs.xm1p.nsg13_lv_nmos[gm]
 let gm2_us = 1e6*@n.xs.xmjp.nsg13_lv_pmos[gm]
 print j_ua gm1_us gm2_us
