@@ -19,18 +19,16 @@ vsource clksource 0 pulse(0 {vdd_digital} {start} 100p 100p {period/2-100p} {per
 rsource clksource clk 50
 xclock clk p1 p1b p2 p2b p1e p1eb p2e p2eb pg pgb lat latb clocksupply 0 clkgen
 
-* grounded-gate bias
-* vba is the gate of a grounded-gate unit (2 um, 0.5 um, 12.5 ua) whose source sits at v_in
-.param vin=0.4
-vinput vin 0 pwl(0 0 2n {vin})
-iba refsupply vba pwl(0 0 2n 12.5u)
-xba vba vba vin 0 sg13_lv_nmos w=2u l=0.5u
+* bias block, and v_in where a memory cell's bus and the dump sit: an amplifier unit at its current under vba
+ibias refsupply ib_bias pwl(0 0 2n 10u)
+xbias ib_bias vcm vbj vbc vba vbl vbt ib1 ib2 ib3 ib4 ib5 vdd 0 bias
+xreplica vdd vba replica 0 sg13_lv_nmos w=2u l=0.5u
+ireplica replica 0 3.125u
+epark park 0 replica 0 1
 
 * memory-cell stand-ins
 * each side is a current source on a cell node that a kit NMOS switch puts onto the
-* comparator in phase 2, and another onto a node at v_in in phase 1, where a memory cell's
-* bus and the dump sit
-vpark park 0 pwl(0 0 2n {vin})
+* comparator in phase 2, and another onto the node at v_in in phase 1
 bcell_p 0 cell_p i=0.5u*v(stimulus)
 bcell_n 0 cell_n i=-0.5u*v(stimulus)
 xnode_p cell_p 0 cap_cmim w=7u l=7u

@@ -1,7 +1,7 @@
 copies: feedforward, feedback and output copies on memory-transistor stand-ins, outputs held at v_in
 .param vdd=1.2 vin=0.40
-.param nfb4=55 nfbm4=5 nfbd4=5 nfbj4=29
-.param nfb1=21 nfbm1=5 nfbd1=5 nfbj1=11
+.param nfb4=110 nfbm4=10 nfbd4=4 nfbj4=23
+.param nfb1=42 nfbm1=10 nfbd1=5 nfbj1=11
 
 * supplies, one a block
 vanalog vdd 0 {vdd}
@@ -11,15 +11,13 @@ vfb4 vdd_fb4 0 {vdd}
 vfb1 vdd_fb1 0 {vdd}
 vout4 vdd_out4 0 {vdd}
 vout1 vdd_out1 0 {vdd}
-vinput vin 0 {vin}
 
-* bias stand-ins
-* vba is the gate of a grounded-gate unit (2 um, 0.5 um, 12.5 ua) whose source sits at v_in,
-* vbc the bias block's cascode diode at 40 ua
-iba vdd vba 12.5u
-xba vba vba vin 0 sg13_lv_nmos w=2u l=0.5u
-xbc vbc vbc vdd vdd sg13_lv_pmos w=6u l=2u ng=3
-ibc vbc 0 40u
+* bias block, and v_in as a memory cell's input node sets it: an amplifier unit at its current under vba
+iref vdd ref 10u
+xbias ref vcm vbj vbc vba vbl vbt ib1 ib2 ib3 ib4 ib5 vdd 0 bias
+xreplica vdd vba replica 0 sg13_lv_nmos w=2u l=0.5u
+ireplica replica 0 3.125u
+evin vin 0 replica 0 1
 
 * memory-cell stand-ins
 * each side stands in for a memory cell: a memory transistor of the cell (k = 4 for resonator 1,
@@ -35,10 +33,10 @@ vh4p d4p vin 0
 vh4n d4n vin 0
 vh1p d1p vin 0
 vh1n d1n vin 0
-xm4p d4p g4p s4p 0 sg13_lv_nmos w=6u l=0.5u ng=40
-xm4n d4n g4n s4n 0 sg13_lv_nmos w=6u l=0.5u ng=40
-xm1p d1p g1p s1p 0 sg13_lv_nmos w=1.5u l=0.5u ng=10
-xm1n d1n g1n s1n 0 sg13_lv_nmos w=1.5u l=0.5u ng=10
+xm4p d4p g4p s4p 0 sg13_lv_nmos w=12u l=1u ng=80
+xm4n d4n g4n s4n 0 sg13_lv_nmos w=12u l=1u ng=80
+xm1p d1p g1p s1p 0 sg13_lv_nmos w=3u l=1u ng=20
+xm1n d1n g1n s1n 0 sg13_lv_nmos w=3u l=1u ng=20
 vs4p s4p 0 0
 vs4n s4n 0 0
 vs1p s1p 0 0
@@ -90,14 +88,14 @@ bbhb bhb 0 v={vdd}*(1 - balancehalfcode(v(index)))
 
 * copies under test
 * every output is held at v_in, or 10 mv above it, by one node through a source that reads its current
-xff4 g4p g4n ff4p ff4n vba vbc vdd_ff4 0 ffcopy nff=60 nmean=5 nffd=4 nffj=24
-xff1 g1p g1n ff1p ff1n vba vbc vdd_ff1 0 ffcopy nff=10 nmean=5 nffd=4 nffj=4
+xff4 g4p g4n ff4p ff4n vba vbc vdd_ff4 0 ffcopy nff=120 nmean=10 nffd=4 nffj=24
+xff1 g1p g1n ff1p ff1n vba vbc vdd_ff1 0 ffcopy nff=20 nmean=10 nffd=4 nffj=4
 xfb4 g4p g4n fb4p fb4n t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb
 + b0 b1 b2 b3 b0b b1b b2b b3b bh bhb vba vbc vdd_fb4 0 fbcopy nfb={nfb4} nfbm={nfbm4} nfbd={nfbd4} nfbj={nfbj4}
 xfb1 g1p g1n fb1p fb1n t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb
 + b0 b1 b2 b3 b0b b1b b2b b3b bh bhb vba vbc vdd_fb1 0 fbcopy nfb={nfb1} nfbm={nfbm1} nfbd={nfbd1} nfbj={nfbj1}
-xout4 g4p g4n out4p out4n vba vbc vdd_out4 0 outcopy nout=5 nom=1 nod=2 noj=5
-xout1 g1p g1n out1p out1n vba vbc vdd_out1 0 outcopy nout=10 nom=1 nod=2 noj=10
+xout4 g4p g4n out4p out4n vba vbc vdd_out4 0 outcopy nout=10 nom=2 nod=2 noj=5
+xout1 g1p g1n out1p out1n vba vbc vdd_out1 0 outcopy nout=20 nom=2 nod=2 noj=10
 bhold hold 0 v={vin} + above(v(index))
 vff4p ff4p hold 0
 vff4n ff4n hold 0
@@ -126,18 +124,18 @@ let j1 = 50u
 * copy fingers over the memory transistor's; the feedback copy's trim source counts at its
 * divider's differential share at the mid codes, 6 of 94 + 2 nrest fingers
 let nominal = vector(6)
-let nominal[0] = 60/40
-let nominal[1] = 10/10
+let nominal[0] = 120/80
+let nominal[1] = 20/20
 let main = @n.xfb4.xfbcp.nsg13_lv_nmos[nf]
 let ntrim = @n.xfb4.xftp.nsg13_lv_nmos[nf]
 let nrest = @n.xfb4.xfrp.nsg13_lv_nmos[nf]
-let nominal[2] = (main + ntrim*6/(94 + 2*nrest))/40
+let nominal[2] = (main + ntrim*6/(94 + 2*nrest))/80
 let main = @n.xfb1.xfbcp.nsg13_lv_nmos[nf]
 let ntrim = @n.xfb1.xftp.nsg13_lv_nmos[nf]
 let nrest = @n.xfb1.xfrp.nsg13_lv_nmos[nf]
-let nominal[3] = (main + ntrim*6/(94 + 2*nrest))/10
-let nominal[4] = 5/40
-let nominal[5] = 10/10
+let nominal[3] = (main + ntrim*6/(94 + 2*nrest))/20
+let nominal[4] = 10/80
+let nominal[5] = 20/20
 echo "fingers $&main $&ntrim $&nrest"
 let j = vector(6)
 let j[0] = j4

@@ -19,18 +19,24 @@ vsource clksource 0 pulse(0 {vdd_digital} {start} 100p 100p {period/2-100p} {per
 rsource clksource clk 50
 xclock clk p1 p1b p2 p2b p1e p1eb p2e p2eb pg pgb lat latb clocksupply 0 clkgen
 
+* bias block, and v_in where a memory cell's bus and the dump sit: an amplifier unit at its current under vba
+ibias refsupply ib_bias pwl(0 0 2n 10u)
+xbias ib_bias vcm vbj vbc vba vbl vbt ib1 ib2 ib3 ib4 ib5 vdd 0 bias
+xreplica vdd vba replica 0 sg13_lv_nmos w=2u l=0.5u
+ireplica replica 0 3.125u
+epark park 0 replica 0 1
+
 * memory-cell stand-ins
-* each side is a current source on a cell node that a kit pmos switch puts onto the comparator
-* in phase 2, and another onto a 0.7 v node in phase 1; the differential input is v(search) in ua
-vpark park 0 pwl(0 0 2n 0.7)
+* each side is a current source on a cell node that a kit nmos switch puts onto the comparator
+* in phase 2, and another onto the node at v_in in phase 1; the differential input is v(search) in ua
 bcell_p 0 cell_p i=0.5u*v(search)
 bcell_n 0 cell_n i=-0.5u*v(search)
 xnode_p cell_p 0 cap_cmim w=7u l=7u
 xnode_n cell_n 0 cap_cmim w=7u l=7u
-xswitch_p cell_p p2b inp vdd sg13_lv_pmos w=2u l=0.13u
-xswitch_n cell_n p2b inn vdd sg13_lv_pmos w=2u l=0.13u
-xpark_p cell_p p2 park vdd sg13_lv_pmos w=2u l=0.13u
-xpark_n cell_n p2 park vdd sg13_lv_pmos w=2u l=0.13u
+xswitch_p cell_p p2 inp 0 sg13_lv_nmos w=2u l=0.13u
+xswitch_n cell_n p2 inn 0 sg13_lv_nmos w=2u l=0.13u
+xpark_p cell_p p2b park 0 sg13_lv_nmos w=2u l=0.13u
+xpark_n cell_n p2b park 0 sg13_lv_nmos w=2u l=0.13u
 
 * offset code through kit buffers: 8 in the first segment, 0 in the second, 15 in the third,
 * every change 2 ns into phase 1
@@ -42,7 +48,7 @@ xbuffer1 offset1 code_low controlsupply 0 sg13g2_buf_1
 xbuffer2 offset2 code_low controlsupply 0 sg13g2_buf_1
 xbuffer3 offset3 code3 controlsupply 0 sg13g2_buf_1
 
-xdut inp inn lat offset0 offset1 offset2 offset3 out outb ib vdd vddd 0 comparator
+xdut inp inn lat offset0 offset1 offset2 offset3 out outb ib vba vdd vddd 0 comparator
 
 * successive approximation
 * in a 2 ns window of phase 1 the search node (1 v per ua) moves by a halving step, down if the
