@@ -13,39 +13,29 @@ xb2 a2op a2on bus2p bus2n h2p h2n s2p s2n s2p s2n cmb2 cmb2 p1 p1b p1e p1eb p2 p
 
 * feedforward copy of a1, crossed so the loop closes negative
 xff g1n g1p ffp ffn vba vbc vdd vss ffcopy nff={nff} nmean={nmean} nffd={nffd} nffj={nffj}
-xffsp ffp p2b bus2p vdd sg13_lv_pmos w={2u*k} l=0.13u
-xffspt ffp p2 bus2p vss sg13_lv_nmos w={2u*k/2} l=0.13u
-xffsn ffn p2b bus2n vdd sg13_lv_pmos w={2u*k} l=0.13u
-xffsnt ffn p2 bus2n vss sg13_lv_nmos w={2u*k/2} l=0.13u
-xffup ffp p2 dump vdd sg13_lv_pmos w={2u*k} l=0.13u
-xffupt ffp p2b dump vss sg13_lv_nmos w={2u*k/2} l=0.13u
-xffun ffn p2 dump vdd sg13_lv_pmos w={2u*k} l=0.13u
-xffunt ffn p2b dump vss sg13_lv_nmos w={2u*k/2} l=0.13u
+* steering to bus 2 in phase 2, else to the dump; both sit at v_in, so nmos alone, wide because the
+* copy has no cascode and the drop across its switch goes straight into its drain voltage
+xffsp ffp p2 bus2p vss sg13_lv_nmos w={10u*k} l=0.13u
+xffsn ffn p2 bus2n vss sg13_lv_nmos w={10u*k} l=0.13u
+xffup ffp p2b dump vss sg13_lv_nmos w={10u*k} l=0.13u
+xffun ffn p2b dump vss sg13_lv_nmos w={10u*k} l=0.13u
 
 * feedback copy of a2 with the trim and balance legs
 xfb g2p g2n fbp fbn t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb
 + bal0 bal1 bal2 bal3 bal0b bal1b bal2b bal3b balh balhb vba vbc vdd vss fbcopy nfb={nfb} nfbm={nfbm} nfbd={nfbd} nfbj={nfbj}
 
 * feedback into the input bus in phase 1
-xfbsp fbp p1b inp vdd sg13_lv_pmos w={2u*k} l=0.13u
-xfbspt fbp p1 inp vss sg13_lv_nmos w={2u*k/2} l=0.13u
-xfbsn fbn p1b inn vdd sg13_lv_pmos w={2u*k} l=0.13u
-xfbsnt fbn p1 inn vss sg13_lv_nmos w={2u*k/2} l=0.13u
-xfbup fbp p1 dump vdd sg13_lv_pmos w={2u*k} l=0.13u
-xfbupt fbp p1b dump vss sg13_lv_nmos w={2u*k/2} l=0.13u
-xfbun fbn p1 dump vdd sg13_lv_pmos w={2u*k} l=0.13u
-xfbunt fbn p1b dump vss sg13_lv_nmos w={2u*k/2} l=0.13u
+xfbsp fbp p1 inp vss sg13_lv_nmos w={10u*k} l=0.13u
+xfbsn fbn p1 inn vss sg13_lv_nmos w={10u*k} l=0.13u
+xfbup fbp p1b dump vss sg13_lv_nmos w={10u*k} l=0.13u
+xfbun fbn p1b dump vss sg13_lv_nmos w={10u*k} l=0.13u
 
 * scaled output copy of a2, valid in phase 1
 xoc g2p g2n ocp ocn vba vbc vdd vss outcopy nout={nout} nom={nom} nod={nod} noj={noj}
-xosp ocp p1b outp vdd sg13_lv_pmos w=2u l=0.13u
-xospt ocp p1 outp vss sg13_lv_nmos w=1u l=0.13u
-xosn ocn p1b outn vdd sg13_lv_pmos w=2u l=0.13u
-xosnt ocn p1 outn vss sg13_lv_nmos w=1u l=0.13u
-xoup ocp p1 dump vdd sg13_lv_pmos w=2u l=0.13u
-xoupt ocp p1b dump vss sg13_lv_nmos w=1u l=0.13u
-xoun ocn p1 dump vdd sg13_lv_pmos w=2u l=0.13u
-xount ocn p1b dump vss sg13_lv_nmos w=1u l=0.13u
+xosp ocp p1 outp vss sg13_lv_nmos w=8u l=0.13u
+xosn ocn p1 outn vss sg13_lv_nmos w=8u l=0.13u
+xoup ocp p1b dump vss sg13_lv_nmos w=8u l=0.13u
+xoun ocn p1b dump vss sg13_lv_nmos w=8u l=0.13u
 
 * wire loads
 cwa1p a1op vss 10f                                            $ integrator buses inside the resonator, 100 um each
