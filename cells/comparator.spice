@@ -12,8 +12,8 @@ xbias_p bias_p bias_p vdd vdd sg13_lv_pmos w=4u l=2u $ 5 uA at low overdrive
 * into the voltage that the latch pair compares.
 xsink_p inp ib vss vss sg13_lv_nmos w=12.5u l=2u ng=5 $ 6.25x xbias_in, 62.5 ua, so the common-gate current moves by +-40 % at the largest input and the input node by less than 40 mv
 xsink_n inn ib vss vss sg13_lv_nmos w=12.5u l=2u ng=5 $ as xsink_p
-xgate_p sense_p vba inp vss sg13_lv_nmos w=12u l=0.5u ng=6 $ six grounded-gate units, a little below their density, so the input node is centred on v_in over the input range
-xgate_n sense_n vba inn vss sg13_lv_nmos w=12u l=0.5u ng=6 $ as xgate_p
+xgate_p sense_p vba inp vss sg13_lv_nmos w=48u l=0.5u ng=24 $ twenty-four grounded-gate units, a little below their density, so the input node is centred on v_in over the input range
+xgate_n sense_n vba inn vss sg13_lv_nmos w=48u l=0.5u ng=24 $ as xgate_p
 xload_p sense_p sense_p vdd vdd sg13_lv_pmos w=125u l=0.5u ng=25 $ 2.5 ua a 5 um finger, so the diode stays above 0.6 v at 1.08 v and the common-gate device saturated
 xload_n sense_n sense_n vdd vdd sg13_lv_pmos w=125u l=0.5u ng=25 $ as xload_p
 cwsp sense_p vss 2f                                           $ sense node to the latch pair, 20 um
