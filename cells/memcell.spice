@@ -4,9 +4,9 @@
 xm1p dp gp vss vss sg13_lv_nmos w={3u*k} l=1u ng={20*k}      $ 0.15 um fingers, 1 um long: at 0.5 um its gds took 2 % through the switches' drop
 xm1n dn gn vss vss sg13_lv_nmos w={3u*k} l=1u ng={20*k}
 xrgp gp gcp vss rppd w={0.5u*k} l=15u                         $ about 8 kohm a unit: a zero below the crossing, which the bus pole alone left at 50 degrees
-xcgp gcp vss cap_cmim w=14u l={10u*k}                          $ 0.22 pf a unit, for tau below 1.8 ns at 0.5 j at ss hot
+xcgp gcp vss cap_cmim w=14u l={8.2u*k}                         $ 0.18 pf a unit: the slow closed-loop pole is at c(r + 1/gm1), so more leaves a tail in the held sample
 xrgn gn gcn vss rppd w={0.5u*k} l=15u
-xcgn gcn vss cap_cmim w=14u l={10u*k}
+xcgn gcn vss cap_cmim w=14u l={8.2u*k}
 
 * bias source, three quarters of j
 xmjp jp vbj vdd vdd sg13_lv_pmos w={15u*k} l=1u ng={3*k}      $ 5 um fingers, the unit of every bias copy
@@ -102,6 +102,11 @@ xsqp ccp phb dp vss sg13_lv_nmos w={1u*k} l=0.13u
 xsqn ccn phb dn vss sg13_lv_nmos w={1u*k} l=0.13u
 xsdp ccp ph dump vss sg13_lv_nmos w={1u*k} l=0.13u
 xsdn ccn ph dump vss sg13_lv_nmos w={1u*k} l=0.13u
+
+* amplifier gate decoupled in every cell
+* both amplifiers' sources kick vba through their gate capacitance in common mode, which halved the
+* crossing of the common-mode regulation loop and left the input node drifting through each sample
+xcba vba vss cap_cmim w=10u l={5u*k}
 
 * wire loads
 cwgp gp vss 4f                                                 $ memory gate to switch and copies, 40 um
