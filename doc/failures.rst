@@ -592,3 +592,106 @@ Circuit fault caught by a bench check instead of a row
   a03ca04 it was refused, because calibration_code also fails without it at the slow corners, and
   its fault stage took 49 minutes and brought the run to 126 minutes.
 :Run: Model bench at tt_1p20V_27C with each fault applied to a copy (signoff sim, by hand).
+
+Grounded-gate amplifier switched off at its gate
+------------------------------------------------
+
+:Symptom: In the first memory cell with a regulated input node, vba collapsed in the settling
+  bench's transient and every input node followed it.
+:Cause: The amplifier device was turned off in hold by switching its gate from vba to ground, so
+  every cell drew about 5 uA of charge from vba at each phase edge (a k = 4 cell).
+:Fix: The gate stays on vba. In hold the load's steering switch shorts the device's drain to
+  its source, so it carries no current and its gm never loads the bus.
+:Run: Settling bench at tt_1p20V_27C (signoff sim, by hand).
+
+Series gate resistor leaving a slow tail
+----------------------------------------
+
+:Symptom: With the bus at 0.9 pF the grounded-gate loop had 44 to 49 degrees. An 8 kohm series
+  resistor a unit on the gate capacitor restored 64 degrees, but the settling error rose to
+  0.58 % (tt_1p20V_27C) and 1.38 % (ss_1p08V_85C).
+:Cause: With gm1 R above 1 the slow closed-loop pole sits at C (R + 1/gm1), near 2.9 ns, and
+  the sample is held on the capacitor side of the resistor while current still flows.
+  Both amplifiers' sources also kicked vba in common mode, which halved the crossing of the
+  common-mode part of the regulation loop.
+:Fix: Gate capacitor at 0.18 pF a unit and vba decoupled in every cell (75 fF a unit). Settling
+  is then 0.030, 0.170, 0.204 and 0.022 % (ss cold, ss hot, tt, ff) with at least 60.8 degrees.
+  The capacitor is below the 0.3 pF a unit that the noise budget wants.
+:Run: Settling and loops benches at the four corners (signoff sim, by hand).
+
+Static error of the cell with a regulated input node
+----------------------------------------------------
+
+:Symptom: The static transmission error is 1.40 % (tt_1p20V_27C), 0.97 % (ss_1p08V_m20C),
+  1.93 % (ss_1p08V_85C) and 0.55 % (ff_1p32V_m20C), against 0.022 % at tt_1p20V_27C for the
+  telescopic cell, while the slow corners improve from 9.6 % and 14 %. Resonator 1 rings with a
+  pole radius of 0.961 against 0.9735.
+:Cause: The memory transistor is barely saturated (vds - vdsat near 40 to 50 mV, gds 38 to
+  75 uS at k = 4), and its drain sits up to 12 mV higher in hold than in sampling: the regulated
+  node rises about 11 mV for each J of memory current, in the cell and in the next one, four times
+  what the loop's dc gain predicts. The gate also jumps by up to 0.9 mV when the memory switch
+  opens, and the load's drain moves between the gate voltage and the input node. At
+  ss_1p08V_85C the memory gate at 0.5 J less the memory transistor's saturation voltage at 1.5 J
+  leaves 0.14 to 0.19 V, less than the amplifier device needs with margin.
+:Fix: None yet. A memory transistor of 30 fingers a k, V_in moved by -60 to +30 mV, wider
+  memory and steering switches and an unparked amplifier output were each tried and gave 1.28
+  to 2.10 %.
+:Run: Settling bench at the four corners and a 50 ps maximum-step copy at tt_1p20V_27C (by hand).
+
+Memory transistor 0.5 um long behind the bus switches
+-----------------------------------------------------
+
+:Symptom: Static transmission error of 2.7 % at tt_1p20V_27C.
+:Cause: The output current crosses the cell's output switch and the next cell's input switch, so
+  the memory drain sits higher in hold than in sampling, and a 0.5 um memory transistor's gds
+  turns the difference into current.
+:Fix: 1 um memory transistor, twenty 0.15 um fingers a k. Every copy follows this unit.
+:Run: Settling bench at tt_1p20V_27C (by hand).
+
+Input stage share set by its sinks
+----------------------------------
+
+:Symptom: With both shares ending at V_in the delivered share was 0.636 to 0.646, then 0.660 at
+  ss_1p08V_85C, varying with the signal.
+:Cause: The input sinks' Early voltage is about 1.6 V at 0.2 V of drain voltage even at 2 um, and
+  the split node moved by 90 mV over the current range.
+:Fix: An amplifier on each input node holds it at a reference near 0.15 V through the
+  common-gate gates, and each share has its own cascode. The share is 0.6659, 0.6658, 0.6649 and
+  0.6662 (tt, ss cold, ss hot, ff).
+:Run: Input bench at the four corners (signoff sim, by hand).
+
+Dump regulator against switching edges
+--------------------------------------
+
+:Symptom: The dump block's first loops gave a static slope of 20 to 35 mV over +-300 uA, a second
+  stable state with the dump near 1.0 V at ss_1p08V_m20C, and 55 to 70 mV of swing under a train
+  of 1.5 mA edges with 40 pF of hold capacitance.
+:Cause: The sense device's own gain is about 15 and cannot be cascoded under vba, a reference that
+  rose with the dump allowed a state with the sense devices off, and a fast loop answered the
+  alternating edges out of phase.
+:Fix: A second stage holds the sense node 0.3 V above a local unit at the dump's level, followers
+  and a slew-assist follower bring the dump back after start-up, and 62 pF with a slower loop
+  take the edges: 27 to 42 mV of swing, 4.5 to 6.9 mV of static error.
+:Run: Dump bench at the four corners (signoff sim, by hand).
+
+Copy legs behind unequal switch drops
+-------------------------------------
+
+:Symptom: The feedback copy without cascodes ran 0.5 to 0.9 % low, and the mean copy's cascode
+  left saturation at ss_1p08V_85C (2.4 % of common mode).
+:Cause: Equal 0.3 um switches dropped 30 mV on the widest leg, and the PMOS mirror's diode sat at
+  0.45 V.
+:Fix: One switch finger for each leg finger, so every leg sees the same drop (0.005 % left), and
+  the mirror's diode at a fifth of a bias source's density.
+:Run: Copies bench at the four corners (signoff sim, by hand).
+
+Comparator inputs off V_in with the bias block's vba
+----------------------------------------------------
+
+:Symptom: The comparator's inputs sat 92 mV from V_in at tt_1p20V_27C once vba came from the
+  bias block, against 41 mV with the bench's own vba.
+:Cause: The bench's vba was set by a grounded-gate unit at 12.5 uA, while the memory cell's
+  amplifier runs its unit at 3.1 uA, so the comparator's common-gate inputs ran at four times the
+  density of the unit that sets V_in.
+:Fix: Twenty-four units instead of six, and every bench takes vba from the bias block: 31.8 mV.
+:Run: Comparator bench at tt_1p20V_27C (signoff sim, by hand).
