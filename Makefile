@@ -31,7 +31,7 @@ pending:
 	@cat signoff/pending
 
 # one bench at the typical corner, while designing; the whole-circuit runs take about an hour
-modulator ringing settling loops resonator: all
+modulator ringing settling loops resonator input dump copies comparator: all
 	signoff sim $(CONFIG) $@ --corner $(TYPICAL)
 
 # the behavioural model from its block benches at the typical corner (build/signoff/model-tt)
