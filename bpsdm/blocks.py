@@ -219,7 +219,7 @@ FEEDBACK = {
 }
 # the feedforward copies are crossed, so their gain is negative
 PLAIN = {"ff1": (4, -120), "ff2": (1, -20), "out1": (4, 10), "out2": (1, 20)}
-BUS_PERIOD = 12
+BUS_PERIOD = 30
 BUS_DRIFT_MV = 1.0
 
 

@@ -307,18 +307,27 @@ that covers each. A run marked planned comes with the part named beside it.
      - The telescopic cell cannot fit 1.08 V: 14.1 % static error at ss_1p08V_85C and 9.6 % at
        ss_1p08V_m20C, because the input node sits at the memory gate.
      - serious
-     - Open. The input node is to be held at a fixed V_in by a grounded-gate amplifier.
-     - static_error and settling rows at all four corners
+     - The input node of every memory cell is held at V_in (0.34 to 0.43 V over the corners) by a
+       grounded-gate amplifier that drives the gate through the memory switch. Settling is met at
+       every corner; the static error falls to 0.97 % and 1.93 % at the slow corners but rises to
+       1.40 % at typical and stays open (Design failures, "Static error of the cell with a
+       regulated input node").
+     - static_error and settling rows at all four corners; the settling bench prints the least
+       saturation margin and the input node's deviation in sample and hold
    * - D2
      - The input stage delivers 0.542 of the source current to bus 1, not 2/3.
      - serious
-     - Open. Both shares are to end at V_in.
-     - planned: input block bench; function rows
+     - Both shares end at V_in, the unused third on the dump, and an amplifier holds each input
+       node: 0.6659, 0.6658, 0.6649 and 0.6662 of the source current reach the bus (tt, ss cold,
+       ss hot, ff).
+     - input bench (sign-off bench input) at every corner; function rows
    * - D3
      - About 1 dB of the 3.64 dB gain error at typical is not explained, and the bits are read
        2.2 ns after the latch edge.
      - serious
-     - Open.
+     - Each bit is read 11 ns into the phase after its decision, where DAC 1 steers it. The
+       README splits the typical corner's gain error into the input share, the DAC step, the
+       resonators' loss in an ideal loop and the rest; the other corners are not split yet.
      - function rows at every corner
    * - D4
      - The logic bench printed its failures and exited 0, so it could not fail CI.
@@ -338,7 +347,7 @@ that covers each. A run marked planned comes with the part named beside it.
    * - D6
      - The function rows warm-start at the mid codes.
      - serious
-     - Open.
+     - Open: the modulator bench still warm-starts at the mid codes.
      - function rows
    * - D7
      - The pending list and documents carried stale figures.
@@ -372,18 +381,25 @@ that covers each. A run marked planned comes with the part named beside it.
      - The grounded-gate amplifier cannot follow the bottom of the gate swing unless V_in sits
        near 0.4 V.
      - serious
-     - Open, with the regulated input node.
-     - planned: settling bench margins at 0.5 J and 1.5 J at every corner
+     - V_in is set by a memory-transistor replica on a kit resistor, 0.34 to 0.43 V over the
+       corners, and the regulated NMOS cascode is gone. The least margin is still negative at
+       every corner (-0.024 V at ss_1p08V_m20C to -0.112 V at ss_1p08V_85C), in the amplifier
+       device at 0.5 J and in the common-mode sensing devices; open.
+     - settling bench margins at 0.5 J and 1.5 J at every corner
    * - E2
      - A 0.1 J amplifier cannot make the loop both stable and fast.
      - serious
-     - Open, with the regulated input node.
-     - planned: regulation row with the bus as loaded; settling row
+     - The amplifier's load is 0.25 J, and a series resistor of 8 kohm a unit on a 0.18 pF gate
+       capacitor gives the loop a zero: 60.8 to 70.4 degrees with the bus loaded by its holding
+       cell, copies and switches, and settling within 0.3 % at every corner.
+     - regulation_stability row (loops bench); settling row
    * - E3
      - A holding cell whose amplifier stays biased loads the bus.
      - serious
-     - Open, with the regulated input node.
-     - planned: static_error row with the bus stepped while the cell holds
+     - In hold the load's steering switch shorts the amplifier device's drain to its source and
+       the output is parked at vcm. A 10 mV step of the bus moves the held output by 0.05 to
+       0.75 % of J over the corners.
+     - settling bench (bus stepped while the cell holds); static_error row
    * - E4
      - The power line had no room for the amplifiers and the dump replicas.
      - serious
@@ -392,6 +408,7 @@ that covers each. A run marked planned comes with the part named beside it.
    * - E5
      - The amplifier's noise is stored with the cell's sample.
      - minor
-     - Open, with the regulated input node. The model's noise already counts every device that
-       conducts into a sampling cell, from .noise.
+     - The amplifier's devices carry 9.4 to 10 % of a sampling cell's noise at 10 MHz
+       (memcell_noise bench by hand); the model's noise counts every device that conducts into a
+       sampling cell, amplifier included, from .noise.
      - snr row (model, cell noise from .noise)
