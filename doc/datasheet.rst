@@ -41,8 +41,9 @@ a resonator block has the transfer -z^-2/(1+z^-2) and the noise transfer functio
      - Function
      - Scale
    * - memcell
-     - fully differential second-generation memory cell with a regulated cascode, half-size dummy
-       switches, a clear switch and a common-mode loop of its own
+     - fully differential second-generation memory cell whose input node is held at V_in by a
+       grounded-gate amplifier, with half-size dummy switches, a clear switch and a common-mode
+       loop of its own
      - J = 200 uA a side in resonator 1, 50 uA elsewhere
    * - resonator
      - two LDI integrators of memory cells, a feedforward copy (ffcopy), a feedback copy with its
@@ -52,7 +53,8 @@ a resonator block has the transfer -z^-2/(1+z^-2) and the noise transfer functio
      - one full-period pair of memory cells
      - J = 50 uA
    * - input
-     - common-gate input stage that stays biased while muted and steers to a dump instead
+     - common-gate input stage that stays biased while muted and steers to the dump instead,
+       both shares ending at V_in
      - 2/3 of the source current to the bus
    * - comparator
      - regenerative latch with a current input and a 4-bit offset trim
@@ -61,8 +63,11 @@ a resonator block has the transfer -z^-2/(1+z^-2) and the noise transfer functio
      - one-bit current steering with a kick leg, disabled and kicked by steering
      - DAC 1 step I_FS, DAC 2 step I_FS/4
    * - bias
-     - mirrors and cascode biases from iref = 10 uA
+     - mirrors, cascode biases and V_in (through vba) from iref = 10 uA
      -
+   * - dump
+     - holds the dump node at V_in for every steered current, with a 62 pF capacitor
+     - within 50 mV under switching edges
    * - clkgen
      - two non-overlapping phases, early copies and a gap phase, from kit standard cells
      -
@@ -188,9 +193,9 @@ Electrical characteristics
 
 Transistor figures are from the schematic netlists with estimated wire loads. The run column
 names where each figure comes from: CI is the sign-off run of `.ci/run` on a fresh clone of
-commit 81f4d62, whose circuit differs from this one only in the split of the feedforward and
-output copies into cells of their own (the resonator bench gives the same notch and radius to
-five digits); hand runs are single `signoff sim` runs on this circuit.
+commit a03ca04, whose memory cell was the telescopic regulated cascode; hand runs are single
+`signoff sim` runs on the circuit with a regulated input node, except the trim range and the
+notch at the calibrated code, which were rung on the telescopic cell.
 
 .. list-table:: Conditions
    :header-rows: 1
@@ -230,16 +235,16 @@ five digits); hand runs are single `signoff sim` runs on this circuit.
      - Run
    * - power, both supplies
      - tt_1p20V_27C, converting
-     - 7.63 mW
+     - 6.65 mW
      - 7 mW max
      - schematic
-     - CI
+     - hand
    * - in-band gain error
      - -6 dBFS at 10.02 MHz, tt_1p20V_27C
-     - 3.64 dB
+     - 2.19 dB
      - 0.5 dB max
      - schematic
-     - CI
+     - hand
    * - peak SNR in 200 kHz
      - tt_1p20V_27C and ff_1p32V_m20C, peak at -1 dBFS
      - 46.65 dB, 45.98 dB
@@ -260,7 +265,7 @@ five digits); hand runs are single `signoff sim` runs on this circuit.
      - CI
    * - resonator 1 notch at the mid codes
      - tt_1p20V_27C
-     - -0.553 % of fs/4
+     - +1.25 % of fs/4
      -
      - schematic
      - hand
@@ -278,34 +283,34 @@ five digits); hand runs are single `signoff sim` runs on this circuit.
      - hand
    * - resonator 1 pole radius
      - tt_1p20V_27C, mid codes
-     - 0.9735
+     - 0.961
      - 0.99 min
      - schematic
      - hand
    * - memory-cell settling error
      - full-scale step, four corners
-     - 0.010 to 0.027 %
+     - 0.022 to 0.204 %
      - 0.3 % max
      - schematic
-     - CI
+     - hand
    * - memory-cell static error
      - tt, ss cold, ss hot, ff
-     - 0.022, 9.65, 14.06, 0.87 %
+     - 1.40, 0.97, 1.93, 0.55 %
      - 0.3 % max
      - schematic
-     - CI
+     - hand
    * - regulation phase margin
      - four corners
-     - 70.5 deg min
+     - 60.8 deg min
      - 60 deg min
      - schematic
-     - CI
+     - hand
    * - common-mode loop phase margin
      - four corners
-     - 67.3 deg min
+     - 90.9 deg min
      - 60 deg min
      - schematic
-     - CI
+     - hand
    * - calibration time, cold start
      - from reset release to done, tt_1p20V_27C and ff_1p32V_m20C
      - 254 cycles
@@ -363,7 +368,7 @@ The model follows the paper's Sections III to VI. Each resonator is equation (39
 coefficients of equation (40), built from the errors that the block benches measure at the
 corner:
 
-.. list-table:: Model parameters at tt_1p20V_27C (model bench in CI)
+.. list-table:: Model parameters at tt_1p20V_27C (model bench in the sign-off run of a03ca04, telescopic cell)
    :header-rows: 1
    :widths: 30 20 20 30
 

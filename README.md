@@ -15,7 +15,7 @@ iref --> [bias, dump node] --> every block      clk --> [clkgen] --> phases, gap
 
 Every analog block is a hand-written SPICE subcircuit in `cells/`, one block a file, with the
 reason for each size beside the device. Each resonator's feedback copy, with its trim and balance
-legs and a regulation amplifier of its own, is the block `fbcopy`. The calibration logic is
+legs, is the block `fbcopy`, and the dump node is held at V_in by the block `dump`. The calibration logic is
 synthesisable SystemVerilog in `rtl/`, co-simulated in ngspice through XSPICE bridges and the
 kit's buffer cells, and checked on its own by a cocotb bench (`make logic`).
 
@@ -47,24 +47,31 @@ unknown output bit.
 ## Results
 
 Figures come from the schematic netlists with the kit's device models (no layout is drawn yet).
-Each comes from the sign-off run of `.ci/run` on a fresh clone of commit a03ca04, unless another
-run is named. Its circuit is that of 81f4d62 with the feedforward and output copies as cells of
-their own, and every transistor row printed the same figure as in the run of 81f4d62.
+The transistor rows below come from `signoff sim` runs by hand of the circuit with the regulated
+input node, at the corners named.
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
-| settling | at most 0.3 % | 0.010 % (tt_1p20V_27C), 0.027 % (ss_1p08V_m20C), 0.014 % (ss_1p08V_85C), 0.010 % (ff_1p32V_m20C) | settling bench | schematic |
-| regulation_stability | at least 60 deg | 70.5 to 78.9 deg over the four corners; the feedback copies' own loops 85 to 91 deg | loops bench | schematic |
-| cmfb_stability | at least 60 deg | 67.3 to 70.2 deg over the four corners | loops bench | schematic |
-| static_error (own) | at most 0.3 % | 0.022 %, 9.65 %, 14.06 %, 0.87 % (tt, ss cold, ss hot, ff) | settling bench | schematic |
-| function_typical | at most 0.5 dB | 3.64 dB at tt_1p20V_27C (the loop converts; every state within its range) | modulator bench | schematic |
-| function | at most 0.5 dB | 3.64 dB (tt_1p20V_27C), 9.41 dB (ss_1p08V_m20C), 93.5 dB (ss_1p08V_85C, no tone in the output), 3.57 dB (ff_1p32V_m20C) | modulator bench | schematic |
-| power | at most 7 mW | 7.63 mW at tt_1p20V_27C: resonator 1 4.70 mW, resonator 2 2.00 mW, bias 0.24 mW, digital 0.35 mW | modulator bench | schematic |
-| simulation_cost (own) | at most 400000 | 909529 device evaluations a period (656 Newton iterations, 1387 devices) | modulator bench | schematic |
-| notch, pole_radius, notch_mismatch | at most 0.3 %, at least 0.99 | no figure: the ringing runs reached their 30-minute limit at tt_1p20V_27C, ss_1p08V_85C and the five samples, and stopped on a time step at ss_1p08V_m20C (0.47 us) and ff_1p32V_m20C (0.22 us) | ringing bench | schematic |
+| settling | at most 0.3 % | 0.204 % (tt_1p20V_27C), 0.030 % (ss_1p08V_m20C), 0.170 % (ss_1p08V_85C), 0.022 % (ff_1p32V_m20C) | settling bench | schematic |
+| regulation_stability | at least 60 deg | 63.7, 60.8, 70.4 and 65.0 deg (tt, ss cold, ss hot, ff), the grounded-gate loop with the bus as loaded, in and out of phase | loops bench | schematic |
+| cmfb_stability | at least 60 deg | 94.3, 94.0, 98.9 and 90.9 deg | loops bench | schematic |
+| static_error (own) | at most 0.3 % | 1.40 %, 0.97 %, 1.93 %, 0.55 % (tt, ss cold, ss hot, ff) | settling bench | schematic |
+| function_typical | at most 0.5 dB | 2.19 dB at tt_1p20V_27C | modulator bench | schematic |
+| power | at most 7 mW | 6.65 mW at tt_1p20V_27C: resonator 1 3.84 mW, resonator 2 1.61 mW, bias and dump 0.35 mW, comparator 0.19 mW, input 0.11 mW, DACs 0.11 mW, digital 0.42 mW | modulator bench | schematic |
+| simulation_cost (own) | at most 400000 | 978311 device evaluations a period (666 Newton iterations, 1468 devices) | modulator bench | schematic |
+| notch, pole_radius | at most 0.3 %, at least 0.99 | resonator 1 at +1.25 % of fs/4 at the mid codes with a radius of 0.961 | resonator bench at tt_1p20V_27C | schematic |
+
+The input stage delivers 0.6659, 0.6658, 0.6649 and 0.6662 of the source current to bus 1 (tt,
+ss cold, ss hot, ff; input bench), and the dump node stays within 10.3 mV over the kept record
+of the modulator bench at tt_1p20V_27C. The gain error of 2.19 dB at tt_1p20V_27C splits into
+0.01 dB from the input share, under 0.01 dB from the DAC step (26.683 uA against 26.667 uA), about
+1.3 dB from a pole radius of 0.961 in both resonators of an ideal loop, and about 0.9 dB that is
+not found. The function rows at the other corners and the ringing bench's notch figures come from
+the sign-off run. Every open row and part stands in `signoff/pending` with its attempts and best
+figure.
 
 The model, logic and flow rows come from the sign-off run of `.ci/run` on a fresh clone of
-commit a03ca04.
+commit a03ca04, whose memory cell was the telescopic regulated cascode.
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
@@ -78,18 +85,6 @@ commit a03ca04.
 | flow_drc, flow_antenna | 0 | 0 and 0 | flow bench | routed notch_cal |
 | setup_slow, hold_slow | at least 0 ns | 17.01 ns and 0.341 ns | flow bench | routed notch_cal, slow Liberty, 5 % derate |
 | setup_fast, hold_fast | at least 0 ns | 18.64 ns and 0.111 ns | flow bench | routed notch_cal, fast Liberty, 5 % derate |
-
-At the mid codes the resonator bench puts resonator 1 at -0.553 % of fs/4 with a pole radius of
-0.9735, and at -4.32, -2.37, +1.59 and +3.57 % at trim codes 0, 8, 24 and 31 (tt_1p20V_27C, by
-hand), 0.25 % a code. Resonator 2 rang at -0.80 % with 0.974 in an earlier hand run.
-
-The loop now converts. Two faults had kept it from doing so in every earlier run: the
-common-mode amplifiers wound up in hold and rang the resonators in common mode, and the
-simulator stepped across the comparator's regeneration, so the decisions ignored the input
-(Design failures, "Common-mode amplifier winding up in hold" and "Comparator decisions stepped
-over"). The gain error of 3.6 dB is about 0.9 dB from the resonators' loss in an ideal loop, and
-the rest is not found. The dump node still swings by 250 mV within a period. Every open row and
-part stands in `signoff/pending` with its attempts and best figure.
 
 ## Sign-off
 
@@ -164,34 +159,39 @@ corners at a time for 49 minutes, which brought the whole run to 126 minutes.
 
 ## Memory cell
 
-The memory cell is a telescopic regulated cascode, not the regulated folded cascode that the
-specification names. A folded cell sized for the peak memory current at ss_1p08V_m20C left its
-regulation load out of saturation (-0.015 V) and its PMOS cascode with 0.07 V of margin, against
-0.11 V and 0.17 V for the telescopic cell, from operating points of both cells at the peak
-current. No settling or static-error run of the folded cell was made, so the comparison that the
-specification asks for is incomplete and stays in `signoff/pending`.
+The memory cell holds its input node, the memory transistor's drain, at a fixed V_in with a
+grounded-gate amplifier: an NMOS common-gate device with its source on the input node and its
+gate on vba drives the memory gate through the memory switch. The PMOS bias source (0.75 J) and
+the amplifier's load (0.25 J) feed the input node, so the memory transistor carries J at zero
+signal. In hold the load's steering switch shorts the amplifier device's drain to its source, so
+a holding cell does not load the bus, and the amplifier's output is parked at vcm. Every bus,
+the dump node and every node that a steered current leaves for sit at V_in, so the copies need
+no cascode and the input stage's shares no longer follow a bus voltage.
 
-Neither cell has the headroom it needs at the slow corners. The memory gate at the peak current
-sits near 0.75 V at ss_1p08V_85C, which leaves about 0.33 V for the bias source and its cascode.
-A wider memory transistor lowers the gate but moves every signal node into the band around 0.5 V
-where a transmission gate of the kit conducts worst at ss_1p08V_m20C (18.7 kohm for 2 um and
-4 um against 1.4 kohm at 0.3 V), and it made the settling error worse at every corner.
+The specification names a regulated folded-cascode cell, and the first cells were a telescopic
+regulated cascode. Both put the input node at the memory gate in sampling, which left the bias
+source and its cascode without headroom at 1.08 V. The figures at both slow corners, from the
+settling bench:
+
+| Cell | Static error at ss_1p08V_m20C | Static error at ss_1p08V_85C | Settling error, worst corner | Run |
+|---|---|---|---|---|
+| telescopic regulated cascode | 9.65 % | 14.06 % | 0.027 % | sign-off run of a03ca04 |
+| regulated input node | 0.97 % | 1.93 % | 0.204 % (tt_1p20V_27C) | settling bench at the four corners, by hand |
+| regulated folded cascode | not run (operating points only, its regulation load out of saturation at ss_1p08V_m20C) | not run | not run | |
+
+The regulated input node costs static error at the typical corner (1.40 % against 0.022 %). The
+memory transistor runs with 40 to 50 mV of saturation margin and its drain sits up to 12 mV
+higher in hold than in sampling (Design failures, "Static error of the cell with a regulated
+input node"). V_in comes from a memory-transistor replica on a kit resistor (0.34 to 0.43 V over
+the corners). The loop has a series resistor of 8 kohm a unit on a 0.18 pF gate capacitor for
+its zero and keeps 60.8 degrees or more at every corner.
 
 Each memory pair has its own common-mode loop. It senses the mean of the two memory gates and
-corrects the regulated memory drain while the cell samples, and in hold the correction is steered
-to the dump, so a common-mode input is absorbed and never passed on. In hold the amplifier's
-output also leaves its capacitor for the amplifier's own diode node: a held gate cannot follow
-the correction, and an amplifier left integrating through the hold phase made the cells of a
-resonator ring in common mode between cut-off and twice J. It crosses at 32 to 64 MHz
-with at least 68.9 degrees at every corner (loops bench), so a common-mode step is corrected
-within the sampling phase. The mean gate voltage reads low as the differential signal grows
-(square law), so at large swings the loop drives the cell's mean current above J. A
-current-domain sense that avoids this was tried and left a common-mode limit cycle across the
-cells (Design failures, "Common mode sensed as a current").
-
-The bias source's gm2 is 1.41 times the memory transistor's gm1 at J at tt_1p20V_27C and 1.52 times
-at ss_1p08V_85C (model block bench), so its noise is not the small share that the first budget
-assumed.
+corrects the input node while the cell samples, and in hold the correction is steered to the
+dump, so a common-mode input is absorbed and never passed on. Its standing current is 0.12 J
+against the 0.28 J of the telescopic cell, because the input node no longer moves. The
+amplifier's output leaves its capacitor for its own diode in hold, because an amplifier left
+integrating through the hold phase rang the resonators in common mode.
 
 ## Behavioural model
 
