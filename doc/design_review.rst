@@ -365,7 +365,9 @@ that covers each. A run marked planned comes with the part named beside it.
    * - D9
      - The converting circuit draws 7.63 mW at typical.
      - serious
-     - Open.
+     - 6.65 mW at tt_1p20V_27C with the regulated input node (modulator bench by hand): the
+       amplifiers' load is a quarter of J, not added to it, the regulation amplifiers went with
+       the cascode and the common-mode correction fell from 0.28 J to 0.12 J.
      - power row with per-block currents
 
 .. list-table:: Review of the regulated input node
@@ -403,7 +405,9 @@ that covers each. A run marked planned comes with the part named beside it.
    * - E4
      - The power line had no room for the amplifiers and the dump replicas.
      - serious
-     - Open, with the regulated input node.
+     - The amplifier's load carries a quarter of J into the input node, so it costs no current
+       of its own, and the dump block draws 0.11 mA: 6.65 mW at tt_1p20V_27C (resonator 1
+       3.84 mW, resonator 2 1.61 mW, bias and dump 0.35 mW, digital 0.42 mW).
      - power row with per-block currents
    * - E5
      - The amplifier's noise is stored with the cell's sample.
