@@ -66,8 +66,10 @@ ss cold, ss hot, ff; input bench), and the dump node stays within 10.3 mV over t
 of the modulator bench at tt_1p20V_27C. The gain error of 2.19 dB at tt_1p20V_27C splits into
 0.01 dB from the input share, under 0.01 dB from the DAC step (26.683 uA against 26.667 uA), about
 1.3 dB from a pole radius of 0.961 in both resonators of an ideal loop, and about 0.9 dB that is
-not found. The function rows at the other corners and the ringing bench's notch figures come from
-the sign-off run. Every open row and part stands in `signoff/pending` with its attempts and best
+not found. In the sign-off run of `.ci/run` on a fresh clone of 6929fdf (76 minutes on 8 cores,
+SIGNOFF OPEN) every transistor figure above was printed again, and the gain error was 2.53 dB at
+ss_1p08V_85C (which now converts) and 2.27 dB at ff_1p32V_m20C; at ss_1p08V_m20C the modulator
+run stopped on a time step at 1.448 us, and every ringing run reached its 30-minute limit. Every open row and part stands in `signoff/pending` with its attempts and best
 figure.
 
 The model, logic and flow rows come from the sign-off run of `.ci/run` on a fresh clone of
