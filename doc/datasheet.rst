@@ -5,7 +5,7 @@ bpsdm is a fourth-order bandpass switched-current sigma-delta modulator for the 
 receiver on IHP SG13G2. It is built from sg13_lv devices at 1.2 V, samples at fs = 40 MHz and
 digitises a 200 kHz channel centred on fs/4 = 10 MHz (oversampling ratio 100) to a one-bit stream.
 A calibration state machine (notch_cal) rings the resonators at start-up and trims their feedback
-copies, so both zeros of the noise transfer function sit on fs/4 at every corner.
+copies to move both zeros of the noise transfer function onto fs/4.
 
 The error analysis that the design and its behavioural model follow is J. M. de la Rosa,
 B. Perez-Verdu, F. Medeiro, R. del Rio and A. Rodriguez-Vazquez, "Analysis of Error Mechanisms in
@@ -192,10 +192,10 @@ Electrical characteristics
 --------------------------
 
 Transistor figures are from the schematic netlists with estimated wire loads. The run column
-names where each figure comes from: CI is the sign-off run of `.ci/run` on a fresh clone of
-commit a03ca04, whose memory cell was the telescopic regulated cascode; hand runs are single
-`signoff sim` runs on the circuit with a regulated input node, except the trim range and the
-notch at the calibrated code, which were rung on the telescopic cell.
+names where each figure comes from. CI is the sign-off run of `.ci/run` on a fresh clone of
+commit 6929fdf for the model rows, and of commit a03ca04, whose RTL and flow are the same, for the
+notch_cal rows. Hand runs are single `signoff sim` runs on the circuit with a regulated input
+node.
 
 .. list-table:: Conditions
    :header-rows: 1
@@ -246,38 +246,27 @@ notch at the calibrated code, which were rung on the telescopic cell.
      - schematic
      - hand
    * - peak SNR in 200 kHz
-     - tt_1p20V_27C and ff_1p32V_m20C, peak at -1 dBFS
-     - 46.65 dB, 45.98 dB
+     - tt_1p20V_27C, ss_1p08V_85C and ff_1p32V_m20C, peak at -1 dBFS
+     - 43.06 dB, 43.89 dB, 42.04 dB
      - 60 dB min
      - model
      - CI
    * - IM3
-     - two -10 dBFS tones at 9.97 and 10.01 MHz, tt_1p20V_27C and ff_1p32V_m20C
-     - -52.13 dBc, -56.48 dBc
+     - two -10 dBFS tones at 9.97 and 10.01 MHz, tt_1p20V_27C, ss_1p08V_85C and ff_1p32V_m20C
+     - -55.06 dBc, -54.60 dBc, -54.21 dBc (fails at the last two)
      - -55 dBc max
      - model
      - CI
    * - notch after calibration
      - every corner and five mismatch samples
-     - no figure
+     - fails at ss_1p08V_m20C and ss_1p08V_85C, where the searches end on their lowest trim code or
+       top balance code
      - 0.3 % max
      - schematic
      - CI
    * - resonator 1 notch at the mid codes
      - tt_1p20V_27C
      - +1.25 % of fs/4
-     -
-     - schematic
-     - hand
-   * - resonator 1 trim range and step
-     - tt_1p20V_27C, codes 0 to 31
-     - -4.32 to +3.57 %, 0.25 % a code
-     -
-     - schematic
-     - hand
-   * - resonator 1 notch at the calibrated code
-     - tt_1p20V_27C, trim 19 from the model with the logic
-     - +0.249 % of fs/4
      -
      - schematic
      - hand
@@ -288,8 +277,9 @@ notch at the calibrated code, which were rung on the telescopic cell.
      - schematic
      - hand
    * - memory-cell settling error
-     - full-scale step, four corners
-     - 0.022 to 0.204 %
+     - resonator 1's cell (k = 4), -60 to +60 uA a side, tt, ss cold, ss hot, ff
+     - 0.204, 0.030, 0.170, 0.022 %; fails at ss_1p08V_m20C and ss_1p08V_85C for the k = 1 cells at
+       +-18 uA a side and for steps from zero
      - 0.3 % max
      - schematic
      - hand
@@ -312,7 +302,7 @@ notch at the calibrated code, which were rung on the telescopic cell.
      - schematic
      - hand
    * - calibration time, cold start
-     - from reset release to done, tt_1p20V_27C and ff_1p32V_m20C
+     - from reset release to done, tt_1p20V_27C, ss_1p08V_85C and ff_1p32V_m20C
      - 254 cycles
      - 400 cycles max
      - model with the logic
@@ -324,8 +314,8 @@ notch at the calibrated code, which were rung on the telescopic cell.
      - RTL
      - logic bench
    * - calibrated codes against the best
-     - tt_1p20V_27C and ff_1p32V_m20C
-     - 0 LSB, 1 LSB
+     - tt_1p20V_27C, ss_1p08V_85C and ff_1p32V_m20C
+     - 3 LSB, 0 LSB, 4 LSB (fails at the first and last)
      - 1 LSB max
      - model with the logic
      - CI
@@ -401,21 +391,24 @@ corner:
      - 1.61 %, 1.85 %
      - copies' output conductance against the cell's input conductance
 
-The input-referred thermal noise is 978 nA rms a sample at tt_1p20V_27C (1204 nA at ff_1p32V_m20C), an estimate from .noise
-of resonator 1's sampling cells with every device that conducts into them, referred to the input
-through the first integrator's weight of 2/3 and, for the second integrator, through |1-z^-1|^2 = 2
-and the feedforward copy. The model and the transistor ringing disagree on resonator 1's notch by
-0.31 % of fs/4 at tt_1p20V_27C and 0.78 % at ff_1p32V_m20C, so the model's notch is not yet a
-stand-in for the transistors. At the slow corners the cells' errors are too large for the
-paper's first-order coefficients and the model's resonator has no complex poles, so the model
-bench gives no figure there.
+The table is the telescopic cell's. On the circuit with a regulated input node (sign-off run of
+6929fdf) the input-referred thermal noise is 1692, 1449 and 1907 nA rms a sample at
+tt_1p20V_27C, ss_1p08V_85C and ff_1p32V_m20C, an estimate from .noise of resonator 1's sampling
+cells with every device that conducts into them, referred to the input through the first
+integrator's weight of 2/3 and, for the second integrator, through |1-z^-1|^2 = 2 and the
+feedforward copy. The model and the transistor ringing disagree on resonator 1's notch by 0.330,
+0.829 and 0.254 % of fs/4 at those corners, so the model's notch is not yet a stand-in for the
+transistors. At ss_1p08V_m20C the model bench stopped on its own repeat check and gave no
+figure.
 
 
 Plots
 -----
 
 The plots are drawn by `doc/plots.py` (`make plots`) from the model bench's run at
-tt_1p20V_27C in CI and a trim sweep of the resonator bench at tt_1p20V_27C by hand.
+tt_1p20V_27C in the sign-off run of a03ca04 and a trim sweep of the resonator bench at
+tt_1p20V_27C by hand, both on the earlier telescopic cell. They have not been drawn again for the
+circuit with a regulated input node.
 
 .. figure:: plots/notch_trim.png
 
@@ -440,8 +433,9 @@ Open items
 ----------
 
 Every unmet row and unbuilt part stands in `signoff/pending` with its attempts and best figure.
-The main ones are the memory cell's headroom at 1.08 V (static error of 9.65 % and 14.06 % at the
-slow corners), the power of 7.63 mW, the gain error of 3.64 dB, the SNR of 46.7 dB from a memory
-capacitor a quarter of its budget, the model's disagreement with the transistors, the ringing
-bench's cost, which leaves the notch rows without a figure, and the drawn resonator.
+The main ones are the memory cell's static error (0.55 to 1.93 %) and settling at the slow
+corners, the gain error of 2.19 dB at tt_1p20V_27C, the input stage staying off after power-up at
+ss_1p08V_m20C, the trim's span and centre, the SNR of 42 to 44 dB, the calibrated codes, the
+model's disagreement with the transistors, the ringing bench's cost, which leaves the notch rows
+without a figure, and the drawn resonator.
 

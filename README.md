@@ -52,14 +52,14 @@ input node, at the corners named.
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
-| settling | at most 0.3 % | 0.204 % (tt_1p20V_27C), 0.030 % (ss_1p08V_m20C), 0.170 % (ss_1p08V_85C), 0.022 % (ff_1p32V_m20C) | settling bench | schematic |
+| settling | at most 0.3 % | resonator 1's cell (k = 4), -60 to +60 uA a side: 0.204 % (tt_1p20V_27C), 0.030 % (ss_1p08V_m20C), 0.170 % (ss_1p08V_85C), 0.022 % (ff_1p32V_m20C); fails at ss_1p08V_m20C and ss_1p08V_85C for the k = 1 cells at +-18 uA a side and for steps from zero | settling bench | schematic |
 | regulation_stability | at least 60 deg | 63.7, 60.8, 70.4 and 65.0 deg (tt, ss cold, ss hot, ff), the grounded-gate loop with the bus as loaded, in and out of phase | loops bench | schematic |
 | cmfb_stability | at least 60 deg | 94.3, 94.0, 98.9 and 90.9 deg | loops bench | schematic |
 | static_error (own) | at most 0.3 % | 1.40 %, 0.97 %, 1.93 %, 0.55 % (tt, ss cold, ss hot, ff) | settling bench | schematic |
 | function_typical | at most 0.5 dB | 2.19 dB at tt_1p20V_27C | modulator bench | schematic |
 | power | at most 7 mW | 6.65 mW at tt_1p20V_27C: resonator 1 3.84 mW, resonator 2 1.61 mW, bias and dump 0.35 mW, comparator 0.19 mW, input 0.11 mW, DACs 0.11 mW, digital 0.42 mW | modulator bench | schematic |
 | simulation_cost (own) | at most 400000 | 978311 device evaluations a period (666 Newton iterations, 1468 devices) | modulator bench | schematic |
-| notch, pole_radius | at most 0.3 %, at least 0.99 | resonator 1 at +1.25 % of fs/4 at the mid codes with a radius of 0.961 | resonator bench at tt_1p20V_27C | schematic |
+| notch, pole_radius | at most 0.3 %, at least 0.99 | the calibrated notch fails at ss_1p08V_m20C and ss_1p08V_85C, where the searches end on their lowest trim code or top balance code; resonator 1 at +1.25 % of fs/4 at the mid codes with a radius of 0.961 (resonator bench at tt_1p20V_27C) | resonator bench, ringing bench | schematic |
 
 The input stage delivers 0.6659, 0.6658, 0.6649 and 0.6662 of the source current to bus 1 (tt,
 ss cold, ss hot, ff; input bench), and the dump node stays within 10.3 mV over the kept record
@@ -72,16 +72,16 @@ ss_1p08V_85C (which now converts) and 2.27 dB at ff_1p32V_m20C; at ss_1p08V_m20C
 run stopped on a time step at 1.448 us, and every ringing run reached its 30-minute limit. Every open row and part stands in `signoff/pending` with its attempts and best
 figure.
 
-The model, logic and flow rows come from the sign-off run of `.ci/run` on a fresh clone of
-commit a03ca04, whose memory cell was the telescopic regulated cascode.
+The model rows come from the sign-off run of `.ci/run` on a fresh clone of commit 6929fdf, and the
+logic and flow rows from that of commit a03ca04, whose RTL and flow are the same.
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
-| model_agreement | at most 0.1 % | 0.315 % at tt_1p20V_27C (model -0.867 %, transistors -0.553 % of fs/4), 0.784 % at ff_1p32V_m20C; no figure at the slow corners, where the model's resonator has no complex poles | model bench | model and schematic |
-| calibration_cycles | at most 400 | 254 at tt_1p20V_27C and ff_1p32V_m20C | model bench | model with the logic |
-| calibration_code | at most 1 LSB | 0 at tt_1p20V_27C, 1 at ff_1p32V_m20C | model bench | model with the logic |
-| snr | at least 60 dB | 46.65 dB at tt_1p20V_27C and 45.98 dB at ff_1p32V_m20C, peak at -1 dBFS; thermal noise estimated from .noise | model bench | model |
-| im3 | at most -55 dBc | -52.13 dBc at tt_1p20V_27C, -56.48 dBc at ff_1p32V_m20C | model bench | model |
+| model_agreement | at most 0.1 % | 0.330 % (tt_1p20V_27C), 0.829 % (ss_1p08V_85C), 0.254 % (ff_1p32V_m20C); no figure at ss_1p08V_m20C, where the bench stopped on its own repeat check | model bench | model and schematic |
+| calibration_cycles | at most 400 | 254 at tt_1p20V_27C, ss_1p08V_85C and ff_1p32V_m20C | model bench | model with the logic |
+| calibration_code | at most 1 LSB | 3 (tt_1p20V_27C) and 4 (ff_1p32V_m20C), both failing, and 0 (ss_1p08V_85C) | model bench | model with the logic |
+| snr | at least 60 dB | 43.06 dB (tt_1p20V_27C), 43.89 dB (ss_1p08V_85C), 42.04 dB (ff_1p32V_m20C), peak at -1 dBFS; thermal noise estimated from .noise | model bench | model |
+| im3 | at most -55 dBc | -55.06 dBc (tt_1p20V_27C), -54.60 dBc (ss_1p08V_85C) and -54.21 dBc (ff_1p32V_m20C), failing at the last two | model bench | model |
 | logic_bench | 0 | 0 failures outside the 13 listed misses | logic bench | RTL |
 | logic_reset | 0 | 0 unknown outputs over 42 resets | logic bench | RTL |
 | flow_drc, flow_antenna | 0 | 0 and 0 | flow bench | routed notch_cal |
@@ -222,9 +222,10 @@ at 10.02 MHz swept from -20 to -1 dBFS for the peak SNR, and two -10 dBFS tones 
 10.01 MHz for IM3. The noise is an estimate from .noise, because ngspice has no periodic noise
 analysis. Seeds are fixed and no result is kept between runs.
 
-At tt_1p20V_27C the model is 0.31 % of fs/4 below the transistor ringing, and at ff_1p32V_m20C
-0.78 % below it (Design failures, "Model notch against the transistor ringing"). Its SNR of
-46.7 dB is set by thermal noise: the memory capacitor is 0.35 pF a side against the 1.2 pF of
-the budget (Design failures, "Memory capacitor a quarter of its budget"). At the slow corners the
-cell's conductance error (23 % at ss_1p08V_85C) leaves the model's resonator without complex
-poles, so the bench stops there.
+In the sign-off run of 6929fdf the model's notch sits above the transistor ringing by 0.330 % of
+fs/4 at tt_1p20V_27C, 0.829 % at ss_1p08V_85C and 0.254 % at ff_1p32V_m20C, because its pole
+radius misses the cells' loss. Its SNR of 42 to 44 dB is set by thermal noise, 1692 nA rms a
+sample at tt_1p20V_27C: the gate capacitor is 0.18 pF a unit (0.72 pF a side at k = 4) against the
+1.2 pF of the budget, and the grounded-gate amplifier's devices conduct into the sampling cell
+(Design failures, "Memory capacitor a quarter of its budget"). At ss_1p08V_m20C the bench stopped
+on its own repeat check and gave no figure.
