@@ -60,6 +60,12 @@ xpbp vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u                   $ a load at half s
 xmcp vcp ib vss vss sg13_lv_nmos w=8u l=2u                    $ 5 ua
 xpcp vcp vcp vdd vdd sg13_lv_pmos w=0.5u l=2u                 $ four times the vbp diode's density, so each load keeps a saturation voltage
 
+* start-up
+* the vbp diode, vcgr and the reference's common-gate unit feed one another, so the stage has a
+* stable state with no current, in which ib stands at the supply. there this device draws the vbp
+* diode's current into vcgr. in the on state ib sits 0.2 v below vcgr and it is off
+xstart vbp ib vcgr vss sg13_lv_nmos w=0.5u l=1u               $ 5 ua at most while starting, under 11 pa once on
+
 * reference voltage and cascode gate
 * replica units at the density of 10 ua a unit, whose sources the reference current holds on kit
 * resistors. the input node sits at 0.14 to 0.16 v and the split node near 0.29 v, so the
