@@ -54,7 +54,7 @@ a resonator block has the transfer -z^-2/(1+z^-2) and the noise transfer functio
      - J = 50 uA
    * - input
      - common-gate input stage that stays biased while muted and steers to the dump instead,
-       both shares ending at V_in
+       both shares ending at V_in, with a start-up device in its bias loop
      - 2/3 of the source current to the bus
    * - comparator
      - regenerative latch with a current input and a 4-bit offset trim
@@ -434,8 +434,7 @@ Open items
 
 Every unmet row and unbuilt part stands in `signoff/pending` with its attempts and best figure.
 The main ones are the memory cell's static error (0.55 to 1.93 %) and settling at the slow
-corners, the gain error of 2.19 dB at tt_1p20V_27C, the input stage staying off after power-up at
-ss_1p08V_m20C, the trim's span and centre, the SNR of 42 to 44 dB, the calibrated codes, the
+corners, the gain error of 2.19 dB at tt_1p20V_27C, the trim's span and centre, the SNR of 42 to 44 dB, the calibrated codes, the
 model's disagreement with the transistors, the ringing bench's cost, which leaves the notch rows
 without a figure, and the drawn resonator.
 

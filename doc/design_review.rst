@@ -318,7 +318,7 @@ that covers each. A run marked planned comes with the part named beside it.
      - The input stage delivers 0.542 of the source current to bus 1, not 2/3.
      - serious
      - Both shares end at V_in, the unused third on the dump, and an amplifier holds each input
-       node: 0.6659, 0.6658, 0.6649 and 0.6662 of the source current reach the bus (tt, ss cold,
+       node: 0.66634, 0.66597, 0.66514 and 0.66670 of the source current reach the bus (tt, ss cold,
        ss hot, ff).
      - input bench (sign-off bench input) at every corner; function rows
    * - D3
@@ -416,3 +416,9 @@ that covers each. A run marked planned comes with the part named beside it.
        (memcell_noise bench by hand); the model's noise counts every device that conducts into a
        sampling cell, amplifier included, from .noise.
      - snr row (model, cell noise from .noise)
+   * - E6
+     - The input stage's bias loop has a stable state with no current at ss_1p08V_m20C.
+     - serious
+     - A start-up NMOS on ib draws the vbp diode's current into vcgr and is off once the stage is
+       on.
+     - input_startup row (startup bench)

@@ -695,3 +695,20 @@ Comparator inputs off V_in with the bias block's vba
   density of the unit that sets V_in.
 :Fix: Twenty-four units instead of six, and every bench takes vba from the bias block: 31.8 mV.
 :Run: Comparator bench at tt_1p20V_27C (signoff sim, by hand).
+
+Input stage off after power-up at ss_1p08V_m20C
+-----------------------------------------------
+
+:Symptom: From supply ramps of 20 ns and 2 us with no initial condition, the input stage drew
+  6.10 uA against 83.94 uA at its operating point, with both input pins at ground, so the whole
+  circuit did not convert at that corner. The other corners started, and the input bench starts
+  from the operating point, which finds the on state.
+:Cause: The vbp diode draws its current through a common-gate unit on vcgr, and vcgr is fed from
+  vbp, while the reference's common-gate unit hangs on vcgr too. With vbp at the supply nothing
+  flows, ib rises to the supply and the sinks pull the pins to ground. Leakage lifts the loop out
+  of this state at the warmer and faster corners only.
+:Fix: An NMOS of 0.5/1 um with its gate on ib draws the vbp diode's current into vcgr. It conducts
+  only while ib stands above vcgr, which happens only with no current. In the on state its gate
+  sits 0.20 to 0.22 V below its source and it carries at most 11 pA.
+:Run: Startup bench at the four corners, 0.0726 before and 1.0000 after at ss_1p08V_m20C (signoff
+  sim, by hand). The input share and the stage's current did not change in the printed digits.

@@ -61,9 +61,10 @@ input node, at the corners named.
 | simulation_cost (own) | at most 400000 | 978311 device evaluations a period (666 Newton iterations, 1468 devices) | modulator bench | schematic |
 | notch, pole_radius | at most 0.3 %, at least 0.99 | the calibrated notch fails at ss_1p08V_m20C and ss_1p08V_85C, where the searches end on their lowest trim code or top balance code; resonator 1 at +1.25 % of fs/4 at the mid codes with a radius of 0.961 (resonator bench at tt_1p20V_27C) | resonator bench, ringing bench | schematic |
 
-The input stage delivers 0.6659, 0.6658, 0.6649 and 0.6662 of the source current to bus 1 (tt,
-ss cold, ss hot, ff; input bench), and the dump node stays within 10.3 mV over the kept record
-of the modulator bench at tt_1p20V_27C. The gain error of 2.19 dB at tt_1p20V_27C splits into
+The input stage delivers 0.66634, 0.66597, 0.66514 and 0.66670 of the source current to bus 1
+(tt, ss cold, ss hot, ff; input bench), and starts from supply ramps of 20 ns and 2 us at every
+corner with its supply current equal to its operating point's (input_startup row, startup bench).
+The dump node stays within 10.3 mV over the kept record of the modulator bench at tt_1p20V_27C. The gain error of 2.19 dB at tt_1p20V_27C splits into
 0.01 dB from the input share, under 0.01 dB from the DAC step (26.683 uA against 26.667 uA), about
 1.3 dB from a pole radius of 0.961 in both resonators of an ideal loop, and about 0.9 dB that is
 not found. In the sign-off run of `.ci/run` on a fresh clone of 6929fdf (76 minutes on 8 cores,
