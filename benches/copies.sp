@@ -1,7 +1,7 @@
 copies: feedforward, feedback and output copies on memory-transistor stand-ins, outputs held at v_in
 .param vdd=1.2 vin=0.40
-.param nfb4=110 nfbm4=10 nfbd4=4 nfbj4=23
-.param nfb1=42 nfbm1=10 nfbd1=5 nfbj1=11
+.param nfb4=108 ntrim4=12 nrest4=26 centre4=-2 nfbm4=10 nfbd4=4 nfbj4=24
+.param nfb1=41 ntrim1=4 nrest1=24 centre1=-6 nfbm1=10 nfbd1=4 nfbj1=9
 
 * supplies, one a block
 vanalog vdd 0 {vdd}
@@ -91,9 +91,11 @@ bbhb bhb 0 v={vdd}*(1 - balancehalfcode(v(index)))
 xff4 g4p g4n ff4p ff4n vba vbc vdd_ff4 0 ffcopy nff=120 nmean=10 nffd=4 nffj=24
 xff1 g1p g1n ff1p ff1n vba vbc vdd_ff1 0 ffcopy nff=20 nmean=10 nffd=4 nffj=4
 xfb4 g4p g4n fb4p fb4n t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb
-+ b0 b1 b2 b3 b0b b1b b2b b3b bh bhb vba vbc vdd_fb4 0 fbcopy nfb={nfb4} nfbm={nfbm4} nfbd={nfbd4} nfbj={nfbj4}
++ b0 b1 b2 b3 b0b b1b b2b b3b bh bhb vba vbc vdd_fb4 0 fbcopy nfb={nfb4} ntrim={ntrim4}
++ nrest={nrest4} centre={centre4} nfbm={nfbm4} nfbd={nfbd4} nfbj={nfbj4}
 xfb1 g1p g1n fb1p fb1n t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb
-+ b0 b1 b2 b3 b0b b1b b2b b3b bh bhb vba vbc vdd_fb1 0 fbcopy nfb={nfb1} nfbm={nfbm1} nfbd={nfbd1} nfbj={nfbj1}
++ b0 b1 b2 b3 b0b b1b b2b b3b bh bhb vba vbc vdd_fb1 0 fbcopy nfb={nfb1} ntrim={ntrim1}
++ nrest={nrest1} centre={centre1} nfbm={nfbm1} nfbd={nfbd1} nfbj={nfbj1}
 xout4 g4p g4n out4p out4n vba vbc vdd_out4 0 outcopy nout=10 nom=2 nod=2 noj=5
 xout1 g1p g1n out1p out1n vba vbc vdd_out1 0 outcopy nout=20 nom=2 nod=2 noj=10
 bhold hold 0 v={vin} + above(v(index))
@@ -122,21 +124,24 @@ let j1 = 50u
 
 * nominal ratios
 * copy fingers over the memory transistor's; the feedback copy's trim source counts at its
-* divider's differential share at the mid codes, 6 of 94 + 2 nrest fingers
+* divider's differential share at the mid codes, 6 fingers of the legs and the rest legs' lean
+* of straight over crossed, over 94 leg fingers and the rest legs
 let nominal = vector(6)
 let nominal[0] = 120/80
 let nominal[1] = 20/20
 let main = @n.xfb4.xfbcp.nsg13_lv_nmos[nf]
 let ntrim = @n.xfb4.xftp.nsg13_lv_nmos[nf]
-let nrest = @n.xfb4.xfrp.nsg13_lv_nmos[nf]
-let nominal[2] = (main + ntrim*6/(94 + 2*nrest))/80
+let straight = @n.xfb4.xfrp.nsg13_lv_nmos[nf]
+let crossed = @n.xfb4.xfxp.nsg13_lv_nmos[nf]
+let nominal[2] = (main + ntrim*(6 + straight - crossed)/(94 + straight + crossed))/80
 let main = @n.xfb1.xfbcp.nsg13_lv_nmos[nf]
 let ntrim = @n.xfb1.xftp.nsg13_lv_nmos[nf]
-let nrest = @n.xfb1.xfrp.nsg13_lv_nmos[nf]
-let nominal[3] = (main + ntrim*6/(94 + 2*nrest))/20
+let straight = @n.xfb1.xfrp.nsg13_lv_nmos[nf]
+let crossed = @n.xfb1.xfxp.nsg13_lv_nmos[nf]
+let nominal[3] = (main + ntrim*(6 + straight - crossed)/(94 + straight + crossed))/20
 let nominal[4] = 10/80
 let nominal[5] = 20/20
-echo "fingers $&main $&ntrim $&nrest"
+echo "fingers $&main $&ntrim $&straight $&crossed"
 let j = vector(6)
 let j[0] = j4
 let j[1] = j1

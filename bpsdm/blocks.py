@@ -206,16 +206,20 @@ def memory_cell(header, netlist, folder, k, runner=run_ngspice):
 
 # copies
 
-# resonator, copied cell's k, copy's fingers, trim code, balance code and the two half-step legs. A
-# feedback copy sinks nfb fingers and ntrim more through a divider of 94 + 2 nrest fingers, whose trim
-# legs (2 to 32 fingers) and balance legs (2 to 16) go straight when set and crossed when clear, whose
-# half-step legs (one finger each) go crossed when set, and whose nrest pairs always cancel
+# feedback copy sizes of each resonator as in the whole circuit: the copy's fingers nfb, its trim
+# source ntrim, the rest legs nrest of its divider and their lean centre
+FEEDBACK_SIZES = {"fb1": (108, 12, 26, -2), "fb2": (41, 4, 24, -6)}
+
+# copied cell's k, trim code, balance code and the two half-step legs. A feedback copy sinks nfb
+# fingers and ntrim more through a divider of 94 + nrest fingers, whose trim legs (2 to 32 fingers)
+# and balance legs (2 to 16) go straight when set and crossed when clear, whose half-step legs (one
+# finger each) go crossed when set, and whose rest legs put 2 centre fingers more straight than crossed
 FEEDBACK = {
-    "fb1_mid": (4, 110, 16, 8, 0, 0), "fb1_trim0": (4, 110, 0, 8, 0, 0), "fb1_trim31": (4, 110, 31, 8, 0, 0),
-    "fb1_half": (4, 110, 16, 8, 1, 0), "fb1_balance0": (4, 110, 16, 0, 0, 0), "fb1_balance15": (4, 110, 16, 15, 0, 0),
-    "fb1_balance_half": (4, 110, 16, 8, 0, 1),
-    "fb2_mid": (1, 42, 16, 8, 0, 0), "fb2_trim0": (1, 42, 0, 8, 0, 0), "fb2_trim31": (1, 42, 31, 8, 0, 0),
-    "fb2_half": (1, 42, 16, 8, 1, 0),
+    "fb1_mid": (4, 16, 8, 0, 0), "fb1_trim0": (4, 0, 8, 0, 0), "fb1_trim31": (4, 31, 8, 0, 0),
+    "fb1_half": (4, 16, 8, 1, 0), "fb1_balance0": (4, 16, 0, 0, 0), "fb1_balance15": (4, 16, 15, 0, 0),
+    "fb1_balance_half": (4, 16, 8, 0, 1),
+    "fb2_mid": (1, 16, 8, 0, 0), "fb2_trim0": (1, 0, 8, 0, 0), "fb2_trim31": (1, 31, 8, 0, 0),
+    "fb2_half": (1, 16, 8, 1, 0),
 }
 # the feedforward copies are crossed, so their gain is negative
 PLAIN = {"ff1": (4, -120), "ff2": (1, -20), "out1": (4, 10), "out2": (1, 20)}
@@ -223,17 +227,16 @@ BUS_PERIOD = 30
 BUS_DRIFT_MV = 1.0
 
 
-def divider(fingers):
-    trim = max(1, math.floor(0.0456 * fingers + 0.5))
-    rest = max(1, math.floor((trim / (0.000485 * fingers) - 94) / 2 + 0.5))
-    return trim, 94 + 2 * rest
+def divider(resonator):
+    fingers, trim, rest, centre = FEEDBACK_SIZES[resonator]
+    return fingers, trim, 94 + rest, 2 * centre
 
 
 def nominal_ratio(copy):
     if copy in FEEDBACK:
-        k, fingers, trim, balance, half, balance_half = FEEDBACK[copy]
-        trim_fingers, divider_fingers = divider(fingers)
-        net = (4 * trim - 62) + (4 * balance - 30) + (1 - 2 * half) + (1 - 2 * balance_half)
+        k, trim, balance, half, balance_half = FEEDBACK[copy]
+        fingers, trim_fingers, divider_fingers, lean = divider(copy.split("_")[0])
+        net = (4 * trim - 62) + (4 * balance - 30) + (1 - 2 * half) + (1 - 2 * balance_half) + lean
         return (fingers + trim_fingers * net / divider_fingers) / (20 * k)
     k, fingers = PLAIN[copy]
     return fingers / (20 * k)

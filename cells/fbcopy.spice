@@ -1,25 +1,36 @@
 .subckt fbcopy gp gn outp outn t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb
-+ bal0 bal1 bal2 bal3 bal0b bal1b bal2b bal3b balh balhb vba vbc vdd vss nfb=22 nfbm=5 nfbd=4 nfbj=8
++ bal0 bal1 bal2 bal3 bal0b bal1b bal2b bal3b balh balhb vba vbc vdd vss nfb=41 ntrim=4 nrest=24 centre=-6
++ nfbm=10 nfbd=4 nfbj=9
 
 * trim source and divider
 * ntrim copy fingers feed a divider of legs instead of the output. the legs share the gate, the
 * source and the v_in drains, so their currents divide exactly by finger count, and each leg is
-* always steered to one output or the other, so the common mode never depends on the code. a trim
-* step, one unit from crossed to straight, is four divider fingers, about 0.19 % of the copy, and the
-* rest of the divider, half straight and half crossed, only dilutes the unit. every side sinks
-* nfb + ntrim fingers, so nfbj/nfbd must equal (nfb + ntrim)/(2 nfbm).
-.param ntrim={max(1, floor(0.0456*nfb+0.5))}
-.param nrest={max(1, floor((ntrim/(0.000485*nfb)-94)/2+0.5))}
+* always steered to one output or the other, so the common mode never depends on the code. every
+* side sinks nfb + ntrim fingers, so nfbj/nfbd must equal (nfb + ntrim)/(2 nfbm).
+* a notch moves by only about 0.64 of a relative change of its copy, so the trim unit (a leg of two
+* fingers from crossed to straight, 4 ntrim/(94 + nrest) fingers of output) is sized in notch: about
+* a third of a percent of the copy, 0.21 % of notch a code at tt_1p20V_27C, so that 31 codes span
+* 6 % at every corner. the balance legs take the same unit and the half-step legs half of it. most
+* of the trim source's current cancels in the crossed legs, so a larger unit costs standing current.
+
+* centring
+* centre moves rest fingers of the divider from crossed to straight. each count raises the copy by
+* half a trim unit and so the notch at the mid codes by half a trim step; the mid codes are
+* re-centred by centre alone, within +-(nrest/2 - 1)
+.param nstraight={nrest/2+centre}
+.param ncrossed={nrest/2-centre}
 
 * copy of the state, its drain at v_in through the steering switches
 xfbcp outp gp vss vss sg13_lv_nmos w={0.15u*nfb} l=1u ng={nfb}
 xfbcn outn gn vss vss sg13_lv_nmos w={0.15u*nfb} l=1u ng={nfb}
 xftp fbtp gp vss vss sg13_lv_nmos w={0.15u*ntrim} l=1u ng={ntrim}
 xftn fbtn gn vss vss sg13_lv_nmos w={0.15u*ntrim} l=1u ng={ntrim}
-xfrp outp gp fbtp vss sg13_lv_nmos w={0.15u*nrest} l=1u ng={nrest}
-xfrn outn gn fbtn vss sg13_lv_nmos w={0.15u*nrest} l=1u ng={nrest}
-xfxp outn gp fbtp vss sg13_lv_nmos w={0.15u*nrest} l=1u ng={nrest}
-xfxn outp gn fbtn vss sg13_lv_nmos w={0.15u*nrest} l=1u ng={nrest}
+
+* rest legs, straight and crossed
+xfrp rsp gp fbtp vss sg13_lv_nmos w={0.15u*nstraight} l=1u ng={nstraight}
+xfrn rsn gn fbtn vss sg13_lv_nmos w={0.15u*nstraight} l=1u ng={nstraight}
+xfxp rxp gp fbtp vss sg13_lv_nmos w={0.15u*ncrossed} l=1u ng={ncrossed}
+xfxn rxn gn fbtn vss sg13_lv_nmos w={0.15u*ncrossed} l=1u ng={ncrossed}
 
 * trim legs, binary, two divider fingers a unit
 xu0p u0p gp fbtp vss sg13_lv_nmos w=0.30u l=1u ng=2
@@ -51,7 +62,12 @@ xvhn vhn gn fbtn vss sg13_lv_nmos w=0.15u l=1u
 
 * static steering
 * a set bit sends its leg straight and a clear bit crossed. nmos alone, because every leg ends at v_in;
-* a switch finger for each leg finger, so every leg sees the same drop and the division stays exact
+* a switch finger for each leg finger, so every leg sees the same drop and the division stays exact,
+* the rest legs' switches held on
+xsrp rsp vdd outp vss sg13_lv_nmos w={0.15u*nstraight} l=0.13u ng={nstraight}
+xsrn rsn vdd outn vss sg13_lv_nmos w={0.15u*nstraight} l=0.13u ng={nstraight}
+xsxp rxp vdd outn vss sg13_lv_nmos w={0.15u*ncrossed} l=0.13u ng={ncrossed}
+xsxn rxn vdd outp vss sg13_lv_nmos w={0.15u*ncrossed} l=0.13u ng={ncrossed}
 xsu0pa u0p t0 outp vss sg13_lv_nmos w=0.30u l=0.13u ng=2
 xsu0pb u0p t0b outn vss sg13_lv_nmos w=0.30u l=0.13u ng=2
 xsu0na u0n t0 outn vss sg13_lv_nmos w=0.30u l=0.13u ng=2

@@ -1,5 +1,6 @@
 import math
 import shutil
+from pathlib import Path
 
 import pytest
 
@@ -176,14 +177,40 @@ def test_small_signal_holding_offset_fails(tmp_path, header, netlist):
 # copies
 
 def test_nominal_ratios():
-    assert blocks.divider(110) == (5, 96)
-    assert blocks.divider(42) == (2, 98)
-    assert blocks.nominal_ratio("fb1_mid") == pytest.approx((110 + 5 * 6 / 96) / 80, rel=1e-12)
-    assert blocks.nominal_ratio("fb2_half") == pytest.approx((42 + 2 * 4 / 98) / 20, rel=1e-12)
-    assert blocks.nominal_ratio("fb1_trim31") - blocks.nominal_ratio("fb1_trim0") == pytest.approx(5 * 124 / 96 / 80)
+    assert blocks.divider("fb1") == (108, 12, 120, -4)
+    assert blocks.divider("fb2") == (41, 4, 118, -12)
+    assert blocks.nominal_ratio("fb1_mid") == pytest.approx((108 + 12 * 2 / 120) / 80, rel=1e-12)
+    assert blocks.nominal_ratio("fb2_half") == pytest.approx((41 - 4 * 8 / 118) / 20, rel=1e-12)
+    assert blocks.nominal_ratio("fb1_trim31") - blocks.nominal_ratio("fb1_trim0") == pytest.approx(12 * 124 / 120 / 80)
     assert blocks.nominal_ratio("fb1_balance15") > blocks.nominal_ratio("fb1_balance0")
     assert blocks.nominal_ratio("ff1") == -1.5
     assert blocks.nominal_ratio("out1") == 0.125
+
+
+ROOT = Path(__file__).resolve().parents[1]
+SIZE_NAMES = ("nfb", "ntrim", "nrest", "centre")
+
+
+def instance_sizes(text, name):
+    # an instance with its continuation lines, its parameters as name=value
+    lines = text.splitlines()
+    start = next(i for i, line in enumerate(lines) if line.split()[:1] == [name])
+    words = lines[start].split()
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        words += line[1:].split()
+    values = dict(word.split("=", 1) for word in words if "=" in word)
+    return tuple(int(values[key]) for key in SIZE_NAMES)
+
+
+def test_feedback_sizes_follow_the_circuit():
+    circuit = (ROOT / "cells" / "bpsdm.spice").read_text()
+    assert instance_sizes(circuit, "xr1") == blocks.FEEDBACK_SIZES["fb1"]
+    assert instance_sizes(circuit, "xr2") == blocks.FEEDBACK_SIZES["fb2"]
+    gains = (ROOT / "benches" / "model" / "copy_gains.sp").read_text()
+    for copy in blocks.FEEDBACK:
+        assert instance_sizes(gains, f"x{copy}") == blocks.FEEDBACK_SIZES[copy.split("_")[0]]
 
 
 def copies_runner(gains, held=0.997):
