@@ -1,6 +1,8 @@
-settling: resonator 1 memory cell between its driving and loading cells, full swing step ending at its lowest current
+settling: memory cells of both sizes sampling a steered source into a memory cell, full-scale steps from zero and across the range
 
-* the driver holds in phase 1, the cell under test samples then and holds in phase 2 into the load
+.include ../cells/dump.spice
+
+* each cell under test samples in phase 1 and holds in phase 2 into a loading cell, as in the delay
 vdd vdd 0 pwl(0 0 100n {vdd})
 vddd vddd 0 pwl(0 0 100n {vdd_digital})
 iref vdd ref pwl(0 0 100n 10u)
@@ -9,38 +11,61 @@ rclk clks clk 50
 vclr clr 0 0
 vclrb clrb 0 {vdd_digital}
 xclk clk p1 p1b p2 p2b p1e p1eb p2e p2eb pg pgb lat latb vddd 0 clkgen
-
 xbias ref vcm vbj vbc vba vbl vbt ib1 ib2 ib3 ib4 ib5 vdd 0 bias
+xdump vba ib5 dump vdd 0 dump
 
-* follower at the amplifier's density, standing in for the dump block
-xdmp vdd vba dump 0 sg13_lv_nmos w=64u l=0.5u ng=32
-idmp dump 0 100u
+* source levels: zero until period 22, then +fs, -fs and +fs for four periods each
+* the steps wait until the dump and vba have settled from the start-up, which takes about 530 ns
+* at ss_1p08V_85C. every level changes late in phase 2, while the source is steered to the dump
+.param ta={22*25n+24.5n} tb={26*25n+24.5n} tc={30*25n+24.5n} tr=0.1n
+.param fs4=60u fs1=18u
 
-* step of 120 ua on each side, the largest state swing of a resonator 1 cell, steered into the driver in phase 2
-.param istep=60u tstep=505n
-isp 0 sp pwl(0 {-istep} {tstep} {-istep} {tstep+0.2n} {istep})
-isn 0 sn pwl(0 {istep} {tstep} {istep} {tstep+0.2n} {-istep})
-rsp sp dump 1meg
-rsn sn dump 1meg
-xgpn sp p2 dinp 0 sg13_lv_nmos w=4u l=0.13u
-xgpp sp p2b dinp vdd sg13_lv_pmos w=8u l=0.13u
-xgnn sn p2 dinn 0 sg13_lv_nmos w=4u l=0.13u
-xgnp sn p2b dinn vdd sg13_lv_pmos w=8u l=0.13u
-xdpn sp p1 dump 0 sg13_lv_nmos w=4u l=0.13u
-xdpp sp p1b dump vdd sg13_lv_pmos w=8u l=0.13u
-xdnn sn p1 dump 0 sg13_lv_nmos w=4u l=0.13u
-xdnp sn p1b dump vdd sg13_lv_pmos w=8u l=0.13u
+* resonator 1 cell, k = 4, +-60 ua a side
+is4p 0 s4p pwl(0 0 {ta} 0 {ta+tr} {fs4} {tb} {fs4} {tb+tr} {-fs4} {tc} {-fs4} {tc+tr} {fs4})
+is4n 0 s4n pwl(0 0 {ta} 0 {ta+tr} {-fs4} {tb} {-fs4} {tb+tr} {fs4} {tc} {fs4} {tc+tr} {-fs4})
+xc4p s4p 0 cap_cmim w=10u l=13u                                $ a copy's output and its switches, 0.2 pf
+xc4n s4n 0 cap_cmim w=10u l=13u
+r4p s4p dump 100meg                                           $ keeps the node defined in the gaps
+r4n s4n dump 100meg
+xg4pn s4p p1 i4p 0 sg13_lv_nmos w=4u l=0.13u
+xg4pp s4p p1b i4p vdd sg13_lv_pmos w=8u l=0.13u
+xg4nn s4n p1 i4n 0 sg13_lv_nmos w=4u l=0.13u
+xg4np s4n p1b i4n vdd sg13_lv_pmos w=8u l=0.13u
+xd4pn s4p p2 dump 0 sg13_lv_nmos w=4u l=0.13u
+xd4pp s4p p2b dump vdd sg13_lv_pmos w=8u l=0.13u
+xd4nn s4n p2 dump 0 sg13_lv_nmos w=4u l=0.13u
+xd4np s4n p2b dump vdd sg13_lv_pmos w=8u l=0.13u
+vi4p i4p dut4p 0
+vi4n i4n dut4n 0
+xdut dut4p dut4n o4p o4n gp gn ap an ap an cm cm p1 p1b p1e p1eb p2 p2b pg pgb clr clrb vcm vbj vbc vba vbl vbt dump vdd 0 memcell k=4
 
-xdrv dinp dinn drp drn gdp gdn adp adn adp adn cmd cmd p2 p2b p2e p2eb p1 p1b pg pgb clr clrb vcm vbj vbc vba vbl vbt dump vdd 0 memcell k=4
-vinp drp dutp 0
-vinn drn dutn 0
-xdut dutp dutn outp outn gp gn ap an ap an cm cm p1 p1b p1e p1eb p2 p2b pg pgb clr clrb vcm vbj vbc vba vbl vbt dump vdd 0 memcell k=4
+* the bus steps by 10 mv while the k = 4 cell holds in the last period
+.param tbus={35*25n+15n}
+vo4p o4p l4p pwl(0 0 {tbus} 0 {tbus+0.2n} 10m)
+vo4n o4n l4n 0
+xload l4p l4n dump dump gl4p gl4n al4p al4n al4p al4n cml4 cml4 p2 p2b p2e p2eb p1 p1b pg pgb clr clrb vcm vbj vbc vba vbl vbt dump vdd 0 memcell k=4
 
-* the bus steps by 10 mV while the cell holds in the last period
-.param tbus=790n
-voutp outp ldp pwl(0 0 {tbus} 0 {tbus+0.2n} 10m)
-voutn outn ldn 0
-xload ldp ldn dump dump glp gln alp aln alp aln cml cml p2 p2b p2e p2eb p1 p1b pg pgb clr clrb vcm vbj vbc vba vbl vbt dump vdd 0 memcell k=4
+* delay and resonator 2 cell, k = 1, +-18 ua a side
+is1p 0 s1p pwl(0 0 {ta} 0 {ta+tr} {fs1} {tb} {fs1} {tb+tr} {-fs1} {tc} {-fs1} {tc+tr} {fs1})
+is1n 0 s1n pwl(0 0 {ta} 0 {ta+tr} {-fs1} {tb} {-fs1} {tb+tr} {fs1} {tc} {fs1} {tc+tr} {-fs1})
+xc1p s1p 0 cap_cmim w=5u l=6.5u                                $ 0.05 pf
+xc1n s1n 0 cap_cmim w=5u l=6.5u
+r1p s1p dump 100meg
+r1n s1n dump 100meg
+xg1pn s1p p1 i1p 0 sg13_lv_nmos w=1u l=0.13u
+xg1pp s1p p1b i1p vdd sg13_lv_pmos w=2u l=0.13u
+xg1nn s1n p1 i1n 0 sg13_lv_nmos w=1u l=0.13u
+xg1np s1n p1b i1n vdd sg13_lv_pmos w=2u l=0.13u
+xd1pn s1p p2 dump 0 sg13_lv_nmos w=1u l=0.13u
+xd1pp s1p p2b dump vdd sg13_lv_pmos w=2u l=0.13u
+xd1nn s1n p2 dump 0 sg13_lv_nmos w=1u l=0.13u
+xd1np s1n p2b dump vdd sg13_lv_pmos w=2u l=0.13u
+vi1p i1p dut1p 0
+vi1n i1n dut1n 0
+xdutq dut1p dut1n o1p o1n gqp gqn aqp aqn aqp aqn cmq cmq p1 p1b p1e p1eb p2 p2b pg pgb clr clrb vcm vbj vbc vba vbl vbt dump vdd 0 memcell k=1
+vo1p o1p l1p 0
+vo1n o1n l1n 0
+xloadq l1p l1n dump dump gl1p gl1n al1p al1n al1p al1n cml1 cml1 p2 p2b p2e p2eb p1 p1b pg pgb clr clrb vcm vbj vbc vba vbl vbt dump vdd 0 memcell k=1
 
 * static sampling cell at both ends of the swing: 1.5 j on its p side, 0.5 j on its n side
 von on 0 {vdd_digital}
@@ -49,7 +74,8 @@ isatp dump satp 100u
 isatn satn dump 100u
 xsat satp satn dump dump gsp gsn asp asn asp asn cms cms on off on off off on off on off on vcm vbj vbc vba vbl vbt dump vdd 0 memcell k=4
 
-.save i(vinp) i(vinn) i(voutp) i(voutn) p1 p2 vddd xdut.dp xdut.dn xbias.vin
+.save i(vi4p) i(vi4n) i(vo4p) i(vo4n) i(vi1p) i(vi1n) i(vo1p) i(vo1n) p1 p2 vddd
+.save xdut.dp xdut.dn xdutq.dp xdutq.dn xbias.vin
 .save @n.xsat.xm1p.nsg13_lv_nmos[vsat] @n.xsat.xmjp.nsg13_lv_pmos[vsat] @n.xsat.xmhp.nsg13_lv_pmos[vsat]
 .save @n.xsat.xmap.nsg13_lv_nmos[vsat] @n.xsat.xmlp.nsg13_lv_pmos[vsat] @n.xsat.xmqp.nsg13_lv_pmos[vsat]
 .save @n.xsat.xmwp.nsg13_lv_pmos[vsat] @n.xsat.xmkp.nsg13_lv_nmos[vsat]
@@ -58,39 +84,111 @@ xsat satp satn dump dump gsp gsn asp asn asp asn cms cms on off on off off on of
 .save @n.xsat.xmwn.nsg13_lv_pmos[vsat] @n.xsat.xmkn.nsg13_lv_nmos[vsat]
 .save @n.xsat.xmcp.nsg13_lv_nmos[vsat] @n.xsat.xmcn.nsg13_lv_nmos[vsat] @n.xsat.xmcr.nsg13_lv_nmos[vsat]
 .save @n.xsat.xmct.nsg13_lv_nmos[vsat] @n.xsat.xmco.nsg13_lv_pmos[vsat]
-.tran 0.1n 800n 0 0.5n uic
+
+* the newton tolerance leaves a node voltage uncertain by reltol times its value, 0.65 mv on a
+* memory gate at reltol=1e-3, which moved single held samples by up to 0.2 % of the step between
+* the two runs
+.option reltol=1e-4
 
 .control
 set num_threads=1
-run
 
-* differential input at the end of sampling and held output: before the step, first after it, and settled
-let iin = (i(vinp)-i(vinn))/2
-let iout = (i(voutp)-i(voutn))/2
-meas tran in_before avg iin from=485.5n to=486.5n
-meas tran in_first avg iin from=535.5n to=536.5n
-meas tran out_first avg iout from=544n to=549n
-meas tran in_final avg iin from=735.5n to=736.5n
-meas tran out_final avg iout from=744n to=749n
-meas tran cm_out avg i(voutp) from=744n to=749n
-let step_ua = 1e6*(in_first-in_before)
-let error_first = out_first+in_first
-let error_final = out_final+in_final
-let error_pct = 100*abs(error_first-error_final)/abs(in_first-in_before)
-let static_pct = 100*abs(error_final)/abs(in_final)
-print step_ua error_pct static_pct
+* the same transient at half the bench's maximum step first, then at the bench's step
+* each cell's held output late in phase 2 of the last period at a level and of the first period
+* after each step (periods 22, 23, 26, 27, 30, 31 and 34), the error as a share of the step
+foreach run 1 2
+  if $run = 1
+    tran 0.1n 900n 0 0.2n uic
+  else
+    tran 0.1n 900n 0 0.4n uic
+  end
+  let iout4 = (i(vo4p)-i(vo4n))/2
+  let iout1 = (i(vo1p)-i(vo1n))/2
+  let held4 = vector(7)
+  let held1 = vector(7)
+  let index = 0
+  foreach period 22 23 26 27 30 31 34
+    let from = $period*25n + 20n
+    let to = $period*25n + 24n
+    let level4 = 1
+    let level1 = 1
+    meas tran level4 avg iout4 from=$&from to=$&to
+    meas tran level1 avg iout1 from=$&from to=$&to
+    let held4[$&index] = level4
+    let held1[$&index] = level1
+    let index = index + 1
+  end
+  let error4 = vector(3)
+  let error1 = vector(3)
+  foreach step 0 1 2
+    let before = 2*$step
+    let error4[$step] = 100*(held4[before+1]-held4[before+2])/(held4[before+2]-held4[before])
+    let error1[$step] = 100*(held1[before+1]-held1[before+2])/(held1[before+2]-held1[before])
+  end
+  if $run = 1
+    foreach step 0 1 2
+      let keep = error4[$step]
+      set half4_$step = $&keep
+      let keep = error1[$step]
+      set half1_$step = $&keep
+    end
+  end
+end
+rusage all > rusage.txt
+inventory > inventory.txt
 
-* drain excursion through both gaps of the first period after the step and of the last one,
-* against the drain voltage where each gap begins
-meas tran vdig find v(vddd) at=700n
+* settling error of each cell and step, the worst of them, and its change at half the step
+let half4 = vector(3)
+let half1 = vector(3)
+let half4[0] = $half4_0
+let half4[1] = $half4_1
+let half4[2] = $half4_2
+let half1[0] = $half1_0
+let half1[1] = $half1_1
+let half1[2] = $half1_2
+let k4_zero_step_pct = abs(error4[0])
+let k4_fall_step_pct = abs(error4[1])
+let k4_rise_step_pct = abs(error4[2])
+let k1_zero_step_pct = abs(error1[0])
+let k1_fall_step_pct = abs(error1[1])
+let k1_rise_step_pct = abs(error1[2])
+print k4_zero_step_pct k4_fall_step_pct k4_rise_step_pct k1_zero_step_pct k1_fall_step_pct k1_rise_step_pct
+let error_pct = 0
+let step_sensitivity_pct = 0
+foreach step 0 1 2
+  foreach figure error4[$step] error1[$step]
+    if abs($figure) > error_pct
+      let error_pct = abs($figure)
+    end
+  end
+  foreach change error4[$step]-half4[$step] error1[$step]-half1[$step]
+    if abs($change) > step_sensitivity_pct
+      let step_sensitivity_pct = abs($change)
+    end
+  end
+end
+print error_pct step_sensitivity_pct
+
+* static transmission error at the end of the last level
+let iin4 = (i(vi4p)-i(vi4n))/2
+let iin1 = (i(vi1p)-i(vi1n))/2
+meas tran in_final avg iin4 from=860.5n to=861.5n
+meas tran in_final_q avg iin1 from=860.5n to=861.5n
+let static_pct = 100*abs(held4[6]+in_final)/abs(in_final)
+let static_q_pct = 100*abs(held1[6]+in_final_q)/abs(in_final_q)
+print static_pct static_q_pct
+
+* drain excursion of both cells through both gaps of the first period after each step and of
+* the last one, against the drain voltage where each gap begins
+meas tran vdig find v(vddd) at=850n
 let vhalf = vdig/2
 let drain_excursion_v = 0
-foreach start 530n 730n
+foreach start 580n 680n 780n 855n
   meas tran ts when v(p1)=$&vhalf fall=1 td=$start
   meas tran tr2 when v(p2)=$&vhalf rise=1 td=$start
   meas tran tf2 when v(p2)=$&vhalf fall=1 td=$start
   meas tran tr1 when v(p1)=$&vhalf rise=1 td=$&tf2
-  foreach node xdut.dp xdut.dn
+  foreach node xdut.dp xdut.dn xdutq.dp xdutq.dn
     meas tran held1 find v($node) at=$&ts
     meas tran held2 find v($node) at=$&tf2
     meas tran high1 max v($node) from=$&ts to=$&tr2
@@ -110,7 +208,7 @@ print drain_excursion_v
 let sat_high_v = 1
 foreach margin_vector @n.xsat.xm1p.nsg13_lv_nmos[vsat] @n.xsat.xmjp.nsg13_lv_pmos[vsat] @n.xsat.xmhp.nsg13_lv_pmos[vsat] @n.xsat.xmap.nsg13_lv_nmos[vsat] @n.xsat.xmlp.nsg13_lv_pmos[vsat] @n.xsat.xmqp.nsg13_lv_pmos[vsat] @n.xsat.xmwp.nsg13_lv_pmos[vsat] @n.xsat.xmkp.nsg13_lv_nmos[vsat] @n.xsat.xmcp.nsg13_lv_nmos[vsat] @n.xsat.xmcn.nsg13_lv_nmos[vsat] @n.xsat.xmcr.nsg13_lv_nmos[vsat] @n.xsat.xmct.nsg13_lv_nmos[vsat] @n.xsat.xmco.nsg13_lv_pmos[vsat]
   let margin = -1
-  meas tran margin find $margin_vector at=780n
+  meas tran margin find $margin_vector at=880n
   if margin < sat_high_v
     let sat_high_v = margin
   end
@@ -118,22 +216,22 @@ end
 let sat_low_v = 1
 foreach margin_vector @n.xsat.xm1n.nsg13_lv_nmos[vsat] @n.xsat.xmjn.nsg13_lv_pmos[vsat] @n.xsat.xmhn.nsg13_lv_pmos[vsat] @n.xsat.xman.nsg13_lv_nmos[vsat] @n.xsat.xmln.nsg13_lv_pmos[vsat] @n.xsat.xmqn.nsg13_lv_pmos[vsat] @n.xsat.xmwn.nsg13_lv_pmos[vsat] @n.xsat.xmkn.nsg13_lv_nmos[vsat] @n.xsat.xmcp.nsg13_lv_nmos[vsat] @n.xsat.xmcn.nsg13_lv_nmos[vsat] @n.xsat.xmcr.nsg13_lv_nmos[vsat] @n.xsat.xmct.nsg13_lv_nmos[vsat] @n.xsat.xmco.nsg13_lv_pmos[vsat]
   let margin = -1
-  meas tran margin find $margin_vector at=780n
+  meas tran margin find $margin_vector at=880n
   if margin < sat_low_v
     let sat_low_v = margin
   end
 end
 print sat_high_v sat_low_v
 
-* input node against v_in at the end of sampling and of hold, before the step and settled
-meas tran vin_v avg v(xbias.vin) from=735.5n to=736.5n
+* input node of the k = 4 cell against v_in at the end of sampling and of hold, at -fs and +fs
+meas tran vin_v avg v(xbias.vin) from=860.5n to=861.5n
 let node_sample_mv = 0
 let node_hold_mv = 0
 foreach node xdut.dp xdut.dn
-  meas tran sample_high avg v($node) from=485.5n to=486.5n
-  meas tran sample_low avg v($node) from=735.5n to=736.5n
-  meas tran hold_high avg v($node) from=494n to=499n
-  meas tran hold_low avg v($node) from=744n to=749n
+  meas tran sample_low avg v($node) from=760.5n to=761.5n
+  meas tran sample_high avg v($node) from=860.5n to=861.5n
+  meas tran hold_low avg v($node) from=769n to=774n
+  meas tran hold_high avg v($node) from=869n to=874n
   foreach level sample_high sample_low
     if 1e3*abs($level - vin_v) > node_sample_mv
       let node_sample_mv = 1e3*abs($level - vin_v)
@@ -147,9 +245,9 @@ foreach node xdut.dp xdut.dn
 end
 print vin_v node_sample_mv node_hold_mv
 
-* holding cell's output before and after the bus step, in % of j
-meas tran held_before avg i(voutp) from=769n to=774n
-meas tran held_after avg i(voutp) from=794n to=799n
+* k = 4 cell's output before and after the bus step, in % of j
+meas tran held_before avg i(vo4p) from=869n to=874n
+meas tran held_after avg i(vo4p) from=894n to=899n
 let bus_step_pct = 100*abs(held_after-held_before)/200u
 print bus_step_pct
 .endc
