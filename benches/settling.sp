@@ -82,8 +82,8 @@ xsat satp satn dump dump gsp gsn asp asn asp asn cms cms on off on off off on of
 .save @n.xsat.xm1n.nsg13_lv_nmos[vsat] @n.xsat.xmjn.nsg13_lv_pmos[vsat] @n.xsat.xmhn.nsg13_lv_pmos[vsat]
 .save @n.xsat.xman.nsg13_lv_nmos[vsat] @n.xsat.xmln.nsg13_lv_pmos[vsat] @n.xsat.xmqn.nsg13_lv_pmos[vsat]
 .save @n.xsat.xmwn.nsg13_lv_pmos[vsat] @n.xsat.xmkn.nsg13_lv_nmos[vsat]
-.save @n.xsat.xmcp.nsg13_lv_nmos[vsat] @n.xsat.xmcn.nsg13_lv_nmos[vsat] @n.xsat.xmcr.nsg13_lv_nmos[vsat]
-.save @n.xsat.xmct.nsg13_lv_nmos[vsat] @n.xsat.xmco.nsg13_lv_pmos[vsat]
+.save @n.xsat.xmcp.nsg13_lv_nmos[vsat] @n.xsat.xmcn.nsg13_lv_nmos[vsat] @n.xsat.xmrp.nsg13_lv_nmos[vsat]
+.save @n.xsat.xmrn.nsg13_lv_nmos[vsat] @n.xsat.xmtp.nsg13_lv_nmos[vsat] @n.xsat.xmtn.nsg13_lv_nmos[vsat] @n.xsat.xmco.nsg13_lv_pmos[vsat]
 
 * the newton tolerance leaves a node voltage uncertain by reltol times its value, 0.65 mv on a
 * memory gate at reltol=1e-3, which moved single held samples by up to 0.2 % of the step between
@@ -206,7 +206,7 @@ print drain_excursion_v
 
 * least saturation margin of the static cell's devices, its p side at 1.5 j and its n side at 0.5 j
 let sat_high_v = 1
-foreach margin_vector @n.xsat.xm1p.nsg13_lv_nmos[vsat] @n.xsat.xmjp.nsg13_lv_pmos[vsat] @n.xsat.xmhp.nsg13_lv_pmos[vsat] @n.xsat.xmap.nsg13_lv_nmos[vsat] @n.xsat.xmlp.nsg13_lv_pmos[vsat] @n.xsat.xmqp.nsg13_lv_pmos[vsat] @n.xsat.xmwp.nsg13_lv_pmos[vsat] @n.xsat.xmkp.nsg13_lv_nmos[vsat] @n.xsat.xmcp.nsg13_lv_nmos[vsat] @n.xsat.xmcn.nsg13_lv_nmos[vsat] @n.xsat.xmcr.nsg13_lv_nmos[vsat] @n.xsat.xmct.nsg13_lv_nmos[vsat] @n.xsat.xmco.nsg13_lv_pmos[vsat]
+foreach margin_vector @n.xsat.xm1p.nsg13_lv_nmos[vsat] @n.xsat.xmjp.nsg13_lv_pmos[vsat] @n.xsat.xmhp.nsg13_lv_pmos[vsat] @n.xsat.xmap.nsg13_lv_nmos[vsat] @n.xsat.xmlp.nsg13_lv_pmos[vsat] @n.xsat.xmqp.nsg13_lv_pmos[vsat] @n.xsat.xmwp.nsg13_lv_pmos[vsat] @n.xsat.xmkp.nsg13_lv_nmos[vsat] @n.xsat.xmcp.nsg13_lv_nmos[vsat] @n.xsat.xmcn.nsg13_lv_nmos[vsat] @n.xsat.xmrp.nsg13_lv_nmos[vsat] @n.xsat.xmrn.nsg13_lv_nmos[vsat] @n.xsat.xmtp.nsg13_lv_nmos[vsat] @n.xsat.xmtn.nsg13_lv_nmos[vsat] @n.xsat.xmco.nsg13_lv_pmos[vsat]
   let margin = -1
   meas tran margin find $margin_vector at=880n
   if margin < sat_high_v
@@ -214,7 +214,7 @@ foreach margin_vector @n.xsat.xm1p.nsg13_lv_nmos[vsat] @n.xsat.xmjp.nsg13_lv_pmo
   end
 end
 let sat_low_v = 1
-foreach margin_vector @n.xsat.xm1n.nsg13_lv_nmos[vsat] @n.xsat.xmjn.nsg13_lv_pmos[vsat] @n.xsat.xmhn.nsg13_lv_pmos[vsat] @n.xsat.xman.nsg13_lv_nmos[vsat] @n.xsat.xmln.nsg13_lv_pmos[vsat] @n.xsat.xmqn.nsg13_lv_pmos[vsat] @n.xsat.xmwn.nsg13_lv_pmos[vsat] @n.xsat.xmkn.nsg13_lv_nmos[vsat] @n.xsat.xmcp.nsg13_lv_nmos[vsat] @n.xsat.xmcn.nsg13_lv_nmos[vsat] @n.xsat.xmcr.nsg13_lv_nmos[vsat] @n.xsat.xmct.nsg13_lv_nmos[vsat] @n.xsat.xmco.nsg13_lv_pmos[vsat]
+foreach margin_vector @n.xsat.xm1n.nsg13_lv_nmos[vsat] @n.xsat.xmjn.nsg13_lv_pmos[vsat] @n.xsat.xmhn.nsg13_lv_pmos[vsat] @n.xsat.xman.nsg13_lv_nmos[vsat] @n.xsat.xmln.nsg13_lv_pmos[vsat] @n.xsat.xmqn.nsg13_lv_pmos[vsat] @n.xsat.xmwn.nsg13_lv_pmos[vsat] @n.xsat.xmkn.nsg13_lv_nmos[vsat] @n.xsat.xmcp.nsg13_lv_nmos[vsat] @n.xsat.xmcn.nsg13_lv_nmos[vsat] @n.xsat.xmrp.nsg13_lv_nmos[vsat] @n.xsat.xmrn.nsg13_lv_nmos[vsat] @n.xsat.xmtp.nsg13_lv_nmos[vsat] @n.xsat.xmtn.nsg13_lv_nmos[vsat] @n.xsat.xmco.nsg13_lv_pmos[vsat]
   let margin = -1
   meas tran margin find $margin_vector at=880n
   if margin < sat_low_v

@@ -73,12 +73,17 @@ xsopn2 outn phb dn vdd sg13_lv_pmos w={2u*k} l=0.13u
 * common-mode feedback on the memory gates
 * the correction reaches the input node in every phase but hold, so a common-mode input is absorbed
 * while sampling and never passed on. in hold it is steered to the dump.
-xmcp sense gp tail vss sg13_lv_nmos w={2u*k} l=1u ng={k}       $ gates sensed in parallel; in weak inversion the higher gate dominates at the ends of the swing
-xmcn sense gn tail vss sg13_lv_nmos w={2u*k} l=1u ng={k}
-xmcr ao vcm tail vss sg13_lv_nmos w={4u*k} l=1u ng={k}
-xmct tail vbt vss vss sg13_lv_nmos w={2u*k} l=1u ng={k}       $ 4 ua a k
-xmcd sense sense vdd vdd sg13_lv_pmos w={2u*k} l=1u ng={k}
-xmco ao sense vdd vdd sg13_lv_pmos w={2u*k} l=1u ng={k}
+* each gate has a pair of its own against vcm, so the two pairs balance at the mean of the gates
+* at any difference between them. gates sensed in parallel in weak inversion balance nearer the
+* higher gate, which moves the sensed common mode with every differential step
+xmcp sense gp tailp vss sg13_lv_nmos w={2u*k} l=1u ng={k}
+xmrp ao vcm tailp vss sg13_lv_nmos w={2u*k} l=1u ng={k}
+xmtp tailp vbt vss vss sg13_lv_nmos w={2u*k} l=1u ng={k}       $ 4 ua a k for each pair
+xmcn sense gn tailn vss sg13_lv_nmos w={2u*k} l=1u ng={k}
+xmrn ao vcm tailn vss sg13_lv_nmos w={2u*k} l=1u ng={k}
+xmtn tailn vbt vss vss sg13_lv_nmos w={2u*k} l=1u ng={k}
+xmcd sense sense vdd vdd sg13_lv_pmos w={4u*k} l=1u ng={2*k}
+xmco ao sense vdd vdd sg13_lv_pmos w={4u*k} l=1u ng={2*k}
 
 * amplifier parked in hold
 * a held gate cannot follow the correction, so an amplifier left on its capacitor in hold integrates
