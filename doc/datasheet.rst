@@ -277,27 +277,30 @@ node.
      - schematic
      - hand
    * - memory-cell settling error
-     - resonator 1's cell (k = 4), -60 to +60 uA a side, tt, ss cold, ss hot, ff
-     - 0.204, 0.030, 0.170, 0.022 %; fails at ss_1p08V_m20C and ss_1p08V_85C for the k = 1 cells at
-       +-18 uA a side and for steps from zero
+     - first held sample against the settled one, worst of steps 0 to +FS, +FS to -FS and -FS to
+       +FS from a steered source into a loading cell; resonator 1's cell (k = 4) at +-60 uA a
+       side and the k = 1 cell of the delay, resonator 2 and the last half delay at +-18 uA a
+       side; tt, ss cold, ss hot, ff
+     - k = 4: 0.077, 0.167, 0.176, 0.032 %; k = 1: 0.024, 0.772, 0.477, 0.048 % (fails at both
+       slow corners)
      - 0.3 % max
      - schematic
      - hand
    * - memory-cell static error
-     - tt, ss cold, ss hot, ff
-     - 1.40, 0.97, 1.93, 0.55 %
+     - resonator 1's cell after its -FS to +FS step, tt, ss cold, ss hot, ff
+     - 1.511, 1.021, 1.809, 1.031 %
      - 0.3 % max
      - schematic
      - hand
    * - regulation phase margin
      - four corners
-     - 60.8 deg min
+     - 60.25 deg min
      - 60 deg min
      - schematic
      - hand
    * - common-mode loop phase margin
      - four corners
-     - 90.9 deg min
+     - 91.2 deg min
      - 60 deg min
      - schematic
      - hand
@@ -433,8 +436,8 @@ Open items
 ----------
 
 Every unmet row and unbuilt part stands in `signoff/pending` with its attempts and best figure.
-The main ones are the memory cell's static error (0.55 to 1.93 %) and settling at the slow
-corners, the gain error of 2.19 dB at tt_1p20V_27C, the trim's span and centre, the SNR of 42 to 44 dB, the calibrated codes, the
+The main ones are the memory cell's static error (1.02 to 1.81 %), the k = 1 cell's settling at
+the slow corners, the gain error of 2.19 dB at tt_1p20V_27C, the trim's span and centre, the SNR of 42 to 44 dB, the calibrated codes, the
 model's disagreement with the transistors, the ringing bench's cost, which leaves the notch rows
 without a figure, and the drawn resonator.
 

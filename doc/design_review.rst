@@ -50,7 +50,8 @@ that covers each. A run marked planned comes with the part named beside it.
      - Resonator 1's first integrator peaks at 4.5 full scales.
      - serious
      - 2/3 scaling of resonator 1 (input and DAC 2/3, feedback 4/3, feedforward 3/2); the
-       settling bench steps a resonator 1 cell by 120 uA a side, ending at its lowest current.
+       settling bench steps a resonator 1 cell (k = 4) by 60 uA a side and a k = 1 cell by
+       18 uA a side, from zero and across the range.
      - settling row; modulator bench prints each cell's peak
    * - 7
      - A full-step kick drives resonator 2 past half its bias inside the read window, and
@@ -162,8 +163,8 @@ that covers each. A run marked planned comes with the part named beside it.
      - The drain node flew from 0.30 to 1.03 V in every non-overlap gap.
      - serious
      - A gap phase shorts the two drains of every cell, and the common-mode correction stays on
-       the cell through the gaps. The excursion is down to 0.09 to 0.23 V, above the 0.1 V aim
-       at three corners.
+       the cell through the gaps. The excursion is 0.089 to 0.102 V over the corners, 2 mV
+       above the 0.1 V aim at ss_1p08V_85C.
      - settling bench prints drain_excursion_v; open in the pending list
    * - B3
      - Static transmission error of 4.9 % and 12.2 % at the slow corners, no common-mode
@@ -392,8 +393,9 @@ that covers each. A run marked planned comes with the part named beside it.
      - A 0.1 J amplifier cannot make the loop both stable and fast.
      - serious
      - The amplifier's load is 0.25 J, and a series resistor of 8 kohm a unit on a 0.18 pF gate
-       capacitor gives the loop a zero: 60.8 to 70.4 degrees with the bus loaded by its holding
-       cell, copies and switches, and settling within 0.3 % at every corner.
+       capacitor gives the loop a zero: 60.25 to 69.9 degrees with the bus loaded by its holding
+       cell, copies and switches. The k = 4 cell settles within 0.3 % at every corner, and the
+       k = 1 cell misses at both slow corners; open.
      - regulation_stability row (loops bench); settling row
    * - E3
      - A holding cell whose amplifier stays biased loads the bus.
@@ -422,3 +424,17 @@ that covers each. A run marked planned comes with the part named beside it.
      - A start-up NMOS on ib draws the vbp diode's current into vcgr and is off once the stage is
        on.
      - input_startup row (startup bench)
+   * - E7
+     - The shared trim spans 3.6 to 4.3 % of notch with its mid codes off centre, because its unit
+       was sized in copy gain.
+     - serious
+     - The unit is sized in notch and the mid codes centred: 6.24 to 6.90 % of span, balance
+       3.3 %.
+     - trim_span, balance_span and centre rows (trim benches)
+   * - E8
+     - The common-mode loop sensed the gates through one weak-inversion pair, so a full-scale step
+       moved the sensed mean.
+     - serious
+     - One pair for each gate against vcm. The k = 1 cell still misses settling at both slow
+       corners; open.
+     - settling and settling_step rows

@@ -712,3 +712,82 @@ Input stage off after power-up at ss_1p08V_m20C
   sits 0.20 to 0.22 V below its source and it carries at most 11 pA.
 :Run: Startup bench at the four corners, 0.0726 before and 1.0000 after at ss_1p08V_m20C (signoff
   sim, by hand). The input share and the stage's current did not change in the printed digits.
+
+Shared trim sized in copy gain instead of notch
+-----------------------------------------------
+
+:Symptom: At tt_1p20V_27C the trim benches put resonator 1's notch at -0.57, +1.29 and +3.07 % of
+  fs/4 at trim codes 0, 16 and 31, and resonator 2's at +0.07, +2.09 and +4.10 %. Over the four
+  corners resonator 1 spanned 3.64 to 3.74 % and resonator 2 3.84 to 4.28 %, against +-3 %.
+  Resonator 2's mid codes sat at +1.13 to +3.06 %, so the calibration ended on trim 0 at three
+  corners, and resonator 1's balance legs spanned only 1.76 to 1.81 %.
+:Cause: The trim unit was four divider fingers, 0.183 % of resonator 1's copy and 0.192 % of
+  resonator 2's, as if a notch moved by the whole relative change of its copy. It moves by about
+  0.64 of it. The balance and half-step legs share the unit, and the mid codes had been centred
+  on the telescopic cell only.
+:Fix: Larger trim sources over shorter dividers (12 fingers over 120 in resonator 1, 4 over 118 in
+  resonator 2) make a unit of 0.345 % and 0.327 % of the copy, 0.218 % and 0.211 % of notch a
+  code at tt_1p20V_27C. A centring parameter moves the divider's rest fingers from crossed to
+  straight in half steps and puts both mid codes within 0.03 % of fs/4 there. Each copy sinks a
+  little more, because most of a trim source's current cancels in the crossed legs. A first
+  sizing at 0.311 % of resonator 2's copy spanned 6.22 % at tt_1p20V_27C, too little for
+  ss_1p08V_85C, where the step is 0.952 of the typical one.
+:Run: trim1 and trim2 benches at the four corners before and after, copies bench at
+  tt_1p20V_27C (signoff sim, by hand).
+
+Settling bench blind to the common-mode fault
+---------------------------------------------
+
+:Symptom: The settling bench gave 0.022 to 0.204 % while a full-scale step from zero gave 0.30 to
+  0.85 % over the corners, and the k = 1 cells were never stepped.
+:Cause: The bench stepped only a k = 4 cell between -FS and +FS, where the sensed common mode is
+  the same at both ends. It read the cell against a driving cell with the same error, and its
+  0.5 ns step at trtol = 20 carried numerical errors of the size of the limit.
+:Fix: Both cell sizes, steered sources with a copy's capacitance, a loading cell, the bias and dump
+  blocks, steps from zero and across the range, and each error checked at a halved time step in
+  a row of its own.
+:Run: Settling bench at the four corners (signoff sim, by hand).
+
+Held samples inside the Newton tolerance
+----------------------------------------
+
+:Symptom: Settling errors changed by 0.19 to 0.23 % between 0.1 and 0.2 ns maximum steps at
+  tt_1p20V_27C and ff_1p32V_m20C, single held samples moving by 0.1 uA.
+:Cause: At reltol = 1e-3 a node voltage converges only to reltol times its value, 0.65 mV on a
+  memory gate, which is 0.1 % of a held current.
+:Fix: The settling bench runs at reltol = 1e-4, where the change is at most 0.041 %. It costs 42 to
+  47 million device evaluations a corner.
+:Run: Settling bench at the four corners at both settings (signoff sim, by hand).
+
+Common-mode sense led by the higher gate
+----------------------------------------
+
+:Symptom: The first held sample after a full-scale step was 0.76 % off at ss_1p08V_85C and 0.85 %
+  at ss_1p08V_m20C (k = 1), and 0.65 % after a step from zero at k = 4, settling over several
+  periods.
+:Cause: Both gates were sensed in parallel in weak inversion against one reference, so the higher
+  gate dominated and the sensed common mode moved by 15 to 20 mV at full scale. The loop moved
+  the correction with every step, and with the two sides at different currents the unsettled
+  common mode left a differential error.
+:Fix: One pair for each gate against vcm, each on one sink unit, so the pairs balance at the mean
+  of the gates. The worst error is 0.077 % at tt_1p20V_27C and 0.048 % at ff_1p32V_m20C, and the
+  k = 4 cell is within 0.18 % at every corner. The static error rose by up to 0.16 points,
+  because the old sense let the gate mean sag at full scale, which had lowered the high side's
+  current.
+:Run: Settling and loops benches at the four corners (signoff sim, by hand).
+
+Slow regulation tail in a k = 1 cell
+------------------------------------
+
+:Symptom: After the sense was mended the k = 1 cell's first held sample is still 0.45 to 0.48 %
+  off at ss_1p08V_85C and 0.53 to 0.77 % at ss_1p08V_m20C, while the k = 4 cell gives at most
+  0.18 %.
+:Cause: Found in part. With the correction held at a fixed voltage, or the common-mode capacitor
+  halved, the -FS to +FS error at ss_1p08V_85C stayed at 0.43 %. The low-current gate is still
+  about 1 mV from its settled value when the memory switch opens, and decays with about 2.7 ns,
+  the slow pole of the gate resistor and capacitor. Why the k = 1 cell is twice as slow as the
+  k = 4 cell is not known. Its fixed-size park and clear switches and fixed wire loads are the
+  parts that do not scale with k.
+:Fix: None yet.
+:Run: Settling bench at ss_1p08V_85C by hand, with the correction tied to a source and with the
+  capacitor halved.

@@ -52,10 +52,11 @@ input node, at the corners named.
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
-| settling | at most 0.3 % | resonator 1's cell (k = 4), -60 to +60 uA a side: 0.204 % (tt_1p20V_27C), 0.030 % (ss_1p08V_m20C), 0.170 % (ss_1p08V_85C), 0.022 % (ff_1p32V_m20C); fails at ss_1p08V_m20C and ss_1p08V_85C for the k = 1 cells at +-18 uA a side and for steps from zero | settling bench | schematic |
-| regulation_stability | at least 60 deg | 63.7, 60.8, 70.4 and 65.0 deg (tt, ss cold, ss hot, ff), the grounded-gate loop with the bus as loaded, in and out of phase | loops bench | schematic |
-| cmfb_stability | at least 60 deg | 94.3, 94.0, 98.9 and 90.9 deg | loops bench | schematic |
-| static_error (own) | at most 0.3 % | 1.40 %, 0.97 %, 1.93 %, 0.55 % (tt, ss cold, ss hot, ff) | settling bench | schematic |
+| settling | at most 0.3 % | worst of steps from 0 to +FS, +FS to -FS and -FS to +FS: resonator 1's cell (k = 4, +-60 uA a side) 0.077, 0.167, 0.176 and 0.032 %, the k = 1 cell (+-18 uA a side) 0.024, 0.772, 0.477 and 0.048 % (tt, ss cold, ss hot, ff), so the row fails at both slow corners | settling bench | schematic |
+| settling_step (own) | at most 0.05 % | every settling error within 0.041 % of the same run at half the maximum time step | settling bench | schematic |
+| regulation_stability | at least 60 deg | 64.3, 60.25, 69.9 and 65.7 deg (tt, ss cold, ss hot, ff), the grounded-gate loop with the bus as loaded, in and out of phase | loops bench | schematic |
+| cmfb_stability | at least 60 deg | 94.3, 94.0, 96.1 and 91.2 deg | loops bench | schematic |
+| static_error (own) | at most 0.3 % | 1.511 %, 1.021 %, 1.809 %, 1.031 % (tt, ss cold, ss hot, ff), resonator 1's cell at the end of its -FS to +FS step | settling bench | schematic |
 | function_typical | at most 0.5 dB | 2.19 dB at tt_1p20V_27C | modulator bench | schematic |
 | power | at most 7 mW | 6.65 mW at tt_1p20V_27C: resonator 1 3.84 mW, resonator 2 1.61 mW, bias and dump 0.35 mW, comparator 0.19 mW, input 0.11 mW, DACs 0.11 mW, digital 0.42 mW | modulator bench | schematic |
 | simulation_cost (own) | at most 400000 | 978311 device evaluations a period (666 Newton iterations, 1468 devices) | modulator bench | schematic |
@@ -179,20 +180,22 @@ settling bench:
 | Cell | Static error at ss_1p08V_m20C | Static error at ss_1p08V_85C | Settling error, worst corner | Run |
 |---|---|---|---|---|
 | telescopic regulated cascode | 9.65 % | 14.06 % | 0.027 % | sign-off run of a03ca04 |
-| regulated input node | 0.97 % | 1.93 % | 0.204 % (tt_1p20V_27C) | settling bench at the four corners, by hand |
+| regulated input node | 1.021 % | 1.809 % | 0.772 % (ss_1p08V_m20C, k = 1 cell) | settling bench at the four corners, by hand |
 | regulated folded cascode | not run (operating points only, its regulation load out of saturation at ss_1p08V_m20C) | not run | not run | |
 
-The regulated input node costs static error at the typical corner (1.40 % against 0.022 %). The
+The regulated input node costs static error at the typical corner (1.51 % against 0.022 %). The
 memory transistor runs with 40 to 50 mV of saturation margin and its drain sits up to 12 mV
 higher in hold than in sampling (Design failures, "Static error of the cell with a regulated
 input node"). V_in comes from a memory-transistor replica on a kit resistor (0.34 to 0.43 V over
 the corners). The loop has a series resistor of 8 kohm a unit on a 0.18 pF gate capacitor for
-its zero and keeps 60.8 degrees or more at every corner.
+its zero and keeps 60.25 degrees or more at every corner. The k = 1 cell's gate still has a tail
+of about 2.7 ns at the slow corners, so its settling misses there (Design failures, "Slow
+regulation tail in a k = 1 cell").
 
-Each memory pair has its own common-mode loop. It senses the mean of the two memory gates and
-corrects the input node while the cell samples, and in hold the correction is steered to the
-dump, so a common-mode input is absorbed and never passed on. Its standing current is 0.12 J
-against the 0.28 J of the telescopic cell, because the input node no longer moves. The
+Each memory pair has its own common-mode loop. Each memory gate has a sensing pair of its own
+against vcm, 4 uA a k, so the two pairs balance at the mean of the gates at any difference
+between them. The loop corrects the input node while the cell samples, and in hold the
+correction is steered to the dump, so a common-mode input is absorbed and never passed on. The
 amplifier's output leaves its capacitor for its own diode in hold, because an amplifier left
 integrating through the hold phase rang the resonators in common mode.
 
