@@ -259,20 +259,33 @@ node.
      - CI
    * - notch after calibration
      - every corner and five mismatch samples
-     - fails at ss_1p08V_m20C and ss_1p08V_85C, where the searches end on their lowest trim code or
-       top balance code
+     - no figure: the ringing bench, which calibrates with notch_cal on transistors, reaches its
+       time limit. Before the trim was sized in notch the calibrated notch failed at ss_1p08V_m20C
+       and ss_1p08V_85C, where the searches ended on their lowest trim code or top balance code.
      - 0.3 % max
      - schematic
      - CI
-   * - resonator 1 notch at the mid codes
-     - tt_1p20V_27C
-     - +1.25 % of fs/4
-     -
+   * - shared trim, resonator 2's notch at codes 0, 16 and 31
+     - tt_1p20V_27C, balance at the mid code
+     - -3.28, +0.044, +3.25 % of fs/4 (span 6.53 %, 0.211 % a code)
+     - span 6 % min
      - schematic
      - hand
-   * - resonator 1 pole radius
+   * - shared trim, resonator 1's notch at codes 0, 16 and 31
+     - tt_1p20V_27C, balance at the mid code
+     - -3.57, -0.048, +3.29 % of fs/4 (span 6.86 %, 0.221 % a code)
+     - span 6 % min
+     - schematic
+     - hand
+   * - balance, resonator 1's notch at codes 0 and 15
+     - tt_1p20V_27C, trim at the mid code
+     - -1.82, +1.51 % of fs/4 (span 3.32 %)
+     - span 3 % min
+     - schematic
+     - hand
+   * - resonator pole radius
      - tt_1p20V_27C, mid codes
-     - 0.961
+     - 0.959 (both resonators)
      - 0.99 min
      - schematic
      - hand

@@ -53,6 +53,9 @@ input node, at the corners named.
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
 | settling | at most 0.3 % | worst of steps from 0 to +FS, +FS to -FS and -FS to +FS: resonator 1's cell (k = 4, +-60 uA a side) 0.077, 0.167, 0.176 and 0.032 %, the k = 1 cell (+-18 uA a side) 0.024, 0.772, 0.477 and 0.048 % (tt, ss cold, ss hot, ff), so the row fails at both slow corners | settling bench | schematic |
+| trim_span, trim_span_resonator1, balance_span (own) | at least 6 %, 6 %, 3 % | 6.53 % (resonator 2), 6.86 % (resonator 1) and 3.32 % (balance) at tt_1p20V_27C; 6.24 to 6.76 %, 6.76 to 6.90 % and 3.26 to 3.34 % over the four corners before the common-mode sense of each gate (by hand at d71072c) | trim1, trim2 benches | schematic |
+| trim_centre, balance_centre (own) | at most 0.3 % at tt_1p20V_27C | resonator 2 at +0.044 % and resonator 1 at -0.048 % of fs/4 at the mid codes | trim1, trim2 benches | schematic |
+| input_startup (own) | 0.95 to 1.05 | 1.0000, 1.0000, 1.0000, 0.99999 (tt, ss cold, ss hot, ff) | startup bench | schematic |
 | settling_step (own) | at most 0.05 % | every settling error within 0.041 % of the same run at half the maximum time step | settling bench | schematic |
 | regulation_stability | at least 60 deg | 64.3, 60.25, 69.9 and 65.7 deg (tt, ss cold, ss hot, ff), the grounded-gate loop with the bus as loaded, in and out of phase | loops bench | schematic |
 | cmfb_stability | at least 60 deg | 94.3, 94.0, 96.1 and 91.2 deg | loops bench | schematic |
@@ -60,7 +63,7 @@ input node, at the corners named.
 | function_typical | at most 0.5 dB | 2.19 dB at tt_1p20V_27C | modulator bench | schematic |
 | power | at most 7 mW | 6.65 mW at tt_1p20V_27C: resonator 1 3.84 mW, resonator 2 1.61 mW, bias and dump 0.35 mW, comparator 0.19 mW, input 0.11 mW, DACs 0.11 mW, digital 0.42 mW | modulator bench | schematic |
 | simulation_cost (own) | at most 400000 | 978311 device evaluations a period (666 Newton iterations, 1468 devices) | modulator bench | schematic |
-| notch, pole_radius | at most 0.3 %, at least 0.99 | the calibrated notch fails at ss_1p08V_m20C and ss_1p08V_85C, where the searches end on their lowest trim code or top balance code; resonator 1 at +1.25 % of fs/4 at the mid codes with a radius of 0.961 (resonator bench at tt_1p20V_27C) | resonator bench, ringing bench | schematic |
+| notch, pole_radius | at most 0.3 %, at least 0.99 | no figure from the ringing bench, which reaches its time limit; before the trim was sized in notch the calibrated notch failed at ss_1p08V_m20C and ss_1p08V_85C, where the searches ended on their lowest trim code or top balance code; resonator 1 rings with a radius of 0.962 at the mid codes (resonator bench at tt_1p20V_27C) | resonator bench, ringing bench | schematic |
 
 The input stage delivers 0.66634, 0.66597, 0.66514 and 0.66670 of the source current to bus 1
 (tt, ss cold, ss hot, ff; input bench), and starts from supply ramps of 20 ns and 2 us at every
