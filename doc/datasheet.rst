@@ -193,9 +193,9 @@ Electrical characteristics
 
 Transistor figures are from the schematic netlists with estimated wire loads. The run column
 names where each figure comes from. CI is the sign-off run of `.ci/run` on a fresh clone of
-commit 6929fdf for the model rows, and of commit a03ca04, whose RTL and flow are the same, for the
-notch_cal rows. Hand runs are single `signoff sim` runs on the circuit with a regulated input
-node.
+commit a03ca04, whose RTL and flow are the same, for the notch_cal rows. Hand runs are single
+`signoff sim` runs on the circuit with a regulated input node, the model rows among them (model
+bench at the four corners on commit 6962ef2).
 
 .. list-table:: Conditions
    :header-rows: 1
@@ -246,17 +246,17 @@ node.
      - schematic
      - hand
    * - peak SNR in 200 kHz
-     - tt_1p20V_27C, ss_1p08V_85C and ff_1p32V_m20C, peak at -1 dBFS
-     - 43.06 dB, 43.89 dB, 42.04 dB
+     - tt, ss cold, ss hot, ff, peak at -1 dBFS
+     - 43.13, 43.48, 44.09, 42.09 dB
      - 60 dB min
      - model
-     - CI
+     - hand
    * - IM3
-     - two -10 dBFS tones at 9.97 and 10.01 MHz, tt_1p20V_27C, ss_1p08V_85C and ff_1p32V_m20C
-     - -55.06 dBc, -54.60 dBc, -54.21 dBc (fails at the last two)
+     - two -10 dBFS tones at 9.97 and 10.01 MHz, tt, ss cold, ss hot, ff
+     - -55.00, -53.90, -55.58, -53.38 dBc (fails at ss cold and ff)
      - -55 dBc max
      - model
-     - CI
+     - hand
    * - notch after calibration
      - every corner and five mismatch samples
      - no figure: the ringing bench, which calibrates with notch_cal on transistors, reaches its
@@ -318,11 +318,11 @@ node.
      - schematic
      - hand
    * - calibration time, cold start
-     - from reset release to done, tt_1p20V_27C, ss_1p08V_85C and ff_1p32V_m20C
+     - from reset release to done, four corners
      - 254 cycles
      - 400 cycles max
      - model with the logic
-     - CI
+     - hand
    * - calibration time, warm start
      - from reset release to done
      - 3 cycles
@@ -330,11 +330,11 @@ node.
      - RTL
      - logic bench
    * - calibrated codes against the best
-     - tt_1p20V_27C, ss_1p08V_85C and ff_1p32V_m20C
-     - 3 LSB, 0 LSB, 4 LSB (fails at the first and last)
+     - tt, ss cold, ss hot, ff
+     - 1, 0, 0, 0 LSB
      - 1 LSB max
      - model with the logic
-     - CI
+     - hand
    * - comparator offset, untrimmed
      - tt_1p20V_27C, mid code
      - -0.077 uA
@@ -407,15 +407,14 @@ corner:
      - 1.61 %, 1.85 %
      - copies' output conductance against the cell's input conductance
 
-The table is the telescopic cell's. On the circuit with a regulated input node (sign-off run of
-6929fdf) the input-referred thermal noise is 1692, 1449 and 1907 nA rms a sample at
-tt_1p20V_27C, ss_1p08V_85C and ff_1p32V_m20C, an estimate from .noise of resonator 1's sampling
+The table is the telescopic cell's. On the present circuit (model bench by hand on 6962ef2) the
+input-referred thermal noise is 1670, 1561, 1430 and 1889 nA rms a sample at tt, ss cold, ss hot
+and ff, an estimate from .noise of resonator 1's sampling
 cells with every device that conducts into them, referred to the input through the first
 integrator's weight of 2/3 and, for the second integrator, through |1-z^-1|^2 = 2 and the
-feedforward copy. The model and the transistor ringing disagree on resonator 1's notch by 0.330,
-0.829 and 0.254 % of fs/4 at those corners, so the model's notch is not yet a stand-in for the
-transistors. At ss_1p08V_m20C the model bench stopped on its own repeat check and gave no
-figure.
+feedforward copy. The model and the transistor ringing disagree on resonator 1's notch by 0.235,
+0.203, 0.834 and 0.166 % of fs/4 at those corners, so the model's notch is not yet a stand-in
+for the transistors.
 
 
 Plots
@@ -450,7 +449,7 @@ Open items
 
 Every unmet row and unbuilt part stands in `signoff/pending` with its attempts and best figure.
 The main ones are the memory cell's static error (1.02 to 1.81 %), the k = 1 cell's settling at
-the slow corners, the gain error of 2.19 dB at tt_1p20V_27C, the trim's span and centre, the SNR of 42 to 44 dB, the calibrated codes, the
-model's disagreement with the transistors, the ringing bench's cost, which leaves the notch rows
+the slow corners, the gain error of 2.19 dB at tt_1p20V_27C, the SNR of 42 to 44 dB, IM3 at
+ss_1p08V_m20C and ff_1p32V_m20C, the model's disagreement with the transistors, the ringing bench's cost, which leaves the notch rows
 without a figure, and the drawn resonator.
 

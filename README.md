@@ -77,16 +77,17 @@ ss_1p08V_85C (which now converts) and 2.27 dB at ff_1p32V_m20C; at ss_1p08V_m20C
 run stopped on a time step at 1.448 us, and every ringing run reached its 30-minute limit. Every open row and part stands in `signoff/pending` with its attempts and best
 figure.
 
-The model rows come from the sign-off run of `.ci/run` on a fresh clone of commit 6929fdf, and the
-logic and flow rows from that of commit a03ca04, whose RTL and flow are the same.
+The model rows come from the model bench by hand at the four corners on commit 6962ef2, and the
+logic and flow rows from the sign-off run of `.ci/run` on a fresh clone of commit a03ca04, whose
+RTL and flow are the same.
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
-| model_agreement | at most 0.1 % | 0.330 % (tt_1p20V_27C), 0.829 % (ss_1p08V_85C), 0.254 % (ff_1p32V_m20C); no figure at ss_1p08V_m20C, where the bench stopped on its own repeat check | model bench | model and schematic |
-| calibration_cycles | at most 400 | 254 at tt_1p20V_27C, ss_1p08V_85C and ff_1p32V_m20C | model bench | model with the logic |
-| calibration_code | at most 1 LSB | 3 (tt_1p20V_27C) and 4 (ff_1p32V_m20C), both failing, and 0 (ss_1p08V_85C) | model bench | model with the logic |
-| snr | at least 60 dB | 43.06 dB (tt_1p20V_27C), 43.89 dB (ss_1p08V_85C), 42.04 dB (ff_1p32V_m20C), peak at -1 dBFS; thermal noise estimated from .noise | model bench | model |
-| im3 | at most -55 dBc | -55.06 dBc (tt_1p20V_27C), -54.60 dBc (ss_1p08V_85C) and -54.21 dBc (ff_1p32V_m20C), failing at the last two | model bench | model |
+| model_agreement | at most 0.1 % | 0.235 %, 0.203 %, 0.834 %, 0.166 % (tt, ss cold, ss hot, ff) | model bench | model and schematic |
+| calibration_cycles | at most 400 | 254 at every corner | model bench | model with the logic |
+| calibration_code | at most 1 LSB | 1 (tt_1p20V_27C: trim 13 against 14), 0 at the other corners | model bench | model with the logic |
+| snr | at least 60 dB | 43.13, 43.48, 44.09 and 42.09 dB (tt, ss cold, ss hot, ff), peak at -1 dBFS; thermal noise estimated from .noise | model bench | model |
+| im3 | at most -55 dBc | -55.00, -53.90, -55.58 and -53.38 dBc (tt, ss cold, ss hot, ff), failing at ss_1p08V_m20C and ff_1p32V_m20C | model bench | model |
 | logic_bench | 0 | 0 failures outside the 13 listed misses | logic bench | RTL |
 | logic_reset | 0 | 0 unknown outputs over 42 resets | logic bench | RTL |
 | flow_drc, flow_antenna | 0 | 0 and 0 | flow bench | routed notch_cal |
@@ -229,10 +230,9 @@ at 10.02 MHz swept from -20 to -1 dBFS for the peak SNR, and two -10 dBFS tones 
 10.01 MHz for IM3. The noise is an estimate from .noise, because ngspice has no periodic noise
 analysis. Seeds are fixed and no result is kept between runs.
 
-In the sign-off run of 6929fdf the model's notch sits above the transistor ringing by 0.330 % of
-fs/4 at tt_1p20V_27C, 0.829 % at ss_1p08V_85C and 0.254 % at ff_1p32V_m20C, because its pole
-radius misses the cells' loss. Its SNR of 42 to 44 dB is set by thermal noise, 1692 nA rms a
-sample at tt_1p20V_27C: the gate capacitor is 0.18 pF a unit (0.72 pF a side at k = 4) against the
+The model's notch sits above the transistor ringing by 0.235 % of fs/4 at tt_1p20V_27C and by
+0.17 to 0.83 % at the other corners, because its pole radius misses the cells' loss (model bench
+by hand on 6962ef2). Its SNR of 42 to 44 dB is set by thermal noise, 1670 nA rms a sample at
+tt_1p20V_27C: the gate capacitor is 0.18 pF a unit (0.72 pF a side at k = 4) against the
 1.2 pF of the budget, and the grounded-gate amplifier's devices conduct into the sampling cell
-(Design failures, "Memory capacitor a quarter of its budget"). At ss_1p08V_m20C the bench stopped
-on its own repeat check and gave no figure.
+(Design failures, "Memory capacitor a quarter of its budget").
