@@ -193,9 +193,7 @@ Electrical characteristics
 
 Transistor figures are from the schematic netlists with estimated wire loads. The run column
 names where each figure comes from. CI is the sign-off run of `.ci/run` on a fresh clone of
-commit a03ca04, whose RTL and flow are the same, for the notch_cal rows. Hand runs are single
-`signoff sim` runs on the circuit with a regulated input node, the model rows among them (model
-bench at the four corners on commit 6962ef2).
+commit 2214bb2. Hand runs are single `signoff sim` runs on the same circuit.
 
 .. list-table:: Conditions
    :header-rows: 1
@@ -235,28 +233,29 @@ bench at the four corners on commit 6962ef2).
      - Run
    * - power, both supplies
      - tt_1p20V_27C, converting
-     - 6.65 mW
+     - 6.56 mW
      - 7 mW max
      - schematic
-     - hand
+     - CI
    * - in-band gain error
-     - -6 dBFS at 10.02 MHz, tt_1p20V_27C
-     - 2.19 dB
+     - -6 dBFS at 10.02 MHz, tt_1p20V_27C and ff_1p32V_m20C; no figure at the slow corners, where the
+       run stopped on a time step
+     - 2.18 dB, 2.21 dB
      - 0.5 dB max
      - schematic
-     - hand
+     - CI
    * - peak SNR in 200 kHz
      - tt, ss cold, ss hot, ff, peak at -1 dBFS
      - 43.13, 43.48, 44.09, 42.09 dB
      - 60 dB min
      - model
-     - hand
+     - CI
    * - IM3
      - two -10 dBFS tones at 9.97 and 10.01 MHz, tt, ss cold, ss hot, ff
      - -55.00, -53.90, -55.58, -53.38 dBc (fails at ss cold and ff)
      - -55 dBc max
      - model
-     - hand
+     - CI
    * - notch after calibration
      - every corner and five mismatch samples
      - no figure: the ringing bench, which calibrates with notch_cal on transistors, reaches its
@@ -270,25 +269,25 @@ bench at the four corners on commit 6962ef2).
      - -3.28, +0.044, +3.25 % of fs/4 (span 6.53 %, 0.211 % a code)
      - span 6 % min
      - schematic
-     - hand
+     - CI
    * - shared trim, resonator 1's notch at codes 0, 16 and 31
      - tt_1p20V_27C, balance at the mid code
      - -3.57, -0.048, +3.29 % of fs/4 (span 6.86 %, 0.221 % a code)
      - span 6 % min
      - schematic
-     - hand
+     - CI
    * - balance, resonator 1's notch at codes 0 and 15
      - tt_1p20V_27C, trim at the mid code
      - -1.82, +1.51 % of fs/4 (span 3.32 %)
      - span 3 % min
      - schematic
-     - hand
+     - CI
    * - resonator pole radius
      - tt_1p20V_27C, mid codes
      - 0.959 (both resonators)
      - 0.99 min
      - schematic
-     - hand
+     - CI
    * - memory-cell settling error
      - first held sample against the settled one, worst of steps 0 to +FS, +FS to -FS and -FS to
        +FS from a steered source into a loading cell; resonator 1's cell (k = 4) at +-60 uA a
@@ -298,31 +297,31 @@ bench at the four corners on commit 6962ef2).
        slow corners)
      - 0.3 % max
      - schematic
-     - hand
+     - CI
    * - memory-cell static error
      - resonator 1's cell after its -FS to +FS step, tt, ss cold, ss hot, ff
      - 1.511, 1.021, 1.809, 1.031 %
      - 0.3 % max
      - schematic
-     - hand
+     - CI
    * - regulation phase margin
      - four corners
      - 60.25 deg min
      - 60 deg min
      - schematic
-     - hand
+     - CI
    * - common-mode loop phase margin
      - four corners
      - 91.2 deg min
      - 60 deg min
      - schematic
-     - hand
+     - CI
    * - calibration time, cold start
      - from reset release to done, four corners
      - 254 cycles
      - 400 cycles max
      - model with the logic
-     - hand
+     - CI
    * - calibration time, warm start
      - from reset release to done
      - 3 cycles
@@ -334,7 +333,7 @@ bench at the four corners on commit 6962ef2).
      - 1, 0, 0, 0 LSB
      - 1 LSB max
      - model with the logic
-     - hand
+     - CI
    * - comparator offset, untrimmed
      - tt_1p20V_27C, mid code
      - -0.077 uA
@@ -407,7 +406,7 @@ corner:
      - 1.61 %, 1.85 %
      - copies' output conductance against the cell's input conductance
 
-The table is the telescopic cell's. On the present circuit (model bench by hand on 6962ef2) the
+The table is the telescopic cell's. On the present circuit (sign-off run of 2214bb2) the
 input-referred thermal noise is 1670, 1561, 1430 and 1889 nA rms a sample at tt, ss cold, ss hot
 and ff, an estimate from .noise of resonator 1's sampling
 cells with every device that conducts into them, referred to the input through the first

@@ -47,39 +47,38 @@ unknown output bit.
 ## Results
 
 Figures come from the schematic netlists with the kit's device models (no layout is drawn yet).
-The transistor rows below come from `signoff sim` runs by hand of the circuit with the regulated
-input node, at the corners named.
+The rows below come from the sign-off run of `.ci/run` on a fresh clone of commit 2214bb2 (75
+minutes on 8 cores), which printed every figure at the corners named.
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
 | settling | at most 0.3 % | worst of steps from 0 to +FS, +FS to -FS and -FS to +FS: resonator 1's cell (k = 4, +-60 uA a side) 0.077, 0.167, 0.176 and 0.032 %, the k = 1 cell (+-18 uA a side) 0.024, 0.772, 0.477 and 0.048 % (tt, ss cold, ss hot, ff), so the row fails at both slow corners | settling bench | schematic |
-| trim_span, trim_span_resonator1, balance_span (own) | at least 6 %, 6 %, 3 % | 6.53 % (resonator 2), 6.86 % (resonator 1) and 3.32 % (balance) at tt_1p20V_27C; 6.24 to 6.76 %, 6.76 to 6.90 % and 3.26 to 3.34 % over the four corners before the common-mode sense of each gate (by hand at d71072c) | trim1, trim2 benches | schematic |
+| trim_span, trim_span_resonator1, balance_span (own) | at least 6 %, 6 %, 3 % | resonator 2 6.53, 6.81, 6.30 and 6.52 %, resonator 1 6.86, 6.88, 6.81 and 6.89 %, balance 3.32, 3.33, 3.29 and 3.33 % (tt, ss cold, ss hot, ff) | trim1, trim2 benches | schematic |
 | trim_centre, balance_centre (own) | at most 0.3 % at tt_1p20V_27C | resonator 2 at +0.044 % and resonator 1 at -0.048 % of fs/4 at the mid codes | trim1, trim2 benches | schematic |
 | input_startup (own) | 0.95 to 1.05 | 1.0000, 1.0000, 1.0000, 0.99999 (tt, ss cold, ss hot, ff) | startup bench | schematic |
 | settling_step (own) | at most 0.05 % | every settling error within 0.041 % of the same run at half the maximum time step | settling bench | schematic |
 | regulation_stability | at least 60 deg | 64.3, 60.25, 69.9 and 65.7 deg (tt, ss cold, ss hot, ff), the grounded-gate loop with the bus as loaded, in and out of phase | loops bench | schematic |
 | cmfb_stability | at least 60 deg | 94.3, 94.0, 96.1 and 91.2 deg | loops bench | schematic |
 | static_error (own) | at most 0.3 % | 1.511 %, 1.021 %, 1.809 %, 1.031 % (tt, ss cold, ss hot, ff), resonator 1's cell at the end of its -FS to +FS step | settling bench | schematic |
-| function_typical | at most 0.5 dB | 2.19 dB at tt_1p20V_27C | modulator bench | schematic |
-| power | at most 7 mW | 6.65 mW at tt_1p20V_27C: resonator 1 3.84 mW, resonator 2 1.61 mW, bias and dump 0.35 mW, comparator 0.19 mW, input 0.11 mW, DACs 0.11 mW, digital 0.42 mW | modulator bench | schematic |
-| simulation_cost (own) | at most 400000 | 978311 device evaluations a period (666 Newton iterations, 1468 devices) | modulator bench | schematic |
-| notch, pole_radius | at most 0.3 %, at least 0.99 | no figure from the ringing bench, which reaches its time limit; before the trim was sized in notch the calibrated notch failed at ss_1p08V_m20C and ss_1p08V_85C, where the searches ended on their lowest trim code or top balance code; resonator 1 rings with a radius of 0.962 at the mid codes (resonator bench at tt_1p20V_27C) | resonator bench, ringing bench | schematic |
+| function_typical, function | at most 0.5 dB | 2.18 dB at tt_1p20V_27C and 2.21 dB at ff_1p32V_m20C; no figure at both slow corners, where the run stopped on 'timestep too small' at 0.448 us and 1.848 us | modulator bench | schematic |
+| power | at most 7 mW | 6.56 mW at tt_1p20V_27C: resonator 1 3.75 mW, resonator 2 1.57 mW, bias and dump 0.39 mW, comparator 0.19 mW, input 0.11 mW, DACs 0.11 mW, digital 0.42 mW | modulator bench | schematic |
+| simulation_cost (own) | at most 400000 | 998677 device evaluations a period (666 Newton iterations, 1499 devices) | modulator bench | schematic |
+| notch, pole_radius | at most 0.3 %, at least 0.99 | no figure from the ringing bench, which reaches its time limit; before the trim was sized in notch the calibrated notch failed at ss_1p08V_m20C and ss_1p08V_85C, where the searches ended on their lowest trim code or top balance code; both resonators ring with a radius of 0.959 at the mid codes at tt_1p20V_27C (trim benches) | trim benches, ringing bench | schematic |
 
 The input stage delivers 0.66634, 0.66597, 0.66514 and 0.66670 of the source current to bus 1
 (tt, ss cold, ss hot, ff; input bench), and starts from supply ramps of 20 ns and 2 us at every
 corner with its supply current equal to its operating point's (input_startup row, startup bench).
-The dump node stays within 10.3 mV over the kept record of the modulator bench at tt_1p20V_27C. The gain error of 2.19 dB at tt_1p20V_27C splits into
-0.01 dB from the input share, under 0.01 dB from the DAC step (26.683 uA against 26.667 uA), about
-1.3 dB from a pole radius of 0.961 in both resonators of an ideal loop, and about 0.9 dB that is
-not found. In the sign-off run of `.ci/run` on a fresh clone of 6929fdf (76 minutes on 8 cores,
-SIGNOFF OPEN) every transistor figure above was printed again, and the gain error was 2.53 dB at
-ss_1p08V_85C (which now converts) and 2.27 dB at ff_1p32V_m20C; at ss_1p08V_m20C the modulator
-run stopped on a time step at 1.448 us, and every ringing run reached its 30-minute limit. Every open row and part stands in `signoff/pending` with its attempts and best
+The dump node stays within 10.3 mV over the kept record of the modulator bench at tt_1p20V_27C.
+The gain error of 2.18 dB at tt_1p20V_27C splits into 0.01 dB from the input share, under 0.01 dB
+from the DAC step (26.683 uA against 26.667 uA), about 1.3 dB from a pole radius of 0.959 in both
+resonators of an ideal loop, and about 0.9 dB that is not found, which is not the notch's offset,
+because the mid codes now sit within 0.05 % of fs/4. Every ringing run reached its 30-minute
+limit. That sign-off run ended SIGNOFF FAIL on one item: the memory_cap_decimal fault is aimed at
+the settling row, which now fails without it, so signoff could not count it as caught, and it is
+now listed in `signoff/pending`. Every open row and part stands there with its attempts and best
 figure.
 
-The model rows come from the model bench by hand at the four corners on commit 6962ef2, and the
-logic and flow rows from the sign-off run of `.ci/run` on a fresh clone of commit a03ca04, whose
-RTL and flow are the same.
+The model, logic and flow rows come from the same sign-off run of 2214bb2.
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
@@ -232,7 +231,7 @@ analysis. Seeds are fixed and no result is kept between runs.
 
 The model's notch sits above the transistor ringing by 0.235 % of fs/4 at tt_1p20V_27C and by
 0.17 to 0.83 % at the other corners, because its pole radius misses the cells' loss (model bench
-by hand on 6962ef2). Its SNR of 42 to 44 dB is set by thermal noise, 1670 nA rms a sample at
+in the sign-off run of 2214bb2). Its SNR of 42 to 44 dB is set by thermal noise, 1670 nA rms a sample at
 tt_1p20V_27C: the gate capacitor is 0.18 pF a unit (0.72 pF a side at k = 4) against the
 1.2 pF of the budget, and the grounded-gate amplifier's devices conduct into the sampling cell
 (Design failures, "Memory capacitor a quarter of its budget").
