@@ -791,3 +791,15 @@ Slow regulation tail in a k = 1 cell
 :Fix: None yet.
 :Run: Settling bench at ss_1p08V_85C by hand, with the correction tied to a source and with the
   capacitor halved.
+
+Time-step stops of the whole circuit at the slow corners
+--------------------------------------------------------
+
+:Symptom: In the sign-off run of 2214bb2 the modulator bench stopped on 'timestep too small'
+  (1.25e-21 s) at 0.448 us at ss_1p08V_m20C and at 1.848 us at ss_1p08V_85C, where the circuit
+  before the common-mode sense of each gate and the trim sized in notch had converted.
+:Cause: Found in part. The same deck cut to 0.9 us at ss_1p08V_m20C stops at 0.448 us with the
+  present memory cell and runs through with the earlier cell's single sensing pair, everything
+  else unchanged. Which node of the new sense collapses the step is not known.
+:Fix: None yet.
+:Run: Modulator bench by hand at ss_1p08V_m20C to 0.9 us on copies of 2214bb2 with each cell.
