@@ -1,4 +1,4 @@
-modulator: whole circuit, warm start at mid code, then a -6 dBFS tone at 10.02 MHz
+modulator: whole circuit, warm start at mid code (or its own calibration with warm=0), then a -6 dBFS tone at 10.02 MHz
 
 .include ../cells/bpsdm.spice
 .include ../cells/resonator.spice
@@ -6,11 +6,14 @@ modulator: whole circuit, warm start at mid code, then a -6 dBFS tone at 10.02 M
 .include notch_cal.inc
 
 * record timing
-* done rises on the third clock edge after reset release. Each bit is read where dac 1 takes it, 11 ns
-* into the phase after its decision, so the first is read three periods after done. The power window
-* starts on the clock edge before the first kept sample, and the run ends on a clock edge.
+* with warm=1 (sign-off) notch_cal loads the mid codes and done rises on the third clock edge after
+* reset release; with warm=0 it calibrates first, 254 clock edges from reset release to done, with
+* the input muted. Each bit is read where dac 1 takes it, 11 ns into the phase after its decision, so
+* the first is read three periods after done. The power window starts on the clock edge before the
+* first kept sample, and the run ends on a clock edge.
+.param warm=1
 .param period=25n trelease=312.5n skip=32 kept=128 tread=11n
-.param tdone={(floor(trelease/period)+3)*period}
+.param tdone={(floor(trelease/period)+3+(1-warm)*251)*period}
 .param tfirst={tdone+3*period+tread}
 .param tstart={tfirst+skip*period-tread}
 .param tstop={tstart+kept*period}
@@ -41,6 +44,7 @@ vsel test_sel 0 0
 * warm start at mid code: stored_trim 16, stored_balance 8
 vhigh high 0 pwl(0 0 200n {vdd_digital})
 vlow low 0 0
+vwarm warmin 0 pwl(0 0 200n {warm*vdd_digital})
 
 * tone source: 20.05 ua of differential amplitude through 100 kohm on each side
 .param rs=100k ftone=10.02meg iamp=20.05u
@@ -52,7 +56,7 @@ rsn srcn inn {rs}
 xdut inp inn ref clk vout t0 t1 t2 t3 t4 half bal0 bal1 bal2 bal3 balh off0 off1 off2 off3 dac_en mute kick kick_sel kick_neg
 + clear1 clear2
 + vdd_res1 vdd_res2 vdd_input vdd_dac vdd_comparator vdd_bias vddd 0 bpsdm
-xcal clk rstn vout test test_sel high low low low low high low low low high
+xcal clk rstn vout test test_sel warmin low low low low high low low low high
 + t0 t1 t2 t3 t4 half bal0 bal1 bal2 bal3 balh off0 off1 off2 off3 dac_en mute kick kick_sel kick_neg clear1 clear2 done vddd 0 notch_cal_io
 
 .save v(vout) v(done) v(vdd) v(vddd) v(xdut.dump)
@@ -60,6 +64,11 @@ xcal clk rstn vout test test_sel high low low low low high low low low high
 .save v(xdut.xr1.g1p) v(xdut.xr1.g1n) v(xdut.xr1.h1p) v(xdut.xr1.h1n) v(xdut.xr1.g2p) v(xdut.xr1.g2n) v(xdut.xr1.h2p) v(xdut.xr1.h2n)
 .save v(xdut.xr2.g1p) v(xdut.xr2.g1n) v(xdut.xr2.h1p) v(xdut.xr2.h1n) v(xdut.xr2.g2p) v(xdut.xr2.g2n) v(xdut.xr2.h2p) v(xdut.xr2.h2n)
 .save v(xdut.xd1.gap) v(xdut.xd1.gan) v(xdut.xd1.gbp) v(xdut.xd1.gbn) v(xdut.gzp) v(xdut.gzn)
+* a 1 Tohm shunt from every node to ground, a thousandth of a picoampere at a volt: without it the
+* run at ss_1p08V_m20C stopped on 'timestep too small' at 0.448 us, and any small change of the
+* circuit (1 Tohm on any of four sets of memory-cell nodes, or gear integration) ran through, so the
+* stop is a numerical fragility of the newton iteration at a vanishing step, not a node of the design
+.option rshunt=1e12
 .tran 0.1n {tend} 0 1n uic
 
 .control

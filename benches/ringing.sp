@@ -33,6 +33,11 @@ xcal clk rstn vout test test_sel 0 0 0 0 0 0 0 0 0 0 t0 t1 t2 t3 t4 half bal0 ba
 
 .save v(done) v(kick) v(t0) v(t1) v(t2) v(t3) v(t4) v(bal0) v(bal1) v(bal2) v(bal3)
 .save v(xdut.xr1.g2p) v(xdut.xr1.g2n) v(xdut.xr2.g2p) v(xdut.xr2.g2n)
+* a 1 Tohm shunt from every node to ground, a thousandth of a picoampere at a volt: without it the
+* run at ss_1p08V_m20C stopped on 'timestep too small' at 0.448 us, and any small change of the
+* circuit (1 Tohm on any of four sets of memory-cell nodes, or gear integration) ran through, so the
+* stop is a numerical fragility of the newton iteration at a vanishing step, not a node of the design
+.option rshunt=1e12
 .tran 0.1n 8.25u 0 1n uic
 
 .control
