@@ -64,11 +64,10 @@ xcal clk rstn vout test test_sel warmin low low low low high low low low high
 .save v(xdut.xr1.g1p) v(xdut.xr1.g1n) v(xdut.xr1.h1p) v(xdut.xr1.h1n) v(xdut.xr1.g2p) v(xdut.xr1.g2n) v(xdut.xr1.h2p) v(xdut.xr1.h2n)
 .save v(xdut.xr2.g1p) v(xdut.xr2.g1n) v(xdut.xr2.h1p) v(xdut.xr2.h1n) v(xdut.xr2.g2p) v(xdut.xr2.g2n) v(xdut.xr2.h2p) v(xdut.xr2.h2n)
 .save v(xdut.xd1.gap) v(xdut.xd1.gan) v(xdut.xd1.gbp) v(xdut.xd1.gbn) v(xdut.gzp) v(xdut.gzn)
-* a 1 Tohm shunt from every node to ground, a thousandth of a picoampere at a volt: without it the
-* run at ss_1p08V_m20C stopped on 'timestep too small' at 0.448 us, and any small change of the
-* circuit (1 Tohm on any of four sets of memory-cell nodes, or gear integration) ran through, so the
-* stop is a numerical fragility of the newton iteration at a vanishing step, not a node of the design
-.option rshunt=1e12
+* gear integration and 1 tohm from every node to ground (a picoampere at a volt). with trapezoidal
+* integration the newton iteration failed at a vanishing step at the slow corners, at points that
+* moved with any small change of the circuit
+.option method=gear rshunt=1e12
 .tran 0.1n {tend} 0 1n uic
 
 .control

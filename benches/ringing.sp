@@ -16,9 +16,10 @@ vclk clks 0 pwl(0 0 0.1n {vdd_digital} 12.5n {vdd_digital} 12.6n 0 15.5n 0 16n 0
 rclk clks clk 50
 vrst rstn 0 pwl(0 0 312.4n 0 312.5n {vdd_digital})
 
-* test mode after calibration: resonator 1 from 6.8 us, resonator 2 from 7.5 us
-vtest test 0 pwl(0 0 6.8u 0 6.8001u {vdd_digital} 7.45u {vdd_digital} 7.4501u 0 7.5u 0 7.5001u {vdd_digital})
-vsel test_sel 0 pwl(0 0 7.47u 0 7.4701u {vdd_digital})
+* test mode after calibration: resonator 1 from 6.8 us, resonator 2 from 7.65 us
+* each kick comes about 104 ns after test rises, and its 24 ring samples take 575 ns more
+vtest test 0 pwl(0 0 6.8u 0 6.8001u {vdd_digital} 7.6u {vdd_digital} 7.6001u 0 7.65u 0 7.6501u {vdd_digital})
+vsel test_sel 0 pwl(0 0 7.62u 0 7.6201u {vdd_digital})
 
 * source at zero signal, 100 kohm on each side
 vsp srcp 0 0.15
@@ -31,14 +32,11 @@ xdut inp inn ref clk vout t0 t1 t2 t3 t4 half bal0 bal1 bal2 bal3 balh off0 off1
 xcal clk rstn vout test test_sel 0 0 0 0 0 0 0 0 0 0 t0 t1 t2 t3 t4 half bal0 bal1 bal2 bal3 balh off0 off1 off2 off3
 + dac_en mute kick kick_sel kick_neg clear1 clear2 done vddd 0 notch_cal_io
 
-.save v(done) v(kick) v(t0) v(t1) v(t2) v(t3) v(t4) v(bal0) v(bal1) v(bal2) v(bal3)
+.save v(done) v(kick) v(test) v(t0) v(t1) v(t2) v(t3) v(t4) v(bal0) v(bal1) v(bal2) v(bal3)
 .save v(xdut.xr1.g2p) v(xdut.xr1.g2n) v(xdut.xr2.g2p) v(xdut.xr2.g2n)
-* a 1 Tohm shunt from every node to ground, a thousandth of a picoampere at a volt: without it the
-* run at ss_1p08V_m20C stopped on 'timestep too small' at 0.448 us, and any small change of the
-* circuit (1 Tohm on any of four sets of memory-cell nodes, or gear integration) ran through, so the
-* stop is a numerical fragility of the newton iteration at a vanishing step, not a node of the design
+* 1 tohm from every node to ground, a picoampere at a volt, as on the modulator bench
 .option rshunt=1e12
-.tran 0.1n 8.25u 0 1n uic
+.tran 0.1n 8.4u 0 1n uic
 
 .control
 set num_threads=1
@@ -64,6 +62,8 @@ meas tran tkick1 when v(kick)=0.6 rise=10
 meas tran tkick2 when v(kick)=0.6 rise=11
 let tring1 = (floor(tkick1/25e-9)+2)*25e-9+8e-9
 let tring2 = (floor(tkick2/25e-9)+2)*25e-9+8e-9
+meas tran ttest1_end when v(test)=0.6 fall=1
+let tend_run = time[length(time)-1]
 
 * resonator 2 during calibration, in mv of differential memory-gate voltage
 let r2 = 1000*abs(v(xdut.xr2.g2p)-v(xdut.xr2.g2n))
@@ -72,6 +72,8 @@ meas tran r2_peak_cal_mv max r2 from=0.4u to=$&tdone
 echo "fs 40e6" > info.txt
 echo "t_ring1 $&tring1" >> info.txt
 echo "t_ring2 $&tring2" >> info.txt
+echo "t_test1_end $&ttest1_end" >> info.txt
+echo "t_stop $&tend_run" >> info.txt
 echo "ring_samples 24" >> info.txt
 echo "code $&code" >> info.txt
 echo "balance $&balance" >> info.txt

@@ -10,11 +10,15 @@ CODE_TOP = 31
 BALANCE_TOP = 15
 
 
-def ring_notch_pct(path, start, fs, count):
+def ring_notch_pct(path, start, fs, count, window_end):
     time, (gate,) = read_vectors(path, 1)
     instants = sample_instants(time, start, fs)
     if len(instants) < count:
         raise ValueError(f"{path} holds {len(instants)} ringing samples after {start:g} s, fewer than {count}")
+
+    # a sample after the end of its test-mode window is no longer part of the ring
+    if instants[count - 1] >= window_end:
+        raise ValueError(f"{path}: ringing sample {count} at {instants[count - 1]:g} s falls after the window's end at {window_end:g} s")
     x = sample_at(time, gate, instants[:count])
     theta, radius = fit_ringing(x)
     return notch_error_pct(notch_frequency(theta, fs), fs), radius
@@ -23,12 +27,12 @@ def ring_notch_pct(path, start, fs, count):
 def main():
     folder = run_folder()
     info = read_info(folder / "info.txt")
-    require(info, ["fs", "t_ring1", "t_ring2", "ring_samples", "code", "cycles"], folder / "info.txt")
+    require(info, ["fs", "t_ring1", "t_ring2", "t_test1_end", "t_stop", "ring_samples", "code", "cycles"], folder / "info.txt")
     fs = info["fs"]
     count = whole_number(info["ring_samples"], "ring_samples")
 
-    notch1, radius1 = ring_notch_pct(folder / "ring1.txt", info["t_ring1"], fs, count)
-    notch2, radius2 = ring_notch_pct(folder / "ring2.txt", info["t_ring2"], fs, count)
+    notch1, radius1 = ring_notch_pct(folder / "ring1.txt", info["t_ring1"], fs, count, info["t_test1_end"])
+    notch2, radius2 = ring_notch_pct(folder / "ring2.txt", info["t_ring2"], fs, count, info["t_stop"])
     code = whole_number(info["code"], "code")
     cycles = whole_number(info["cycles"], "cycles")
 

@@ -208,8 +208,10 @@ that covers each. A run marked planned comes with the part named beside it.
        comparator input (tying it low removed one); a 1 ns logic precision let three hand decks
        run through, but the sign-off run still stopped six of thirteen whole-circuit runs, so
        the cause is not found. A hand run of the modulator deck stopped the same way at 283 ns,
-       before reset release, in a quiet part of the period.
-     - every whole-circuit run of the sign-off run; open in the pending list
+       before reset release, in a quiet part of the period. The later stops at both slow corners
+       moved with any small change of the circuit, and the whole-circuit benches now add 1 Tohm
+       from every node to ground, with which both slow corners converted.
+     - every whole-circuit run of the sign-off run
    * - B9
      - A failed common-mode measure voided the regulation figure.
      - minor

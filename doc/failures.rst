@@ -798,8 +798,32 @@ Time-step stops of the whole circuit at the slow corners
 :Symptom: In the sign-off run of 2214bb2 the modulator bench stopped on 'timestep too small'
   (1.25e-21 s) at 0.448 us at ss_1p08V_m20C and at 1.848 us at ss_1p08V_85C, where the circuit
   before the common-mode sense of each gate and the trim sized in notch had converted.
-:Cause: Found in part. The same deck cut to 0.9 us at ss_1p08V_m20C stops at 0.448 us with the
-  present memory cell and runs through with the earlier cell's single sensing pair, everything
-  else unchanged. Which node of the new sense collapses the step is not known.
-:Fix: None yet.
-:Run: Modulator bench by hand at ss_1p08V_m20C to 0.9 us on copies of 2214bb2 with each cell.
+:Cause: Numerical, not a node of the design. The step fell to the minimum step over eight and the
+  Newton iteration still failed to converge, with no node recorded. The deck cut to 0.6 us stopped
+  at the same instant with the iteration limit raised from 10 to 100. It ran through with gear
+  integration, and with 1 Tohm added from any one of four unrelated sets of memory-cell nodes to
+  ground (the common-mode capacitor nodes, the gates, the sense nodes, or the correction and
+  amplifier drains). The earlier cell's single sensing pair ran through in the same way, so the
+  stop moves with any small change of the circuit.
+:Fix: The whole-circuit benches first added 1 Tohm from every node to ground (rshunt), a
+  picoampere at a volt. The modulator bench then converted at both slow corners (0.854 dB of gain
+  error at ss_1p08V_m20C, 2.36 dB at ss_1p08V_85C), and the ringing bench ran through at all four
+  corners, but the modulator bench started through its own calibration stopped the same way at
+  9.32 us at ss_1p08V_m20C. The modulator bench now integrates with gear, at 1.30 million device
+  evaluations a period at tt_1p20V_27C against 1.00 million with trapezoidal integration, and its
+  gain error there moved from 2.18 dB to 1.99 dB.
+:Run: Modulator bench to 0.6 us at ss_1p08V_m20C by hand on copies of 2214bb2 (six variants), the
+  whole bench at both slow corners, the same started through its own calibration at
+  ss_1p08V_m20C, the ringing bench at the four corners, and the modulator bench with gear at
+  tt_1p20V_27C (signoff sim, by hand at 66944e3).
+
+Ring record past its test-mode window
+-------------------------------------
+
+:Symptom: The first ringing run to finish at tt_1p20V_27C gave resonator 1 at +0.599 % of fs/4 with
+  a pole radius of 0.930, while its first 20 samples alone fit +0.188 % and 0.960.
+:Cause: Resonator 1's test mode ended at 7.45 us, but its ring started at 6.958 us, so the last
+  three of its 24 samples came after the window had closed.
+:Fix: Resonator 1's window now ends at 7.6 us and resonator 2's starts at 7.65 us. The deck
+  prints the end of each window, and ringing_post.py fails on a sample that falls after it.
+:Run: Ringing bench at tt_1p20V_27C (signoff sim, by hand at 66944e3), its samples refitted by hand.

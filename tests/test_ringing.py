@@ -97,7 +97,8 @@ def write_ringing_case(folder, notch1, notch2):
         time, gate = gate_waveform(x, starts[name], seed)
         write_vectors(folder / f"{name}.txt", time, gate)
     (folder / "info.txt").write_text(
-        f"fs 4.0e+07\nt_ring1 {starts['ring1']:.8e}\nt_ring2 {starts['ring2']:.8e}\nring_samples 36\ncode 1.7e+01\ncycles 312\n")
+        f"fs 4.0e+07\nt_ring1 {starts['ring1']:.8e}\nt_ring2 {starts['ring2']:.8e}\nring_samples 36\ncode 1.7e+01\ncycles 312\n"
+        f"t_test1_end {starts['ring1'] + 38 / FS:.8e}\nt_stop {starts['ring2'] + 41 / FS:.8e}\n")
 
 
 def run_post(folder):
@@ -151,6 +152,9 @@ BAD_CASES = {
     "half code": (lambda folder: replace_line(folder / "info.txt", 4, "code 16.5"), "whole number"),
     "word in info": (lambda folder: replace_line(folder / "info.txt", 0, "fs forty"), "not a number"),
     "start after record": (lambda folder: replace_line(folder / "info.txt", 1, "t_ring1 1.0e-03"), "outside the record"),
+    "no window end": (lambda folder: replace_line(folder / "info.txt", 6, ""), "missing t_test1_end"),
+    "ring past its window": (lambda folder: replace_line(folder / "info.txt", 6, f"t_test1_end {RING1_START + 20 / FS:.8e}"),
+                             "falls after the window's end"),
 }
 
 
