@@ -39,14 +39,25 @@ xspkn an ph vcm vss sg13_lv_nmos w=0.5u l=0.13u
 xspknp an phb vcm vdd sg13_lv_pmos w=1u l=0.13u
 
 * memory switch with half-size dummies
+* the pmos half and its dummy sit in an n-well of their own, tied to the memory gate. with the well
+* at vdd the switch reached 37 kohm a unit at the low-current gate at ss_1p08V_m20C, so after a
+* full-scale step the amplifier output swung far enough below the gate to leave its device in
+* triode, and the input node stayed tens of mv off for most of the phase
 xswnp bp pe gp vss sg13_lv_nmos w={0.6u*k} l=0.13u
-xswpp bp peb gp vdd sg13_lv_pmos w={2.4u*k} l=0.13u            $ the gate sits in the nmos dead band at ss cold
+xswpp bp peb gp gp sg13_lv_pmos w={1.6u*k} l=0.13u             $ 2.3 times a 2.4 um switch in a vdd well at the low gate at ss cold, and wider left the first k = 4 sample short at ss hot
 xdnp gp peb gp vss sg13_lv_nmos w={0.3u*k} l=0.13u
-xdpp gp pe gp vdd sg13_lv_pmos w={1.2u*k} l=0.13u
+xdpp gp pe gp gp sg13_lv_pmos w={0.8u*k} l=0.13u              $ half the switch, in its well
 xswnn bn pe gn vss sg13_lv_nmos w={0.6u*k} l=0.13u
-xswpn bn peb gn vdd sg13_lv_pmos w={2.4u*k} l=0.13u
+xswpn bn peb gn gn sg13_lv_pmos w={1.6u*k} l=0.13u
 xdnn gn peb gn vss sg13_lv_nmos w={0.3u*k} l=0.13u
-xdpn gn pe gn vdd sg13_lv_pmos w={1.2u*k} l=0.13u
+xdpn gn pe gn gn sg13_lv_pmos w={0.8u*k} l=0.13u
+
+* cross junctions in the gate wells
+* the switch's drain junction couples the amplifier output into the held gate when the output is
+* parked, a kick that follows the signal. an off device of the switch's size takes the other
+* output into the same well and cancels it
+xjxp bn vdd gp gp sg13_lv_pmos w={1.6u*k} l=0.13u              $ the switch's size, so the two junctions match
+xjxn bp vdd gn gn sg13_lv_pmos w={1.6u*k} l=0.13u
 
 * clear
 xclrn gp clr gn vss sg13_lv_nmos w=1u l=0.13u
@@ -116,6 +127,8 @@ xcba vba vss cap_cmim w=10u l={5u*k}
 * wire loads
 cwgp gp vss 4f                                                 $ memory gate to switch and copies, 40 um
 cwgn gn vss 4f
+cwwp gp vss {5f+2f*k}                                          $ gate well to substrate, 4 um a k of pmos in one well
+cwwn gn vss {5f+2f*k}
 cwdp dp vss 5f                                                 $ input node to the switches, 50 um
 cwdn dn vss 5f
 cwap ap vss 2f                                                 $ amplifier output to its switches, 20 um
