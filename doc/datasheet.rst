@@ -42,8 +42,8 @@ a resonator block has the transfer -z^-2/(1+z^-2) and the noise transfer functio
      - Scale
    * - memcell
      - fully differential second-generation memory cell whose input node is held at V_in by a
-       grounded-gate amplifier, with half-size dummy switches, a clear switch and a common-mode
-       loop of its own
+       grounded-gate amplifier, with half-size dummy switches (the PMOS half in a well on the
+       memory gate), a clear switch and a common-mode loop of its own
      - J = 200 uA a side in resonator 1, 50 uA elsewhere
    * - resonator
      - two LDI integrators of memory cells, a feedforward copy (ffcopy), a feedback copy with its
@@ -193,7 +193,7 @@ Electrical characteristics
 
 Transistor figures are from the schematic netlists with estimated wire loads. The run column
 names where each figure comes from. CI is the sign-off run of `.ci/run` on a fresh clone of
-commit 2214bb2. Hand runs are single `signoff sim` runs on the same circuit.
+commit 1379554. Hand runs are single `signoff sim` runs on the same circuit.
 
 .. list-table:: Conditions
    :header-rows: 1
@@ -233,58 +233,62 @@ commit 2214bb2. Hand runs are single `signoff sim` runs on the same circuit.
      - Run
    * - power, both supplies
      - tt_1p20V_27C, converting
-     - 6.56 mW
+     - 6.50 mW
      - 7 mW max
      - schematic
      - CI
    * - in-band gain error
-     - -6 dBFS at 10.02 MHz, tt_1p20V_27C and ff_1p32V_m20C; no figure at the slow corners, where the
-       run stopped on a time step
-     - 2.18 dB, 2.21 dB
+     - -6 dBFS at 10.02 MHz, warm start at the mid codes, tt, ss cold, ss hot, ff
+     - 1.88, 0.85, 2.34, 2.03 dB
      - 0.5 dB max
      - schematic
      - CI
    * - peak SNR in 200 kHz
      - tt, ss cold, ss hot, ff, peak at -1 dBFS
-     - 43.13, 43.48, 44.09, 42.09 dB
+     - 43.43, 43.81, 44.40, 42.45 dB
      - 60 dB min
      - model
      - CI
    * - IM3
      - two -10 dBFS tones at 9.97 and 10.01 MHz, tt, ss cold, ss hot, ff
-     - -55.00, -53.90, -55.58, -53.38 dBc (fails at ss cold and ff)
+     - -54.33, -54.42, -55.64, -53.68 dBc (fails at tt, ss cold and ff)
      - -55 dBc max
      - model
      - CI
    * - notch after calibration
-     - every corner and five mismatch samples
-     - no figure: the ringing bench, which calibrates with notch_cal on transistors, reaches its
-       time limit. Before the trim was sized in notch the calibrated notch failed at ss_1p08V_m20C
-       and ss_1p08V_85C, where the searches ended on their lowest trim code or top balance code.
+     - worse resonator at the codes that notch_cal reaches, tt, ss hot, ff; ss cold stopped on a
+       time step
+     - 0.086, 0.190, 0.089 %
+     - 0.3 % max
+     - schematic
+     - CI
+   * - notch after calibration under mismatch
+     - five mismatch samples at tt_1p20V_27C
+     - 1.18, 1.34, 2.15, 1.75, 0.157 % (fails)
      - 0.3 % max
      - schematic
      - CI
    * - shared trim, resonator 2's notch at codes 0, 16 and 31
      - tt_1p20V_27C, balance at the mid code
-     - -3.28, +0.044, +3.25 % of fs/4 (span 6.53 %, 0.211 % a code)
+     - -3.31, +0.011, +3.21 % of fs/4 (span 6.52 %, 0.210 % a code)
      - span 6 % min
      - schematic
      - CI
    * - shared trim, resonator 1's notch at codes 0, 16 and 31
      - tt_1p20V_27C, balance at the mid code
-     - -3.57, -0.048, +3.29 % of fs/4 (span 6.86 %, 0.221 % a code)
+     - -3.58, -0.066, +3.26 % of fs/4 (span 6.85 %, 0.221 % a code)
      - span 6 % min
      - schematic
      - CI
    * - balance, resonator 1's notch at codes 0 and 15
      - tt_1p20V_27C, trim at the mid code
-     - -1.82, +1.51 % of fs/4 (span 3.32 %)
+     - -1.83, +1.48 % of fs/4 (span 3.31 %)
      - span 3 % min
      - schematic
      - CI
    * - resonator pole radius
-     - tt_1p20V_27C, mid codes
-     - 0.959 (both resonators)
+     - smaller of the two at the calibrated codes, tt, ss hot, ff
+     - 0.960, 0.924, 0.976
      - 0.99 min
      - schematic
      - CI
@@ -293,20 +297,19 @@ commit 2214bb2. Hand runs are single `signoff sim` runs on the same circuit.
        +FS from a steered source into a loading cell; resonator 1's cell (k = 4) at +-60 uA a
        side and the k = 1 cell of the delay, resonator 2 and the last half delay at +-18 uA a
        side; tt, ss cold, ss hot, ff
-     - k = 4: 0.077, 0.167, 0.176, 0.032 %; k = 1: 0.024, 0.772, 0.477, 0.048 % (fails at both
-       slow corners)
+     - k = 4: 0.077, 0.081, 0.255, 0.035 %; worst of both: 0.077, 0.198, 0.269, 0.054 %
      - 0.3 % max
      - schematic
      - CI
    * - memory-cell static error
      - resonator 1's cell after its -FS to +FS step, tt, ss cold, ss hot, ff
-     - 1.511, 1.021, 1.809, 1.031 %
+     - 1.330, 1.055, 1.799, 0.865 %
      - 0.3 % max
      - schematic
      - CI
    * - regulation phase margin
      - four corners
-     - 60.25 deg min
+     - 60.9 deg min
      - 60 deg min
      - schematic
      - CI
@@ -406,13 +409,13 @@ corner:
      - 1.61 %, 1.85 %
      - copies' output conductance against the cell's input conductance
 
-The table is the telescopic cell's. On the present circuit (sign-off run of 2214bb2) the
-input-referred thermal noise is 1670, 1561, 1430 and 1889 nA rms a sample at tt, ss cold, ss hot
+The table is the telescopic cell's. On the present circuit (sign-off run of 1379554) the
+input-referred thermal noise is 1619, 1519, 1380 and 1818 nA rms a sample at tt, ss cold, ss hot
 and ff, an estimate from .noise of resonator 1's sampling
 cells with every device that conducts into them, referred to the input through the first
 integrator's weight of 2/3 and, for the second integrator, through |1-z^-1|^2 = 2 and the
-feedforward copy. The model and the transistor ringing disagree on resonator 1's notch by 0.235,
-0.203, 0.834 and 0.166 % of fs/4 at those corners, so the model's notch is not yet a stand-in
+feedforward copy. The model and the transistor ringing disagree on resonator 1's notch by 0.247,
+0.300, 0.775 and 0.170 % of fs/4 at those corners, so the model's notch is not yet a stand-in
 for the transistors.
 
 
@@ -447,8 +450,9 @@ Open items
 ----------
 
 Every unmet row and unbuilt part stands in `signoff/pending` with its attempts and best figure.
-The main ones are the memory cell's static error (1.02 to 1.81 %), the k = 1 cell's settling at
-the slow corners, the gain error of 2.19 dB at tt_1p20V_27C, the SNR of 42 to 44 dB, IM3 at
-ss_1p08V_m20C and ff_1p32V_m20C, the model's disagreement with the transistors, the ringing bench's cost, which leaves the notch rows
-without a figure, and the drawn resonator.
+The main ones are the memory cell's static error (0.87 to 1.80 %), the gain error of 0.85 to
+2.34 dB, the SNR of 42 to 44 dB, IM3 at three corners, the calibrated notch under mismatch (up to
+2.15 %), the pole radius of 0.92 to 0.98, the model's disagreement with the transistors, the
+time-step stops of whole-circuit runs, which leave the ringing bench without a figure at
+ss_1p08V_m20C, and the drawn resonator.
 

@@ -208,10 +208,10 @@ that covers each. A run marked planned comes with the part named beside it.
        comparator input (tying it low removed one); a 1 ns logic precision let three hand decks
        run through, but the sign-off run still stopped six of thirteen whole-circuit runs, so
        the cause is not found. A hand run of the modulator deck stopped the same way at 283 ns,
-       before reset release, in a quiet part of the period. The later stops at both slow corners
-       moved with any small change of the circuit, and the whole-circuit benches now add 1 Tohm
-       from every node to ground, with which both slow corners converted.
-     - every whole-circuit run of the sign-off run
+       before reset release, in a quiet part of the period. Later stops move with any small change
+       of the circuit and fall 0.75 to 1.34 ns after the clock source's last forced point of the
+       period; open.
+     - every whole-circuit run of the sign-off run; open in the pending list
    * - B9
      - A failed common-mode measure voided the regulation figure.
      - minor
@@ -430,13 +430,13 @@ that covers each. A run marked planned comes with the part named beside it.
      - The shared trim spans 3.6 to 4.3 % of notch with its mid codes off centre, because its unit
        was sized in copy gain.
      - serious
-     - The unit is sized in notch and the mid codes centred: 6.24 to 6.90 % of span, balance
+     - The unit is sized in notch and the mid codes centred: 6.29 to 6.88 % of span, balance
        3.3 %.
      - trim_span, balance_span and centre rows (trim benches)
    * - E8
      - The common-mode loop sensed the gates through one weak-inversion pair, so a full-scale step
        moved the sensed mean.
      - serious
-     - One pair for each gate against vcm. The k = 1 cell still misses settling at both slow
-       corners; open.
+     - One pair for each gate against vcm, and the memory switch's PMOS in a well on its gate,
+       which at 0.58 V had left it 37 kohm a unit.
      - settling and settling_step rows

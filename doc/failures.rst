@@ -788,9 +788,36 @@ Slow regulation tail in a k = 1 cell
   the slow pole of the gate resistor and capacitor. Why the k = 1 cell is twice as slow as the
   k = 4 cell is not known. Its fixed-size park and clear switches and fixed wire loads are the
   parts that do not scale with k.
-:Fix: None yet.
+:Fix: See "Memory switch in its body-effect dead band".
 :Run: Settling bench at ss_1p08V_85C by hand, with the correction tied to a source and with the
   capacitor halved.
+
+Memory switch in its body-effect dead band
+------------------------------------------
+
+:Symptom: After the common-mode sense was mended, the k = 1 cell's first held sample after a
+  full-scale step was still 0.48 % off at ss_1p08V_85C and 0.77 % at ss_1p08V_m20C, while the
+  k = 4 cell gave at most 0.18 %. Pinning the cell's correction, halving the common-mode
+  capacitor or holding the k = 4 sources at zero did not help, and a loading cell replaced by
+  fixed sources gave 0.14 %.
+:Cause: The low-current gate sits near 0.58 V at the slow corners, where the switch's NMOS half is
+  off and its PMOS half, with its well at vdd, is 37 kohm a unit. After the step the amplifier
+  pulled its output 150 mV below the gate, its device left saturation, and the next cell's input
+  node stayed 10 to 30 mV low through the measurement window. The cell's output conductance turned
+  that into current. The k = 1 cell's 0.36 J full scale puts its low gate deeper into the dead band
+  than the k = 4 cell's 0.30 J.
+:Fix: The switch PMOS and its dummy sit in an n-well tied to the memory gate, at 1.6 um a k. An
+  off PMOS of the same size takes the other side's amplifier output into the well, so the drain
+  junction does not kick the held gate when the output is parked (without it the static error
+  rose from 0.98 to 1.23 %). The settling error is 0.077, 0.198, 0.269 and 0.054 % (tt, ss cold,
+  ss hot, ff). The full 2.4 um in the well left the k = 4 cell 0.34 % short at ss_1p08V_85C. The
+  drain excursion at ss_1p08V_m20C rose from 0.099 to 0.108 V. The well-to-substrate capacitance
+  is an estimate (5 fF and 2 fF a k on each gate), because the kit's extraction deck gives no
+  n-well junction values.
+:Run: Settling bench at the four corners and loops bench at both slow corners (signoff sim at
+  3fc34b8). By hand at ss_1p08V_m20C: settling decks with the loading cell, the correction, the
+  k = 4 sources, the fixed parts and the step size each isolated, the switch's conductance against
+  node voltage and well connection, and a single-sided loop gain with a full-scale dc signal.
 
 Time-step stops of the whole circuit at the slow corners
 --------------------------------------------------------
@@ -805,17 +832,23 @@ Time-step stops of the whole circuit at the slow corners
   ground (the common-mode capacitor nodes, the gates, the sense nodes, or the correction and
   amplifier drains). The earlier cell's single sensing pair ran through in the same way, so the
   stop moves with any small change of the circuit.
-:Fix: The whole-circuit benches first added 1 Tohm from every node to ground (rshunt), a
-  picoampere at a volt. The modulator bench then converted at both slow corners (0.854 dB of gain
-  error at ss_1p08V_m20C, 2.36 dB at ss_1p08V_85C), and the ringing bench ran through at all four
-  corners, but the modulator bench started through its own calibration stopped the same way at
-  9.32 us at ss_1p08V_m20C. The modulator bench now integrates with gear, at 1.30 million device
-  evaluations a period at tt_1p20V_27C against 1.00 million with trapezoidal integration, and its
-  gain error there moved from 2.18 dB to 1.99 dB.
+:Fix: Not found. The whole-circuit benches add 1 Tohm from every node to ground (rshunt), a
+  picoampere at a volt. With it the modulator bench converted at both slow corners (0.854 dB of
+  gain error at ss_1p08V_m20C, 2.36 dB at ss_1p08V_85C) and the ringing bench ran through at all
+  four corners, but the modulator bench started through its own calibration stopped the same way
+  at 9.32 us at ss_1p08V_m20C. The modulator bench now integrates with gear, at 1.30 million
+  device evaluations a period at tt_1p20V_27C against 1.00 million with trapezoidal integration,
+  and its gain error there moved from 2.18 dB to 1.99 dB. After the memory switch was moved into
+  a well on its gate, the ringing bench stopped at ss_1p08V_m20C at 2.97 us (trapezoidal, sign-off
+  run of 1379554) and at 2.07 us (gear, by hand). Every stop so far lies 0.75 to 1.34 ns after
+  the clock source's last forced point at 22 ns of the period, where the step grows towards the
+  next edge. The gear deck with forced points every 0.5 ns up to the edge ran past 2.07 us to
+  3 us, which is one more perturbation and not yet a cure.
 :Run: Modulator bench to 0.6 us at ss_1p08V_m20C by hand on copies of 2214bb2 (six variants), the
   whole bench at both slow corners, the same started through its own calibration at
   ss_1p08V_m20C, the ringing bench at the four corners, and the modulator bench with gear at
-  tt_1p20V_27C (signoff sim, by hand at 66944e3).
+  tt_1p20V_27C (signoff sim, by hand at 66944e3). Ringing bench in the sign-off run of 1379554,
+  and by hand at ss_1p08V_m20C with gear and with the forced clock points.
 
 Ring record past its test-mode window
 -------------------------------------
@@ -827,3 +860,15 @@ Ring record past its test-mode window
 :Fix: Resonator 1's window now ends at 7.6 us and resonator 2's starts at 7.65 us. The deck
   prints the end of each window, and ringing_post.py fails on a sample that falls after it.
 :Run: Ringing bench at tt_1p20V_27C (signoff sim, by hand at 66944e3), its samples refitted by hand.
+
+Calibrated notch under mismatch
+-------------------------------
+
+:Symptom: The first ringing runs to finish on mismatch samples left resonator 2 at -1.18, -1.34,
+  -2.15 and +1.75 % of fs/4 after calibration on four of the five samples at tt_1p20V_27C (0.157 %
+  on the fifth), while without mismatch both resonators lie within 0.19 % at three corners.
+:Cause: Not found. The trim searches ended on codes 9, 7, 8, 19 and 13 against 17 without
+  mismatch, up to ten codes of 0.21 % from it, so a mismatch offset in the cells, the copies or
+  the comparator misleads the search's sign decisions.
+:Fix: None yet.
+:Run: Ringing bench in the sign-off run of 1379554.

@@ -47,46 +47,48 @@ unknown output bit.
 ## Results
 
 Figures come from the schematic netlists with the kit's device models (no layout is drawn yet).
-The rows below come from the sign-off run of `.ci/run` on a fresh clone of commit 2214bb2 (75
-minutes on 8 cores), which printed every figure at the corners named.
+The rows below come from the sign-off run of `.ci/run` on a fresh clone of commit 1379554 (about
+two hours on 8 cores), which printed every figure at the corners named.
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
-| settling | at most 0.3 % | worst of steps from 0 to +FS, +FS to -FS and -FS to +FS: resonator 1's cell (k = 4, +-60 uA a side) 0.077, 0.167, 0.176 and 0.032 %, the k = 1 cell (+-18 uA a side) 0.024, 0.772, 0.477 and 0.048 % (tt, ss cold, ss hot, ff), so the row fails at both slow corners | settling bench | schematic |
-| trim_span, trim_span_resonator1, balance_span (own) | at least 6 %, 6 %, 3 % | resonator 2 6.53, 6.81, 6.30 and 6.52 %, resonator 1 6.86, 6.88, 6.81 and 6.89 %, balance 3.32, 3.33, 3.29 and 3.33 % (tt, ss cold, ss hot, ff) | trim1, trim2 benches | schematic |
-| trim_centre, balance_centre (own) | at most 0.3 % at tt_1p20V_27C | resonator 2 at +0.044 % and resonator 1 at -0.048 % of fs/4 at the mid codes | trim1, trim2 benches | schematic |
+| settling | at most 0.3 % | 0.077, 0.198, 0.269 and 0.054 % (tt, ss cold, ss hot, ff), the worst of steps from 0 to +FS, +FS to -FS and -FS to +FS of resonator 1's cell (k = 4, +-60 uA a side) and the k = 1 cell (+-18 uA a side); the k = 4 cell gives 0.077, 0.081, 0.255 and 0.035 % | settling bench | schematic |
+| trim_span, trim_span_resonator1, balance_span (own) | at least 6 %, 6 %, 3 % | resonator 2 6.52, 6.67, 6.29 and 6.50 %, resonator 1 6.85, 6.85, 6.80 and 6.88 %, balance 3.31, 3.32, 3.29 and 3.33 % (tt, ss cold, ss hot, ff) | trim1, trim2 benches | schematic |
+| trim_centre, balance_centre (own) | at most 0.3 % at tt_1p20V_27C | resonator 2 at 0.011 % and resonator 1 at 0.066 % of fs/4 at the mid codes (magnitudes) | trim1, trim2 benches | schematic |
 | input_startup (own) | 0.95 to 1.05 | 1.0000, 1.0000, 1.0000, 0.99999 (tt, ss cold, ss hot, ff) | startup bench | schematic |
-| settling_step (own) | at most 0.05 % | every settling error within 0.041 % of the same run at half the maximum time step | settling bench | schematic |
-| regulation_stability | at least 60 deg | 64.3, 60.25, 69.9 and 65.7 deg (tt, ss cold, ss hot, ff), the grounded-gate loop with the bus as loaded, in and out of phase | loops bench | schematic |
+| settling_step (own) | at most 0.05 % | every settling error within 0.039 % of the same run at half the maximum time step | settling bench | schematic |
+| regulation_stability | at least 60 deg | 65.3, 60.9, 69.7 and 66.1 deg (tt, ss cold, ss hot, ff), the grounded-gate loop with the bus as loaded, in and out of phase | loops bench | schematic |
 | cmfb_stability | at least 60 deg | 94.3, 94.0, 96.1 and 91.2 deg | loops bench | schematic |
-| static_error (own) | at most 0.3 % | 1.511 %, 1.021 %, 1.809 %, 1.031 % (tt, ss cold, ss hot, ff), resonator 1's cell at the end of its -FS to +FS step | settling bench | schematic |
-| function_typical, function | at most 0.5 dB | 2.18 dB at tt_1p20V_27C and 2.21 dB at ff_1p32V_m20C; no figure at both slow corners, where the run stopped on 'timestep too small' at 0.448 us and 1.848 us | modulator bench | schematic |
-| power | at most 7 mW | 6.56 mW at tt_1p20V_27C: resonator 1 3.75 mW, resonator 2 1.57 mW, bias and dump 0.39 mW, comparator 0.19 mW, input 0.11 mW, DACs 0.11 mW, digital 0.42 mW | modulator bench | schematic |
-| simulation_cost (own) | at most 400000 | 998677 device evaluations a period (666 Newton iterations, 1499 devices) | modulator bench | schematic |
-| notch, pole_radius | at most 0.3 %, at least 0.99 | no figure from the ringing bench, which reaches its time limit; before the trim was sized in notch the calibrated notch failed at ss_1p08V_m20C and ss_1p08V_85C, where the searches ended on their lowest trim code or top balance code; both resonators ring with a radius of 0.959 at the mid codes at tt_1p20V_27C (trim benches) | trim benches, ringing bench | schematic |
+| static_error (own) | at most 0.3 % | 1.330 %, 1.055 %, 1.799 %, 0.865 % (tt, ss cold, ss hot, ff), resonator 1's cell at the end of its -FS to +FS step | settling bench | schematic |
+| function_typical, function | at most 0.5 dB | 1.88, 0.848, 2.34 and 2.03 dB (tt, ss cold, ss hot, ff), warm-started at the mid codes | modulator bench | schematic |
+| power | at most 7 mW | 6.50 mW at tt_1p20V_27C: resonator 1 3.72 mW, resonator 2 1.56 mW, bias and dump 0.39 mW, comparator 0.19 mW, input 0.11 mW, DACs 0.11 mW, digital 0.41 mW | modulator bench | schematic |
+| simulation_cost (own) | at most 400000 | 1323890 device evaluations a period (870 Newton iterations, 1521 devices) with gear integration | modulator bench | schematic |
+| notch | at most 0.3 % | after calibration on transistors, the worse resonator at 0.086 % (tt, trim 17, balance 7), 0.190 % (ss hot, trim 15, balance 15) and 0.089 % (ff, trim 15, balance 8); no figure at ss cold, where the run stopped on 'timestep too small' at 2.97 us | ringing bench | schematic |
+| notch_mismatch | at most 0.3 % | 1.18, 1.34, 2.15, 1.75 and 0.157 % on the five mismatch samples at tt_1p20V_27C, where the searches ended on trim codes 9, 7, 8, 19 and 13, so the row fails | ringing bench | schematic |
+| pole_radius | at least 0.99 | 0.960, 0.924 and 0.976 (tt, ss hot, ff), the smaller of the two resonators' radii at the calibrated codes | ringing bench | schematic |
 
 The input stage delivers 0.66634, 0.66597, 0.66514 and 0.66670 of the source current to bus 1
 (tt, ss cold, ss hot, ff; input bench), and starts from supply ramps of 20 ns and 2 us at every
 corner with its supply current equal to its operating point's (input_startup row, startup bench).
-The dump node stays within 10.3 mV over the kept record of the modulator bench at tt_1p20V_27C.
-The gain error of 2.18 dB at tt_1p20V_27C splits into 0.01 dB from the input share, under 0.01 dB
-from the DAC step (26.683 uA against 26.667 uA), about 1.3 dB from a pole radius of 0.959 in both
-resonators of an ideal loop, and about 0.9 dB that is not found, which is not the notch's offset,
-because the mid codes now sit within 0.05 % of fs/4. Every ringing run reached its 30-minute
-limit. That sign-off run ended SIGNOFF FAIL on one item: the memory_cap_decimal fault is aimed at
-the settling row, which now fails without it, so signoff could not count it as caught, and it is
-now listed in `signoff/pending`. Every open row and part stands there with its attempts and best
-figure.
+The dump node stays within 6.8 mV over the kept record of the modulator bench at tt_1p20V_27C.
+The gain error of 1.88 dB at tt_1p20V_27C splits into 0.01 dB from the input share, under 0.01 dB
+from the DAC step (26.683 uA against 26.667 uA), about 1.3 dB from resonator radii near 0.96 in an
+ideal loop, and a rest that is not found. It is not the notch's offset, because the mid codes sit
+within 0.07 % of fs/4, and about 0.2 dB of it follows the integration method (2.18 dB with
+trapezoidal integration on the circuit before the memory switch moved into its well, 1.99 dB with
+gear, by hand). The ringing bench stopped on 'timestep too small' at ss_1p08V_m20C, so the notch
+and pole-radius rows have no figure there. That sign-off run ended SIGNOFF OPEN: every row that
+failed is listed in `signoff/pending` with its attempts and best figure, as is every open part.
 
-The model, logic and flow rows come from the same sign-off run of 2214bb2.
+The model, logic and flow rows come from the same sign-off run of 1379554.
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
-| model_agreement | at most 0.1 % | 0.235 %, 0.203 %, 0.834 %, 0.166 % (tt, ss cold, ss hot, ff) | model bench | model and schematic |
+| model_agreement | at most 0.1 % | 0.247 %, 0.300 %, 0.775 %, 0.170 % (tt, ss cold, ss hot, ff) | model bench | model and schematic |
 | calibration_cycles | at most 400 | 254 at every corner | model bench | model with the logic |
-| calibration_code | at most 1 LSB | 1 (tt_1p20V_27C: trim 13 against 14), 0 at the other corners | model bench | model with the logic |
-| snr | at least 60 dB | 43.13, 43.48, 44.09 and 42.09 dB (tt, ss cold, ss hot, ff), peak at -1 dBFS; thermal noise estimated from .noise | model bench | model |
-| im3 | at most -55 dBc | -55.00, -53.90, -55.58 and -53.38 dBc (tt, ss cold, ss hot, ff), failing at ss_1p08V_m20C and ff_1p32V_m20C | model bench | model |
+| calibration_code | at most 1 LSB | 0 at every corner | model bench | model with the logic |
+| snr | at least 60 dB | 43.43, 43.81, 44.40 and 42.45 dB (tt, ss cold, ss hot, ff), peak at -1 dBFS; thermal noise estimated from .noise | model bench | model |
+| im3 | at most -55 dBc | -54.33, -54.42, -55.64 and -53.68 dBc (tt, ss cold, ss hot, ff), failing at every corner but ss_1p08V_85C | model bench | model |
 | logic_bench | 0 | 0 failures outside the 13 listed misses | logic bench | RTL |
 | logic_reset | 0 | 0 unknown outputs over 42 resets | logic bench | RTL |
 | flow_drc, flow_antenna | 0 | 0 and 0 | flow bench | routed notch_cal |
@@ -107,6 +109,11 @@ Run the modulator at the typical corner (warm start at the mid code, 32 settling
 samples, about 4.4 us of the whole circuit):
 
     make modulator
+
+The same bench runs notch_cal's own calibration first (254 clock cycles, about 10.8 us of the
+whole circuit) with `warm=0`:
+
+    signoff sim signoff/bpsdm.toml modulator --corner ss_1p08V_m20C --at warm=0
 
 Build the behavioural model from its block benches at the typical corner and print its figures
 (about 20 minutes):
@@ -149,12 +156,13 @@ outputs that reach no pin did the rest. The ringing bench (7 us) now finishes wi
 30-minute limit at some corners with thirteen whole-circuit runs sharing 8 cores, and two
 mismatch samples reach the limit. A whole `.ci/run` on a fresh clone of that circuit took 44 minutes on 8 cores.
 
-The committed circuit costs more for three reasons: the comparator's decision window now carries
+The committed circuit costs more for four reasons: the comparator's decision window now carries
 time points (25 % more Newton iterations in a hand run), the feedback copies' legs and regulation
-and the comparator's trim add 183 devices, and the loop now converts, so every state moves. The
-ringing bench (8.25 us, a cold start of 254 cycles and two rings of 24 samples) does not finish
-within its 30-minute limit beside the other runs. The sign-off run of the committed circuit took
-61 minutes on 8 cores.
+and the comparator's trim add 183 devices, the loop now converts, so every state moves, and the
+modulator bench integrates with gear (1.32 million device evaluations a period against 1.00
+million with trapezoidal integration), because trapezoidal runs stopped on 'timestep too small'
+at the slow corners. The ringing bench (8.4 us, a cold start of 254 cycles and two rings of 24
+samples, about 336 million device evaluations) has a 90-minute time-out.
 
 The model bench adds about 20 minutes a corner on one core, run at the four corners. Its two
 memory-cell transfer decks take 13 of those minutes, about 30 million device evaluations each
@@ -183,17 +191,20 @@ settling bench:
 | Cell | Static error at ss_1p08V_m20C | Static error at ss_1p08V_85C | Settling error, worst corner | Run |
 |---|---|---|---|---|
 | telescopic regulated cascode | 9.65 % | 14.06 % | 0.027 % | sign-off run of a03ca04 |
-| regulated input node | 1.021 % | 1.809 % | 0.772 % (ss_1p08V_m20C, k = 1 cell) | settling bench at the four corners, by hand |
+| regulated input node | 1.055 % | 1.799 % | 0.269 % (ss_1p08V_85C, k = 1 cell) | settling bench at the four corners, signoff sim at 3fc34b8 |
 | regulated folded cascode | not run (operating points only, its regulation load out of saturation at ss_1p08V_m20C) | not run | not run | |
 
-The regulated input node costs static error at the typical corner (1.51 % against 0.022 %). The
+The regulated input node costs static error at the typical corner (1.33 % against 0.022 %). The
 memory transistor runs with 40 to 50 mV of saturation margin and its drain sits up to 12 mV
 higher in hold than in sampling (Design failures, "Static error of the cell with a regulated
 input node"). V_in comes from a memory-transistor replica on a kit resistor (0.34 to 0.43 V over
 the corners). The loop has a series resistor of 8 kohm a unit on a 0.18 pF gate capacitor for
-its zero and keeps 60.25 degrees or more at every corner. The k = 1 cell's gate still has a tail
-of about 2.7 ns at the slow corners, so its settling misses there (Design failures, "Slow
-regulation tail in a k = 1 cell").
+its zero and keeps 60 degrees or more at every corner. The memory switch's PMOS half and its
+dummy sit in an n-well of their own, tied to the memory gate, because a k = 1 cell's low-current
+gate near 0.58 V at the slow corners left a switch with its well at vdd at 37 kohm a unit. An off
+PMOS of the switch's size in the same well takes the other side's amplifier output, so that the
+switch's drain junction does not kick the held gate when the output is parked. Each memory gate
+therefore needs a well of its own in the layout, tapped on the gate net.
 
 Each memory pair has its own common-mode loop. Each memory gate has a sensing pair of its own
 against vcm, 4 uA a k, so the two pairs balance at the mean of the gates at any difference
@@ -229,9 +240,9 @@ at 10.02 MHz swept from -20 to -1 dBFS for the peak SNR, and two -10 dBFS tones 
 10.01 MHz for IM3. The noise is an estimate from .noise, because ngspice has no periodic noise
 analysis. Seeds are fixed and no result is kept between runs.
 
-The model's notch sits above the transistor ringing by 0.235 % of fs/4 at tt_1p20V_27C and by
-0.17 to 0.83 % at the other corners, because its pole radius misses the cells' loss (model bench
-in the sign-off run of 2214bb2). Its SNR of 42 to 44 dB is set by thermal noise, 1670 nA rms a sample at
+The model's notch sits above the transistor ringing by 0.247 % of fs/4 at tt_1p20V_27C and by
+0.17 to 0.78 % at the other corners, because its pole radius misses the cells' loss (model bench
+in the sign-off run of 1379554). Its SNR of 42 to 44 dB is set by thermal noise, 1619 nA rms a sample at
 tt_1p20V_27C: the gate capacitor is 0.18 pF a unit (0.72 pF a side at k = 4) against the
 1.2 pF of the budget, and the grounded-gate amplifier's devices conduct into the sampling cell
 (Design failures, "Memory capacitor a quarter of its budget").
