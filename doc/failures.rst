@@ -856,7 +856,7 @@ Ring record past its test-mode window
 :Symptom: The first ringing run to finish at tt_1p20V_27C gave resonator 1 at +0.599 % of fs/4 with
   a pole radius of 0.930, while its first 20 samples alone fit +0.188 % and 0.960.
 :Cause: Resonator 1's test mode ended at 7.45 us, but its ring started at 6.958 us, so the last
-  three of its 24 samples came after the window had closed.
+  four of its 24 samples fell after the window had closed, and the 24th was already disturbed.
 :Fix: Resonator 1's window now ends at 7.6 us and resonator 2's starts at 7.65 us. The deck
   prints the end of each window, and ringing_post.py fails on a sample that falls after it.
 :Run: Ringing bench at tt_1p20V_27C (signoff sim, by hand at 66944e3), its samples refitted by hand.
