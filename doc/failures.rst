@@ -840,7 +840,8 @@ Time-step stops of the whole circuit at the slow corners
   device evaluations a period at tt_1p20V_27C against 1.00 million with trapezoidal integration,
   and its gain error there moved from 2.18 dB to 1.99 dB. After the memory switch was moved into
   a well on its gate, the ringing bench stopped at ss_1p08V_m20C at 2.97 us (trapezoidal, sign-off
-  run of 1379554) and at 2.07 us (gear, by hand). Every stop so far lies 0.75 to 1.34 ns after
+  run of 1379554) and at 2.07 us (gear, by hand), and the modulator bench started through its own
+  calibration stopped at 9.70 us with gear (by hand). Every stop so far lies 0.75 to 1.34 ns after
   the clock source's last forced point at 22 ns of the period, where the step grows towards the
   next edge. The gear deck with forced points every 0.5 ns up to the edge ran past 2.07 us to
   3 us, which is one more perturbation and not yet a cure.
