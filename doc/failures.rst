@@ -844,12 +844,19 @@ Time-step stops of the whole circuit at the slow corners
   calibration stopped at 9.70 us with gear (by hand). Every stop so far lies 0.75 to 1.34 ns after
   the clock source's last forced point at 22 ns of the period, where the step grows towards the
   next edge. The gear deck with forced points every 0.5 ns up to the edge ran past 2.07 us to
-  3 us, which is one more perturbation and not yet a cure.
+  3 us, which is one more perturbation and not yet a cure. By hand on the deck of signoff sim at
+  a61bfd2 for ss_1p08V_m20C: the ringing bench with a maximum step of 0.5 ns in place of 1 ns ran
+  through to 8.4 us (trapezoidal; notch error 0.262 %, pole radius 0.951, trim 15, balance 8);
+  with the comparator bridge's delays at 2 ns in place of the default 1 ns it stopped later, at
+  8.224 us; the modulator bench started through its own calibration with those 2 ns delays and
+  gear ran through to 10.75 us and converted (gain error 0.80 dB). A maximum step below the
+  bridge's delay is the lead; it is not yet in the benches, nor run at the other corners.
 :Run: Modulator bench to 0.6 us at ss_1p08V_m20C by hand on copies of 2214bb2 (six variants), the
   whole bench at both slow corners, the same started through its own calibration at
   ss_1p08V_m20C, the ringing bench at the four corners, and the modulator bench with gear at
   tt_1p20V_27C (signoff sim, by hand at 66944e3). Ringing bench in the sign-off run of 1379554,
-  and by hand at ss_1p08V_m20C with gear and with the forced clock points.
+  and by hand at ss_1p08V_m20C with gear and with the forced clock points. Ringing and modulator
+  decks of signoff sim at a61bfd2 for ss_1p08V_m20C, by hand, with the variants named above.
 
 Ring record past its test-mode window
 -------------------------------------
