@@ -850,7 +850,7 @@ Time-step stops of the whole circuit at the slow corners
   with the comparator bridge's delays at 2 ns in place of the default 1 ns it stopped later, at
   8.224 us; the modulator bench started through its own calibration with those 2 ns delays and
   gear ran through to 10.75 us and converted (gain error 0.80 dB). A maximum step below the
-  bridge's delay is the lead; it is not yet in the benches, nor run at the other corners.
+  bridge's delay is the likely cure; it is not yet in the benches, nor run at the other corners.
 :Run: Modulator bench to 0.6 us at ss_1p08V_m20C by hand on copies of 2214bb2 (six variants), the
   whole bench at both slow corners, the same started through its own calibration at
   ss_1p08V_m20C, the ringing bench at the four corners, and the modulator bench with gear at
