@@ -3,9 +3,9 @@
 * memory pair
 xm1p dp gp vss vss sg13_lv_nmos w={3u*k} l=1u ng={20*k}      $ 0.15 um fingers, 1 um long: at 0.5 um its gds took 2 % through the switches' drop
 xm1n dn gn vss vss sg13_lv_nmos w={3u*k} l=1u ng={20*k}
-xrgp gp gcp vss rppd w={0.5u*k} l=15u                         $ about 8 kohm a unit: a zero below the crossing, which the bus pole alone left at 50 degrees
+xrgp gp gcp vss rppd w={0.5u*k} l=10.5u                       $ about 5.6 kohm a unit: a zero below the crossing, which the bus pole alone left at 50 degrees, and low enough that the slow pole c(r + 1/gm1) lets the first sample after a full-scale step settle within 0.3 % at every corner
 xcgp gcp vss cap_cmim w=14u l={8.2u*k}                         $ 0.18 pf a unit: the slow closed-loop pole is at c(r + 1/gm1), so more leaves a tail in the held sample
-xrgn gn gcn vss rppd w={0.5u*k} l=15u
+xrgn gn gcn vss rppd w={0.5u*k} l=10.5u
 xcgn gcn vss cap_cmim w=14u l={8.2u*k}
 
 * bias source, three quarters of j
