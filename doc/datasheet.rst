@@ -293,29 +293,36 @@ commit 1379554. Hand runs are single `signoff sim` runs on the same circuit.
      - schematic
      - CI
    * - memory-cell settling error
-     - first held sample against the settled one, worst of steps 0 to +FS, +FS to -FS and -FS to
-       +FS from a steered source into a loading cell; resonator 1's cell (k = 4) at +-60 uA a
-       side and the k = 1 cell of the delay, resonator 2 and the last half delay at +-18 uA a
-       side; tt, ss cold, ss hot, ff
-     - k = 4: 0.077, 0.081, 0.255, 0.035 %; worst of both: 0.077, 0.198, 0.269, 0.054 %
+     - first held sample against the settled one, read over the 0.3 ns before the loading cell's
+       memory switch opens, worst of steps 0 to +-FS, across the range and +-FS to 0 from a
+       steered source into a loading cell; resonator 1's cell (k = 4) at +-60 uA a side and the
+       k = 1 cell of the delay, resonator 2 and the last half delay at +-18 uA a side; tt, ss
+       cold, ss hot, ff
+     - 0.070, 0.172, 0.096, 0.056 %
+     - 0.3 % max
+     - schematic
+     - CI
+   * - memory-cell settling error, memory pair
+     - the same samples read from the cell's own memory pair late in hold, tt, ss cold, ss hot, ff
+     - 0.059, 0.260, 0.105, 0.041 %
      - 0.3 % max
      - schematic
      - CI
    * - memory-cell static error
      - resonator 1's cell after its -FS to +FS step, tt, ss cold, ss hot, ff
-     - 1.330, 1.055, 1.799, 0.865 %
+     - 1.319, 1.083, 2.026, 0.825 %
      - 0.3 % max
      - schematic
      - CI
    * - regulation phase margin
      - four corners
-     - 60.9 deg min
+     - 61.3 deg min
      - 60 deg min
      - schematic
      - CI
    * - common-mode loop phase margin
      - four corners
-     - 91.2 deg min
+     - 91.1 deg min
      - 60 deg min
      - schematic
      - CI
@@ -450,7 +457,7 @@ Open items
 ----------
 
 Every unmet row and unbuilt part stands in `signoff/pending` with its attempts and best figure.
-The main ones are the memory cell's static error (0.87 to 1.80 %), the gain error of 0.85 to
+The main ones are the memory cell's static error (0.83 to 2.03 %), the gain error of 0.85 to
 2.34 dB, the SNR of 42 to 44 dB, IM3 at three corners, the calibrated notch under mismatch (up to
 2.15 %), the pole radius of 0.92 to 0.98, the model's disagreement with the transistors, the
 time-step stops of whole-circuit runs, which leave the ringing bench without a figure at

@@ -394,11 +394,11 @@ that covers each. A run marked planned comes with the part named beside it.
    * - E2
      - A 0.1 J amplifier cannot make the loop both stable and fast.
      - serious
-     - The amplifier's load is 0.25 J, and a series resistor of 8 kohm a unit on a 0.18 pF gate
-       capacitor gives the loop a zero: 60.25 to 69.9 degrees with the bus loaded by its holding
-       cell, copies and switches. The k = 4 cell settles within 0.3 % at every corner, and the
-       k = 1 cell misses at both slow corners; open.
-     - regulation_stability row (loops bench); settling row
+     - The amplifier's load is 0.25 J, and a series resistor of 5.6 kohm a unit on a 0.18 pF gate
+       capacitor gives the loop a zero: 61.3 to 65.1 degrees with the bus loaded by its holding
+       cell, copies and switches. Read as the loading cell samples, both cell sizes settle within
+       0.3 % at every corner (at most 0.17 %, and 0.26 % from the memory pair).
+     - regulation_stability row (loops bench); settling and settling_held rows
    * - E3
      - A holding cell whose amplifier stays biased loads the bus.
      - serious

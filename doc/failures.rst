@@ -880,3 +880,36 @@ Calibrated notch under mismatch
   the comparator misleads the search's sign decisions.
 :Fix: None yet.
 :Run: Ringing bench in the sign-off run of 1379554.
+
+First held sample short of its step at the slow corners
+-------------------------------------------------------
+
+:Symptom: Read as the loading cell's memory switch opens, the first sample after a full-scale step
+  was 0.368 % short at ss_1p08V_m20C and 0.587 % at ss_1p08V_85C, and 0.450 % and 0.756 % read
+  from the cell's own memory pair late in hold (steps from +FS and -FS to zero the worst), while
+  the settling bench gave 0.198 % and 0.269 % there.
+:Cause: Two. The bench averaged the output current over 20 to 24 ns of the period. When hold
+  begins the loading cell's input node is displaced and recovers over about 6 ns, and the output
+  current carries that recovery with the opposite sign to the held error, so the average hid part
+  of it. In the cell, the gate resistor of 8 kohm a unit on the 0.18 pF gate capacitor put the
+  regulation loop's slow closed-loop pole at C(R + 1/gm1), about 2.3 ns at ss_1p08V_85C, so the
+  capacitor was still charging through its resistor when the switch opened, and the isolated gate
+  then took the capacitor's lagging voltage.
+:Fix: The bench reads each first sample over the 0.3 ns before the loading cell's memory switch
+  opens and from the memory pair (row settling_held), for steps from zero, across the range and
+  back to zero of both cell sizes, at trtol = 1: at trtol = 20 a first sample moved by up to
+  0.12 % between maximum steps of 0.1, 0.2 and 0.4 ns. The gate resistor is 5.6 kohm a unit. The
+  worst readings are 0.172 % (switch) and 0.260 % (memory pair, k = 1 cell, step from zero) at
+  ss_1p08V_m20C, with the regulation loop at 61.3 degrees or more. The static error at
+  ss_1p08V_85C rose from 1.81 to 2.03 %. A resistor of 4.8 kohm left 60.0 degrees at
+  ss_1p08V_m20C, a gate capacitor cut by a quarter 54.8 degrees, and twice the amplifier's
+  current raised the static error to 2.4 %. Read from the memory pair, the k = 1 cell's first
+  sample after a step from zero at ss_1p08V_m20C is 0.26 % off, against 0.12 % with 8 kohm; it
+  grew as the resistor fell, halving the common-mode capacitor did not change it, and its cause
+  is not found.
+:Run: Settling bench at the four corners with both gate resistors (signoff sim by hand, the 8 kohm
+  cell at both slow corners only), loops and trim benches at the four corners (signoff sim by
+  hand); settling decks at both slow corners and loops decks at the four corners, by hand, for
+  the resistor at 0.6 and 0.7 of 8 kohm, the gate capacitor at 0.75, the amplifier at 0.5 J and
+  the common-mode capacitor halved; the settling deck at ss_1p08V_m20C at maximum steps of 0.1,
+  0.2 and 0.4 ns, at trtol = 20 and 1.

@@ -52,14 +52,15 @@ two hours on 8 cores), which printed every figure at the corners named.
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
-| settling | at most 0.3 % | 0.077, 0.198, 0.269 and 0.054 % (tt, ss cold, ss hot, ff), the worst of steps from 0 to +FS, +FS to -FS and -FS to +FS of resonator 1's cell (k = 4, +-60 uA a side) and the k = 1 cell (+-18 uA a side); the k = 4 cell gives 0.077, 0.081, 0.255 and 0.035 % | settling bench | schematic |
+| settling | at most 0.3 % | 0.070, 0.172, 0.096 and 0.056 % (tt, ss cold, ss hot, ff), the worst first sample read over the 0.3 ns before the loading cell's memory switch opens, for steps from 0 to +-FS, across the range and from +-FS to 0 of resonator 1's cell (k = 4, +-60 uA a side) and the k = 1 cell (+-18 uA a side) | settling bench | schematic |
+| settling_held (own) | at most 0.3 % | 0.059, 0.260, 0.105 and 0.041 % (tt, ss cold, ss hot, ff), the same samples read from the cell's own memory pair late in hold; the worst is the k = 1 cell's step from zero at ss_1p08V_m20C | settling bench | schematic |
 | trim_span, trim_span_resonator1, balance_span (own) | at least 6 %, 6 %, 3 % | resonator 2 6.52, 6.67, 6.29 and 6.50 %, resonator 1 6.85, 6.85, 6.80 and 6.88 %, balance 3.31, 3.32, 3.29 and 3.33 % (tt, ss cold, ss hot, ff) | trim1, trim2 benches | schematic |
 | trim_centre, balance_centre (own) | at most 0.3 % at tt_1p20V_27C | resonator 2 at 0.011 % and resonator 1 at 0.066 % of fs/4 at the mid codes (magnitudes) | trim1, trim2 benches | schematic |
 | input_startup (own) | 0.95 to 1.05 | 1.0000, 1.0000, 1.0000, 0.99999 (tt, ss cold, ss hot, ff) | startup bench | schematic |
-| settling_step (own) | at most 0.05 % | every settling error within 0.039 % of the same run at half the maximum time step | settling bench | schematic |
-| regulation_stability | at least 60 deg | 65.3, 60.9, 69.7 and 66.1 deg (tt, ss cold, ss hot, ff), the grounded-gate loop with the bus as loaded, in and out of phase | loops bench | schematic |
-| cmfb_stability | at least 60 deg | 94.3, 94.0, 96.1 and 91.2 deg | loops bench | schematic |
-| static_error (own) | at most 0.3 % | 1.330 %, 1.055 %, 1.799 %, 0.865 % (tt, ss cold, ss hot, ff), resonator 1's cell at the end of its -FS to +FS step | settling bench | schematic |
+| settling_step (own) | at most 0.05 % | every settling reading within 0.015 % of the same run at half the maximum time step | settling bench | schematic |
+| regulation_stability | at least 60 deg | 62.7, 61.3, 65.1 and 64.8 deg (tt, ss cold, ss hot, ff), the grounded-gate loop with the bus as loaded, in and out of phase | loops bench | schematic |
+| cmfb_stability | at least 60 deg | 94.2, 93.9, 96.0 and 91.1 deg | loops bench | schematic |
+| static_error (own) | at most 0.3 % | 1.319 %, 1.083 %, 2.026 %, 0.825 % (tt, ss cold, ss hot, ff), resonator 1's cell at the end of its -FS to +FS step | settling bench | schematic |
 | function_typical, function | at most 0.5 dB | 1.88, 0.848, 2.34 and 2.03 dB (tt, ss cold, ss hot, ff), warm-started at the mid codes | modulator bench | schematic |
 | power | at most 7 mW | 6.50 mW at tt_1p20V_27C: resonator 1 3.72 mW, resonator 2 1.56 mW, bias and dump 0.39 mW, comparator 0.19 mW, input 0.11 mW, DACs 0.11 mW, digital 0.41 mW | modulator bench | schematic |
 | simulation_cost (own) | at most 400000 | 1323890 device evaluations a period (870 Newton iterations, 1521 devices) with gear integration | modulator bench | schematic |
@@ -191,10 +192,11 @@ settling bench:
 | Cell | Static error at ss_1p08V_m20C | Static error at ss_1p08V_85C | Settling error, worst corner | Run |
 |---|---|---|---|---|
 | telescopic regulated cascode | 9.65 % | 14.06 % | 0.027 % | sign-off run of a03ca04 |
-| regulated input node | 1.055 % | 1.799 % | 0.269 % (ss_1p08V_85C, k = 1 cell) | settling bench at the four corners, signoff sim at 3fc34b8 |
+| regulated input node, 8 kohm gate resistors | 1.044 % | 1.812 % | 0.587 % (ss_1p08V_85C, k = 4 cell, read as the loading cell samples; 0.756 % from the memory pair), failing at both slow corners | settling bench at both slow corners, signoff sim by hand at f5d6d86 with the earlier resistors |
+| regulated input node, 5.6 kohm gate resistors | 1.083 % | 2.026 % | 0.172 % (ss_1p08V_m20C, k = 1 cell; 0.260 % from the memory pair) | settling bench at the four corners, sign-off run of f5d6d86 |
 | regulated folded cascode | not run (operating points only, its regulation load out of saturation at ss_1p08V_m20C) | not run | not run | |
 
-The regulated input node costs static error at the typical corner (1.33 % against 0.022 %). The
+The regulated input node costs static error at the typical corner (1.32 % against 0.022 %). The
 memory transistor runs with 40 to 50 mV of saturation margin and its drain sits up to 12 mV
 higher in hold than in sampling (Design failures, "Static error of the cell with a regulated
 input node"). V_in comes from a memory-transistor replica on a kit resistor (0.34 to 0.43 V over
