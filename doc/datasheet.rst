@@ -193,7 +193,7 @@ Electrical characteristics
 
 Transistor figures are from the schematic netlists with estimated wire loads. The run column
 names where each figure comes from. CI is the sign-off run of `.ci/run` on a fresh clone of
-commit 1379554. Hand runs are single `signoff sim` runs on the same circuit.
+commit f5d6d86. Hand runs are single `signoff sim` runs on the same circuit.
 
 .. list-table:: Conditions
    :header-rows: 1
@@ -238,57 +238,57 @@ commit 1379554. Hand runs are single `signoff sim` runs on the same circuit.
      - schematic
      - CI
    * - in-band gain error
-     - -6 dBFS at 10.02 MHz, warm start at the mid codes, tt, ss cold, ss hot, ff
-     - 1.88, 0.85, 2.34, 2.03 dB
+     - -6 dBFS at 10.02 MHz, warm start at the mid codes, tt, ss hot, ff; ss cold stopped on a
+       time step
+     - 1.74, 2.00, 1.93 dB
      - 0.5 dB max
      - schematic
      - CI
    * - peak SNR in 200 kHz
      - tt, ss cold, ss hot, ff, peak at -1 dBFS
-     - 43.43, 43.81, 44.40, 42.45 dB
+     - 43.83, 44.14, 44.02, 42.88 dB
      - 60 dB min
      - model
      - CI
    * - IM3
      - two -10 dBFS tones at 9.97 and 10.01 MHz, tt, ss cold, ss hot, ff
-     - -54.33, -54.42, -55.64, -53.68 dBc (fails at tt, ss cold and ff)
+     - -54.45, -53.69, -57.15, -53.91 dBc (fails at tt, ss cold and ff)
      - -55 dBc max
      - model
      - CI
    * - notch after calibration
-     - worse resonator at the codes that notch_cal reaches, tt, ss hot, ff; ss cold stopped on a
-       time step
-     - 0.086, 0.190, 0.089 %
+     - worse resonator at the codes that notch_cal reaches, tt, ss cold, ss hot, ff
+     - 0.158, 0.702, 0.893, 0.031 % (fails at both slow corners)
      - 0.3 % max
      - schematic
      - CI
    * - notch after calibration under mismatch
-     - five mismatch samples at tt_1p20V_27C
-     - 1.18, 1.34, 2.15, 1.75, 0.157 % (fails)
+     - mismatch samples 2 to 5 at tt_1p20V_27C; sample 1 stopped on a time step
+     - 1.237, 2.109, 1.512, 0.472 % (fails)
      - 0.3 % max
      - schematic
      - CI
    * - shared trim, resonator 2's notch at codes 0, 16 and 31
      - tt_1p20V_27C, balance at the mid code
-     - -3.31, +0.011, +3.21 % of fs/4 (span 6.52 %, 0.210 % a code)
+     - -3.59, -0.223, +3.00 % of fs/4 (span 6.58 %, 0.212 % a code)
      - span 6 % min
      - schematic
      - CI
    * - shared trim, resonator 1's notch at codes 0, 16 and 31
      - tt_1p20V_27C, balance at the mid code
-     - -3.58, -0.066, +3.26 % of fs/4 (span 6.85 %, 0.221 % a code)
+     - -3.39, +0.140, +3.47 % of fs/4 (span 6.85 %, 0.221 % a code)
      - span 6 % min
      - schematic
      - CI
    * - balance, resonator 1's notch at codes 0 and 15
      - tt_1p20V_27C, trim at the mid code
-     - -1.83, +1.48 % of fs/4 (span 3.31 %)
+     - -1.63, +1.69 % of fs/4 (span 3.32 %)
      - span 3 % min
      - schematic
      - CI
    * - resonator pole radius
-     - smaller of the two at the calibrated codes, tt, ss hot, ff
-     - 0.960, 0.924, 0.976
+     - smaller of the two at the calibrated codes, tt, ss cold, ss hot, ff
+     - 0.962, 0.947, 0.935, 0.979
      - 0.99 min
      - schematic
      - CI
@@ -416,13 +416,13 @@ corner:
      - 1.61 %, 1.85 %
      - copies' output conductance against the cell's input conductance
 
-The table is the telescopic cell's. On the present circuit (sign-off run of 1379554) the
-input-referred thermal noise is 1619, 1519, 1380 and 1818 nA rms a sample at tt, ss cold, ss hot
+The table is the telescopic cell's. On the present circuit (sign-off run of f5d6d86) the
+input-referred thermal noise is 1537, 1436, 1318 and 1726 nA rms a sample at tt, ss cold, ss hot
 and ff, an estimate from .noise of resonator 1's sampling
 cells with every device that conducts into them, referred to the input through the first
 integrator's weight of 2/3 and, for the second integrator, through |1-z^-1|^2 = 2 and the
-feedforward copy. The model and the transistor ringing disagree on resonator 1's notch by 0.247,
-0.300, 0.775 and 0.170 % of fs/4 at those corners, so the model's notch is not yet a stand-in
+feedforward copy. The model and the transistor ringing disagree on resonator 1's notch by 0.179,
+0.181, 0.427 and 0.165 % of fs/4 at those corners, so the model's notch is not yet a stand-in
 for the transistors.
 
 
@@ -457,9 +457,10 @@ Open items
 ----------
 
 Every unmet row and unbuilt part stands in `signoff/pending` with its attempts and best figure.
-The main ones are the memory cell's static error (0.83 to 2.03 %), the gain error of 0.85 to
-2.34 dB, the SNR of 42 to 44 dB, IM3 at three corners, the calibrated notch under mismatch (up to
-2.15 %), the pole radius of 0.92 to 0.98, the model's disagreement with the transistors, the
-time-step stops of whole-circuit runs, which leave the ringing bench without a figure at
-ss_1p08V_m20C, and the drawn resonator.
+The main ones are the memory cell's static error (0.83 to 2.03 %), the gain error of 1.74 to
+2.00 dB, the SNR of 43 to 44 dB, IM3 at three corners, the calibrated notch at both slow corners
+(0.70 and 0.89 %) and under mismatch (up to 2.11 %), the pole radius of 0.935 to 0.979, the model's
+disagreement with the transistors, the time-step stops of whole-circuit runs, which leave the
+modulator bench without a figure at ss_1p08V_m20C and one mismatch sample of the ringing bench
+without one, and the drawn resonator.
 

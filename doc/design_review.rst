@@ -430,7 +430,7 @@ that covers each. A run marked planned comes with the part named beside it.
      - The shared trim spans 3.6 to 4.3 % of notch with its mid codes off centre, because its unit
        was sized in copy gain.
      - serious
-     - The unit is sized in notch and the mid codes centred: 6.29 to 6.88 % of span, balance
+     - The unit is sized in notch and the mid codes centred: 6.40 to 6.89 % of span, balance
        3.3 %.
      - trim_span, balance_span and centre rows (trim benches)
    * - E8

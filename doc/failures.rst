@@ -907,9 +907,25 @@ First held sample short of its step at the slow corners
   sample after a step from zero at ss_1p08V_m20C is 0.26 % off, against 0.12 % with 8 kohm; it
   grew as the resistor fell, halving the common-mode capacitor did not change it, and its cause
   is not found.
-:Run: Settling bench at the four corners with both gate resistors (signoff sim by hand, the 8 kohm
-  cell at both slow corners only), loops and trim benches at the four corners (signoff sim by
+:Run: Settling bench of f5d6d86 at the four corners (sign-off run of f5d6d86) and on the cell of
+  da5dab9 at both slow corners (signoff sim by hand), loops and trim benches at the four corners (signoff sim by
   hand); settling decks at both slow corners and loops decks at the four corners, by hand, for
   the resistor at 0.6 and 0.7 of 8 kohm, the gate capacitor at 0.75, the amplifier at 0.5 J and
   the common-mode capacitor halved; the settling deck at ss_1p08V_m20C at maximum steps of 0.1,
   0.2 and 0.4 ns, at trtol = 20 and 1.
+
+Calibrated notch off at both slow corners with the faster gate network
+----------------------------------------------------------------------
+
+:Symptom: With the memory gate resistors at 5.6 kohm a unit, resonator 1's notch after calibration
+  is 0.702 % off at ss_1p08V_m20C (trim 15, balance 2) and 0.893 % at ss_1p08V_85C (trim 6,
+  balance 15, its top code), against 0.190 % at ss_1p08V_85C with 8 kohm; 0.158 % at
+  tt_1p20V_27C and 0.031 % at ff_1p32V_m20C.
+:Cause: Found in part. The shorter gate network changed each cell's loss and moved the notches at
+  the mid codes: resonator 2 from +0.011 % to -0.223 % of fs/4 at tt_1p20V_27C. At ss_1p08V_85C
+  resonator 2 sits at +1.28 % and resonator 1 at -0.31 %, 1.6 % apart, against the balance's
+  +1.55 % from its mid code, so the balance search ends at its top code. At ss_1p08V_m20C the
+  balance search ended on code 2, inside its range; why it stops there is not found.
+:Fix: None yet.
+:Run: Ringing bench in the sign-off run of f5d6d86; trim1 and trim2 benches at the four corners
+  (signoff sim by hand at f5d6d86).

@@ -47,49 +47,50 @@ unknown output bit.
 ## Results
 
 Figures come from the schematic netlists with the kit's device models (no layout is drawn yet).
-The rows below come from the sign-off run of `.ci/run` on a fresh clone of commit 1379554 (about
-two hours on 8 cores), which printed every figure at the corners named.
+The rows below come from the sign-off run of `.ci/run` on a fresh clone of commit f5d6d86 (97 minutes
+on 8 cores, with an empty HOME), which printed every figure at the corners named.
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
 | settling | at most 0.3 % | 0.070, 0.172, 0.096 and 0.056 % (tt, ss cold, ss hot, ff), the worst first sample read over the 0.3 ns before the loading cell's memory switch opens, for steps from 0 to +-FS, across the range and from +-FS to 0 of resonator 1's cell (k = 4, +-60 uA a side) and the k = 1 cell (+-18 uA a side) | settling bench | schematic |
 | settling_held (own) | at most 0.3 % | 0.059, 0.260, 0.105 and 0.041 % (tt, ss cold, ss hot, ff), the same samples read from the cell's own memory pair late in hold; the worst is the k = 1 cell's step from zero at ss_1p08V_m20C | settling bench | schematic |
-| trim_span, trim_span_resonator1, balance_span (own) | at least 6 %, 6 %, 3 % | resonator 2 6.52, 6.67, 6.29 and 6.50 %, resonator 1 6.85, 6.85, 6.80 and 6.88 %, balance 3.31, 3.32, 3.29 and 3.33 % (tt, ss cold, ss hot, ff) | trim1, trim2 benches | schematic |
-| trim_centre, balance_centre (own) | at most 0.3 % at tt_1p20V_27C | resonator 2 at 0.011 % and resonator 1 at 0.066 % of fs/4 at the mid codes (magnitudes) | trim1, trim2 benches | schematic |
+| trim_span, trim_span_resonator1, balance_span (own) | at least 6 %, 6 %, 3 % | resonator 2 6.58, 6.86, 6.40 and 6.50 %, resonator 1 6.85, 6.89, 6.83 and 6.89 %, balance 3.32, 3.33, 3.30 and 3.33 % (tt, ss cold, ss hot, ff) | trim1, trim2 benches | schematic |
+| trim_centre, balance_centre (own) | at most 0.3 % at tt_1p20V_27C | resonator 2 at 0.223 % and resonator 1 at 0.140 % of fs/4 at the mid codes (magnitudes) | trim1, trim2 benches | schematic |
 | input_startup (own) | 0.95 to 1.05 | 1.0000, 1.0000, 1.0000, 0.99999 (tt, ss cold, ss hot, ff) | startup bench | schematic |
 | settling_step (own) | at most 0.05 % | every settling reading within 0.015 % of the same run at half the maximum time step | settling bench | schematic |
 | regulation_stability | at least 60 deg | 62.7, 61.3, 65.1 and 64.8 deg (tt, ss cold, ss hot, ff), the grounded-gate loop with the bus as loaded, in and out of phase | loops bench | schematic |
 | cmfb_stability | at least 60 deg | 94.2, 93.9, 96.0 and 91.1 deg | loops bench | schematic |
 | static_error (own) | at most 0.3 % | 1.319 %, 1.083 %, 2.026 %, 0.825 % (tt, ss cold, ss hot, ff), resonator 1's cell at the end of its -FS to +FS step | settling bench | schematic |
-| function_typical, function | at most 0.5 dB | 1.88, 0.848, 2.34 and 2.03 dB (tt, ss cold, ss hot, ff), warm-started at the mid codes | modulator bench | schematic |
+| function_typical, function | at most 0.5 dB | 1.74, 2.00 and 1.93 dB (tt, ss hot, ff), warm-started at the mid codes; no figure at ss cold, where the run stopped on 'timestep too small' at 2.62 us | modulator bench | schematic |
 | power | at most 7 mW | 6.50 mW at tt_1p20V_27C: resonator 1 3.72 mW, resonator 2 1.56 mW, bias and dump 0.39 mW, comparator 0.19 mW, input 0.11 mW, DACs 0.11 mW, digital 0.41 mW | modulator bench | schematic |
-| simulation_cost (own) | at most 400000 | 1323890 device evaluations a period (870 Newton iterations, 1521 devices) with gear integration | modulator bench | schematic |
-| notch | at most 0.3 % | after calibration on transistors, the worse resonator at 0.086 % (tt, trim 17, balance 7), 0.190 % (ss hot, trim 15, balance 15) and 0.089 % (ff, trim 15, balance 8); no figure at ss cold, where the run stopped on 'timestep too small' at 2.97 us | ringing bench | schematic |
-| notch_mismatch | at most 0.3 % | 1.18, 1.34, 2.15, 1.75 and 0.157 % on the five mismatch samples at tt_1p20V_27C, where the searches ended on trim codes 9, 7, 8, 19 and 13, so the row fails | ringing bench | schematic |
-| pole_radius | at least 0.99 | 0.960, 0.924 and 0.976 (tt, ss hot, ff), the smaller of the two resonators' radii at the calibrated codes | ringing bench | schematic |
+| simulation_cost (own) | at most 400000 | 1321222 device evaluations a period (869 Newton iterations, 1521 devices) with gear integration | modulator bench | schematic |
+| notch | at most 0.3 % | after calibration on transistors, the worse resonator at 0.158 % (tt, trim 18, balance 6), 0.702 % (ss cold, trim 15, balance 2), 0.893 % (ss hot, trim 6, balance 15, its top code) and 0.031 % (ff, trim 14, balance 9), so the row fails at both slow corners | ringing bench | schematic |
+| notch_mismatch | at most 0.3 % | no figure on sample 1, where the run stopped on 'timestep too small' at 3.52 us; 1.237, 2.109, 1.512 and 0.472 % on samples 2 to 5 at tt_1p20V_27C, where the searches ended on trim codes 9, 10, 20 and 14, so the row fails | ringing bench | schematic |
+| pole_radius | at least 0.99 | 0.962, 0.947, 0.935 and 0.979 (tt, ss cold, ss hot, ff), the smaller of the two resonators' radii at the calibrated codes | ringing bench | schematic |
 
 The input stage delivers 0.66634, 0.66597, 0.66514 and 0.66670 of the source current to bus 1
 (tt, ss cold, ss hot, ff; input bench), and starts from supply ramps of 20 ns and 2 us at every
 corner with its supply current equal to its operating point's (input_startup row, startup bench).
-The dump node stays within 6.8 mV over the kept record of the modulator bench at tt_1p20V_27C.
-The gain error of 1.88 dB at tt_1p20V_27C splits into 0.01 dB from the input share, under 0.01 dB
-from the DAC step (26.683 uA against 26.667 uA), about 1.3 dB from resonator radii near 0.96 in an
-ideal loop, and a rest that is not found. It is not the notch's offset, because the mid codes sit
-within 0.07 % of fs/4, and about 0.2 dB of it follows the integration method (2.18 dB with
+The dump node stays within 6.7 mV over the kept record of the modulator bench at tt_1p20V_27C.
+In the sign-off run of 1379554, with memory gate resistors of 8 kohm a unit, the gain error of
+1.88 dB at tt_1p20V_27C split into 0.01 dB from the input share, under 0.01 dB from the DAC step
+(26.683 uA against 26.667 uA), about 1.3 dB from resonator radii near 0.96 in an ideal loop, and a
+rest that is not found; about 0.2 dB of it followed the integration method (2.18 dB with
 trapezoidal integration on the circuit before the memory switch moved into its well, 1.99 dB with
-gear, by hand). The ringing bench stopped on 'timestep too small' at ss_1p08V_m20C, so the notch
-and pole-radius rows have no figure there. That sign-off run ended SIGNOFF OPEN: every row that
+gear, by hand). The 1.74 dB of the present circuit is not split yet. The modulator bench stopped on
+'timestep too small' at ss_1p08V_m20C, so the function row has no figure there.
+That sign-off run ended SIGNOFF OPEN: every row that
 failed is listed in `signoff/pending` with its attempts and best figure, as is every open part.
 
-The model, logic and flow rows come from the same sign-off run of 1379554.
+The model, logic and flow rows come from the same sign-off run of f5d6d86.
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
-| model_agreement | at most 0.1 % | 0.247 %, 0.300 %, 0.775 %, 0.170 % (tt, ss cold, ss hot, ff) | model bench | model and schematic |
+| model_agreement | at most 0.1 % | 0.179 %, 0.181 %, 0.427 %, 0.165 % (tt, ss cold, ss hot, ff) | model bench | model and schematic |
 | calibration_cycles | at most 400 | 254 at every corner | model bench | model with the logic |
-| calibration_code | at most 1 LSB | 0 at every corner | model bench | model with the logic |
-| snr | at least 60 dB | 43.43, 43.81, 44.40 and 42.45 dB (tt, ss cold, ss hot, ff), peak at -1 dBFS; thermal noise estimated from .noise | model bench | model |
-| im3 | at most -55 dBc | -54.33, -54.42, -55.64 and -53.68 dBc (tt, ss cold, ss hot, ff), failing at every corner but ss_1p08V_85C | model bench | model |
+| calibration_code | at most 1 LSB | 0, 0, 1 and 0 (tt, ss cold, ss hot, ff) | model bench | model with the logic |
+| snr | at least 60 dB | 43.83, 44.14, 44.02 and 42.88 dB (tt, ss cold, ss hot, ff), peak at -1 dBFS; thermal noise estimated from .noise | model bench | model |
+| im3 | at most -55 dBc | -54.45, -53.69, -57.15 and -53.91 dBc (tt, ss cold, ss hot, ff), failing at every corner but ss_1p08V_85C | model bench | model |
 | logic_bench | 0 | 0 failures outside the 13 listed misses | logic bench | RTL |
 | logic_reset | 0 | 0 unknown outputs over 42 resets | logic bench | RTL |
 | flow_drc, flow_antenna | 0 | 0 and 0 | flow bench | routed notch_cal |
@@ -192,7 +193,7 @@ settling bench:
 | Cell | Static error at ss_1p08V_m20C | Static error at ss_1p08V_85C | Settling error, worst corner | Run |
 |---|---|---|---|---|
 | telescopic regulated cascode | 9.65 % | 14.06 % | 0.027 % | sign-off run of a03ca04 |
-| regulated input node, 8 kohm gate resistors | 1.044 % | 1.812 % | 0.587 % (ss_1p08V_85C, k = 4 cell, read as the loading cell samples; 0.756 % from the memory pair), failing at both slow corners | settling bench at both slow corners, signoff sim by hand at f5d6d86 with the earlier resistors |
+| regulated input node, 8 kohm gate resistors | 1.044 % | 1.812 % | 0.587 % (ss_1p08V_85C, k = 4 cell, read as the loading cell samples; 0.756 % from the memory pair), failing at both slow corners | settling bench of f5d6d86 on the cell of da5dab9 at both slow corners, signoff sim by hand |
 | regulated input node, 5.6 kohm gate resistors | 1.083 % | 2.026 % | 0.172 % (ss_1p08V_m20C, k = 1 cell; 0.260 % from the memory pair) | settling bench at the four corners, sign-off run of f5d6d86 |
 | regulated folded cascode | not run (operating points only, its regulation load out of saturation at ss_1p08V_m20C) | not run | not run | |
 
@@ -200,8 +201,10 @@ The regulated input node costs static error at the typical corner (1.32 % agains
 memory transistor runs with 40 to 50 mV of saturation margin and its drain sits up to 12 mV
 higher in hold than in sampling (Design failures, "Static error of the cell with a regulated
 input node"). V_in comes from a memory-transistor replica on a kit resistor (0.34 to 0.43 V over
-the corners). The loop has a series resistor of 8 kohm a unit on a 0.18 pF gate capacitor for
-its zero and keeps 60 degrees or more at every corner. The memory switch's PMOS half and its
+the corners). The loop has a series resistor of 5.6 kohm a unit on a 0.18 pF gate capacitor for
+its zero and keeps 61.3 degrees or more at every corner. With 8 kohm the loop's slow pole,
+C(R + 1/gm1), left the first sample after a full-scale step 0.37 to 0.76 % off at the slow
+corners (Design failures, "First held sample short of its step at the slow corners"). The memory switch's PMOS half and its
 dummy sit in an n-well of their own, tied to the memory gate, because a k = 1 cell's low-current
 gate near 0.58 V at the slow corners left a switch with its well at vdd at 37 kohm a unit. An off
 PMOS of the switch's size in the same well takes the other side's amplifier output, so that the
@@ -242,9 +245,9 @@ at 10.02 MHz swept from -20 to -1 dBFS for the peak SNR, and two -10 dBFS tones 
 10.01 MHz for IM3. The noise is an estimate from .noise, because ngspice has no periodic noise
 analysis. Seeds are fixed and no result is kept between runs.
 
-The model's notch sits above the transistor ringing by 0.247 % of fs/4 at tt_1p20V_27C and by
-0.17 to 0.78 % at the other corners, because its pole radius misses the cells' loss (model bench
-in the sign-off run of 1379554). Its SNR of 42 to 44 dB is set by thermal noise, 1619 nA rms a sample at
+The model's notch differs from the transistor ringing by 0.179 % of fs/4 at tt_1p20V_27C and by
+0.17 to 0.43 % at the other corners, because its pole radius misses the cells' loss (model bench
+in the sign-off run of f5d6d86). Its SNR of 43 to 44 dB is set by thermal noise, 1537 nA rms a sample at
 tt_1p20V_27C: the gate capacitor is 0.18 pF a unit (0.72 pF a side at k = 4) against the
 1.2 pF of the budget, and the grounded-gate amplifier's devices conduct into the sampling cell
 (Design failures, "Memory capacitor a quarter of its budget").
