@@ -1,12 +1,16 @@
 .subckt memcell inp inn outp outn gp gn ap an bp bn cm cmg ps psb pe peb ph phb pg pgb clr clrb vcm vbj vbc vba vbl vbt dump vdd vss k=1
 
 * memory pair
-xm1p dp gp vss vss sg13_lv_nmos w={3u*k} l=1u ng={20*k}      $ 0.15 um fingers, 1 um long: at 0.5 um its gds took 2 % through the switches' drop
-xm1n dn gn vss vss sg13_lv_nmos w={3u*k} l=1u ng={20*k}
-xrgp gp gcp vss rppd w={0.5u*k} l=10.5u                       $ about 5.6 kohm a unit: a zero below the crossing, which the bus pole alone left at 50 degrees, and low enough that the slow pole c(r + 1/gm1) lets the first sample after a full-scale step settle within 0.3 % at every corner
-xcgp gcp vss cap_cmim w=14u l={8.2u*k}                         $ 0.18 pf a unit: the slow closed-loop pole is at c(r + 1/gm1), so more leaves a tail in the held sample
-xrgn gn gcn vss rppd w={0.5u*k} l=10.5u
-xcgn gcn vss cap_cmim w=14u l={8.2u*k}
+* the pins gp and gn are the memory capacitors' nodes, behind the gate resistors: the copies hang
+* there, so their gates add to the capacitor alone and never load the regulation loop's fast gate
+* node, whatever the cell drives. a feedback copy with its trim divider carries up to ten times a
+* quarter-scale cell's own gate
+xm1p dp gtp vss vss sg13_lv_nmos w={3u*k} l=1u ng={20*k}      $ 0.15 um fingers, 1 um long: at 0.5 um its gds took 2 % through the switches' drop
+xm1n dn gtn vss vss sg13_lv_nmos w={3u*k} l=1u ng={20*k}
+xrgp gtp gp vss rppd w={0.5u*k} l=10.5u                       $ about 5.6 kohm a unit: a zero below the crossing, which the bus pole alone left at 50 degrees, and low enough that the slow pole c(r + 1/gm1) lets the first sample after a full-scale step settle within 0.3 % at every corner
+xcgp gp vss cap_cmim w=14u l={8.2u*k}                         $ 0.18 pf a unit: the slow closed-loop pole is at c(r + 1/gm1), so more leaves a tail in the held sample
+xrgn gtn gn vss rppd w={0.5u*k} l=10.5u
+xcgn gn vss cap_cmim w=14u l={8.2u*k}
 
 * bias source, three quarters of j
 xmjp jp vbj vdd vdd sg13_lv_pmos w={15u*k} l=1u ng={3*k}      $ 5 um fingers, the unit of every bias copy
@@ -43,25 +47,25 @@ xspknp an phb vcm vdd sg13_lv_pmos w=1u l=0.13u
 * at vdd the switch reached 37 kohm a unit at the low-current gate at ss_1p08V_m20C, so after a
 * full-scale step the amplifier output swung far enough below the gate to leave its device in
 * triode, and the input node stayed tens of mv off for most of the phase
-xswnp bp pe gp vss sg13_lv_nmos w={0.6u*k} l=0.13u
-xswpp bp peb gp gp sg13_lv_pmos w={1.6u*k} l=0.13u             $ 2.3 times a 2.4 um switch in a vdd well at the low gate at ss cold, and wider left the first k = 4 sample short at ss hot
-xdnp gp peb gp vss sg13_lv_nmos w={0.3u*k} l=0.13u
-xdpp gp pe gp gp sg13_lv_pmos w={0.8u*k} l=0.13u              $ half the switch, in its well
-xswnn bn pe gn vss sg13_lv_nmos w={0.6u*k} l=0.13u
-xswpn bn peb gn gn sg13_lv_pmos w={1.6u*k} l=0.13u
-xdnn gn peb gn vss sg13_lv_nmos w={0.3u*k} l=0.13u
-xdpn gn pe gn gn sg13_lv_pmos w={0.8u*k} l=0.13u
+xswnp bp pe gtp vss sg13_lv_nmos w={0.6u*k} l=0.13u
+xswpp bp peb gtp gtp sg13_lv_pmos w={1.6u*k} l=0.13u             $ 2.3 times a 2.4 um switch in a vdd well at the low gate at ss cold, and wider left the first k = 4 sample short at ss hot
+xdnp gtp peb gtp vss sg13_lv_nmos w={0.3u*k} l=0.13u
+xdpp gtp pe gtp gtp sg13_lv_pmos w={0.8u*k} l=0.13u              $ half the switch, in its well
+xswnn bn pe gtn vss sg13_lv_nmos w={0.6u*k} l=0.13u
+xswpn bn peb gtn gtn sg13_lv_pmos w={1.6u*k} l=0.13u
+xdnn gtn peb gtn vss sg13_lv_nmos w={0.3u*k} l=0.13u
+xdpn gtn pe gtn gtn sg13_lv_pmos w={0.8u*k} l=0.13u
 
 * cross junctions in the gate wells
 * the switch's drain junction couples the amplifier output into the held gate when the output is
 * parked, a kick that follows the signal. an off device of the switch's size takes the other
 * output into the same well and cancels it
-xjxp bn vdd gp gp sg13_lv_pmos w={1.6u*k} l=0.13u              $ the switch's size, so the two junctions match
-xjxn bp vdd gn gn sg13_lv_pmos w={1.6u*k} l=0.13u
+xjxp bn vdd gtp gtp sg13_lv_pmos w={1.6u*k} l=0.13u              $ the switch's size, so the two junctions match
+xjxn bp vdd gtn gtn sg13_lv_pmos w={1.6u*k} l=0.13u
 
 * clear
-xclrn gp clr gn vss sg13_lv_nmos w=1u l=0.13u
-xclrp gp clrb gn vdd sg13_lv_pmos w=2u l=0.13u
+xclrn gtp clr gtn vss sg13_lv_nmos w=1u l=0.13u
+xclrp gtp clrb gtn vdd sg13_lv_pmos w=2u l=0.13u
 
 * drain hold in the non-overlap gaps
 * j and the memory current differ by the signal while no switch is closed, so the drains are
@@ -87,10 +91,10 @@ xsopn2 outn phb dn vdd sg13_lv_pmos w={2u*k} l=0.13u
 * each gate has a pair of its own against vcm, so the two pairs balance at the mean of the gates
 * at any difference between them. gates sensed in parallel in weak inversion balance nearer the
 * higher gate, which moves the sensed common mode with every differential step
-xmcp sense gp tailp vss sg13_lv_nmos w={2u*k} l=1u ng={k}
+xmcp sense gtp tailp vss sg13_lv_nmos w={2u*k} l=1u ng={k}
 xmrp ao vcm tailp vss sg13_lv_nmos w={2u*k} l=1u ng={k}
 xmtp tailp vbt vss vss sg13_lv_nmos w={2u*k} l=1u ng={k}       $ 4 ua a k for each pair
-xmcn sense gn tailn vss sg13_lv_nmos w={2u*k} l=1u ng={k}
+xmcn sense gtn tailn vss sg13_lv_nmos w={2u*k} l=1u ng={k}
 xmrn ao vcm tailn vss sg13_lv_nmos w={2u*k} l=1u ng={k}
 xmtn tailn vbt vss vss sg13_lv_nmos w={2u*k} l=1u ng={k}
 xmcd sense sense vdd vdd sg13_lv_pmos w={4u*k} l=1u ng={2*k}
@@ -125,10 +129,10 @@ xsdn ccn ph dump vss sg13_lv_nmos w={1u*k} l=0.13u
 xcba vba vss cap_cmim w=10u l={5u*k}
 
 * wire loads
-cwgp gp vss 4f                                                 $ memory gate to switch and copies, 40 um
-cwgn gn vss 4f
-cwwp gp vss {5f+2f*k}                                          $ gate well to substrate, 4 um a k of pmos in one well
-cwwn gn vss {5f+2f*k}
+cwgp gtp vss 4f                                                 $ memory gate to its switch, resistor and clear, 40 um
+cwgn gtn vss 4f
+cwwp gtp vss {5f+2f*k}                                          $ gate well to substrate, 4 um a k of pmos in one well
+cwwn gtn vss {5f+2f*k}
 cwdp dp vss 5f                                                 $ input node to the switches, 50 um
 cwdn dn vss 5f
 cwap ap vss 2f                                                 $ amplifier output to its switches, 20 um
