@@ -3,8 +3,8 @@
 * memory pair
 * the pins gp and gn are the memory capacitors' nodes, behind the gate resistors: the copies hang
 * there, so their gates add to the capacitor alone and never load the regulation loop's fast gate
-* node, whatever the cell drives. a feedback copy with its trim divider carries up to ten times a
-* quarter-scale cell's own gate
+* node, whatever the cell drives. the copies on resonator 2's second integrator carry ten times
+* its quarter-scale cell's own gate
 xm1p dp gtp vss vss sg13_lv_nmos w={3u*k} l=1u ng={20*k}      $ 0.15 um fingers, 1 um long: at 0.5 um its gds took 2 % through the switches' drop
 xm1n dn gtn vss vss sg13_lv_nmos w={3u*k} l=1u ng={20*k}
 xrgp gtp gp vss rppd w={0.5u*k} l=10.5u                       $ about 5.6 kohm a unit: a zero below the crossing, which the bus pole alone left at 50 degrees, and low enough that the slow pole c(r + 1/gm1) lets the first sample after a full-scale step settle within 0.3 % at every corner

@@ -43,7 +43,8 @@ a resonator block has the transfer -z^-2/(1+z^-2) and the noise transfer functio
    * - memcell
      - fully differential second-generation memory cell whose input node is held at V_in by a
        grounded-gate amplifier, with half-size dummy switches (the PMOS half in a well on the
-       memory gate), a clear switch and a common-mode loop of its own
+       memory gate), a clear switch and a common-mode loop of its own; its gate pins are the
+       memory capacitors' nodes behind the gate resistors, where the copies hang
      - J = 200 uA a side in resonator 1, 50 uA elsewhere
    * - resonator
      - two LDI integrators of memory cells, a feedforward copy (ffcopy), a feedback copy with its
@@ -192,8 +193,11 @@ Electrical characteristics
 --------------------------
 
 Transistor figures are from the schematic netlists with estimated wire loads. The run column
-names where each figure comes from. CI is the sign-off run of `.ci/run` on a fresh clone of
-commit f5d6d86. Hand runs are single `signoff sim` runs on the same circuit.
+names where each figure comes from. For the notch after calibration, with and without mismatch,
+and the pole radius, CI is the sign-off run of `.ci/run` on a fresh clone of commit 4887f3f, the
+circuit with the copies on the memory capacitors. That run had not ended when this sheet was
+written, so for every other row CI is the sign-off run of commit f5d6d86, the circuit before the
+copies moved. Hand runs are single `signoff sim` runs.
 
 .. list-table:: Conditions
    :header-rows: 1
@@ -257,14 +261,15 @@ commit f5d6d86. Hand runs are single `signoff sim` runs on the same circuit.
      - model
      - CI
    * - notch after calibration
-     - worse resonator at the codes that notch_cal reaches, tt, ss cold, ss hot, ff
-     - 0.158, 0.702, 0.893, 0.031 % (fails at both slow corners)
+     - worse resonator at the codes that notch_cal reaches, tt, ss cold, ff; ss hot stopped on a
+       time step
+     - 0.070, 0.265, 0.088 % (no figure at ss hot)
      - 0.3 % max
      - schematic
      - CI
    * - notch after calibration under mismatch
-     - mismatch samples 2 to 5 at tt_1p20V_27C; sample 1 stopped on a time step
-     - 1.237, 2.109, 1.512, 0.472 % (fails)
+     - mismatch samples 1 to 4 at tt_1p20V_27C; sample 5 had not ended
+     - 1.179, 1.254, 2.046, 1.693 % (fails)
      - 0.3 % max
      - schematic
      - CI
@@ -287,8 +292,8 @@ commit f5d6d86. Hand runs are single `signoff sim` runs on the same circuit.
      - schematic
      - CI
    * - resonator pole radius
-     - smaller of the two at the calibrated codes, tt, ss cold, ss hot, ff
-     - 0.962, 0.947, 0.935, 0.979
+     - smaller of the two at the calibrated codes, tt, ss cold, ff; ss hot stopped on a time step
+     - 0.960, 0.952, 0.975
      - 0.99 min
      - schematic
      - CI
@@ -416,7 +421,7 @@ corner:
      - 1.61 %, 1.85 %
      - copies' output conductance against the cell's input conductance
 
-The table is the telescopic cell's. On the present circuit (sign-off run of f5d6d86) the
+The table is the telescopic cell's. On the circuit of f5d6d86 (its sign-off run) the
 input-referred thermal noise is 1537, 1436, 1318 and 1726 nA rms a sample at tt, ss cold, ss hot
 and ff, an estimate from .noise of resonator 1's sampling
 cells with every device that conducts into them, referred to the input through the first
@@ -458,9 +463,8 @@ Open items
 
 Every unmet row and unbuilt part stands in `signoff/pending` with its attempts and best figure.
 The main ones are the memory cell's static error (0.83 to 2.03 %), the gain error of 1.74 to
-2.00 dB, the SNR of 43 to 44 dB, IM3 at three corners, the calibrated notch at both slow corners
-(0.70 and 0.89 %) and under mismatch (up to 2.11 %), the pole radius of 0.935 to 0.979, the model's
-disagreement with the transistors, the time-step stops of whole-circuit runs, which leave the
-modulator bench without a figure at ss_1p08V_m20C and one mismatch sample of the ringing bench
-without one, and the drawn resonator.
+2.00 dB, the SNR of 43 to 44 dB, IM3 at three corners, the calibrated notch under mismatch (up
+to 2.05 %), the pole radius of 0.952 to 0.975, the model's disagreement with the transistors, the
+time-step stops of whole-circuit runs, which leave the calibrated notch without a figure at
+ss_1p08V_85C (it is met at the other three corners), and the drawn resonator.
 

@@ -440,3 +440,9 @@ that covers each. A run marked planned comes with the part named beside it.
      - One pair for each gate against vcm, and the memory switch's PMOS in a well on its gate,
        which at 0.58 V had left it 37 kohm a unit.
      - settling and settling_step rows
+   * - E9
+     - Copies on the memory gate loaded the regulation loop's fast node, ten times resonator 2's
+       own gate, and moved its notch 2.4 % from resonator 1's at ss_1p08V_85C.
+     - serious
+     - Copies on the capacitor's node, behind the gate resistor.
+     - notch row (ringing bench)

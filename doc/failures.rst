@@ -851,12 +851,21 @@ Time-step stops of the whole circuit at the slow corners
   8.224 us; the modulator bench started through its own calibration with those 2 ns delays and
   gear ran through to 10.75 us and converted (gain error 0.80 dB). A maximum step below the
   bridge's delay is the likely cure; it is not yet in the benches, nor run at the other corners.
+  With the copies on the memory capacitors the ringing bench stopped at ss_1p08V_85C at
+  4.62345 us, in the balance search (trapezoidal, sign-off run of 4887f3f). By hand on that deck
+  it stopped at 0.523 us with gear, and at the same 4.62345 us with the logic's sense bridge given
+  thresholds at 0.4 and 0.6 of the digital supply in place of one at half, so the comparator's
+  decision crossing is not the cause; with resonator 2's centre one count lower it stopped at
+  1.47392 us, with the iteration limit at 10 and at 100 alike. These stops lie 1.5 and 1.9 ns
+  after the 22 ns point of the period.
 :Run: Modulator bench to 0.6 us at ss_1p08V_m20C by hand on copies of 2214bb2 (six variants), the
   whole bench at both slow corners, the same started through its own calibration at
   ss_1p08V_m20C, the ringing bench at the four corners, and the modulator bench with gear at
   tt_1p20V_27C (signoff sim, by hand at 66944e3). Ringing bench in the sign-off run of 1379554,
   and by hand at ss_1p08V_m20C with gear and with the forced clock points. Ringing and modulator
   decks of signoff sim at a61bfd2 for ss_1p08V_m20C, by hand, with the variants named above.
+  Ringing deck of signoff sim at 4887f3f for ss_1p08V_85C by hand with gear and with the bridge
+  thresholds, and with resonator 2's centre at 5 with either iteration limit.
 
 Ring record past its test-mode window
 -------------------------------------
@@ -921,11 +930,28 @@ Calibrated notch off at both slow corners with the faster gate network
   is 0.702 % off at ss_1p08V_m20C (trim 15, balance 2) and 0.893 % at ss_1p08V_85C (trim 6,
   balance 15, its top code), against 0.190 % at ss_1p08V_85C with 8 kohm; 0.158 % at
   tt_1p20V_27C and 0.031 % at ff_1p32V_m20C.
-:Cause: Found in part. The shorter gate network changed each cell's loss and moved the notches at
-  the mid codes: resonator 2 from +0.011 % to -0.223 % of fs/4 at tt_1p20V_27C. At ss_1p08V_85C
-  resonator 2 sits at +1.28 % and resonator 1 at -0.31 %, 1.6 % apart, against the balance's
-  +1.55 % from its mid code, so the balance search ends at its top code. At ss_1p08V_m20C the
-  balance search ended on code 2, inside its range; why it stops there is not found.
-:Fix: None yet.
-:Run: Ringing bench in the sign-off run of f5d6d86; trim1 and trim2 benches at the four corners
-  (signoff sim by hand at f5d6d86).
+:Cause: The two resonators' notches moved apart over the corners. Every copy's gate sat on its
+  memory transistor's gate, the fast node of the cell's regulation loop, and the copies on a
+  second integrator (the feedback copy with its trim divider, and the output copy) put 195 fingers
+  there in resonator 2 and 262 in resonator 1: ten times resonator 2's 20-finger memory
+  transistor and three times resonator 1's 80. Rung alone at the mid codes in
+  the whole circuit, resonator 2 sat 0.53 % below resonator 1 at tt_1p20V_27C, 0.73 % below at
+  ss_1p08V_m20C, 0.11 % above at ff_1p32V_m20C and 2.36 % above at ss_1p08V_85C, where the
+  balance reaches 1.55 % above its mid code. The copies' static gains at ss_1p08V_85C lay within
+  0.3 % of their values at tt_1p20V_27C, so the drift came from the cells' dynamics under that
+  load, not from the copies' ratios. At ss_1p08V_m20C the whole circuit put resonator 1 0.73 %
+  above resonator 2, where the trim benches' slices put them 0.07 % apart, so the balance search
+  had to end well below its mid code.
+:Fix: The memory cell's gate pins are the capacitors' nodes behind the gate resistors, and every
+  copy hangs there, so a copy's gate adds to the capacitor and never loads the fast node. On the
+  same mid codes resonator 2 then sat 1.08, 1.01, 0.92 and 0.50 % below resonator 1 (tt, ss cold,
+  ss hot, ff): the two move together within 0.6 %. The feedback copies' centres went from -2 to 0
+  (resonator 1) and from -6 to 6 (resonator 2) to put the mid codes back on fs/4 at
+  tt_1p20V_27C. After calibration the worse resonator is at 0.070, 0.265 and 0.088 % at
+  tt_1p20V_27C, ss_1p08V_m20C and ff_1p32V_m20C (balance 7, 7 and 11). At ss_1p08V_85C the
+  ringing bench stops on 'timestep too small' in the balance search, so that corner has no figure
+  yet; rung at the mid codes there, the two resonators sit at -1.301 and -1.315 % of fs/4.
+:Run: The ringing bench's whole circuit with static code sources in place of notch_cal, each
+  resonator rung alone from one kick at the mid codes, 0.5 ns maximum step, at the four corners
+  on f5d6d86 and with the copies moved, and at ss_1p08V_85C with the centres re-set (by hand); the model's copy-gain deck at tt_1p20V_27C and
+  ss_1p08V_85C (by hand); trim benches at tt_1p20V_27C (by hand); ringing bench in the sign-off run of 4887f3f

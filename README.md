@@ -47,8 +47,12 @@ unknown output bit.
 ## Results
 
 Figures come from the schematic netlists with the kit's device models (no layout is drawn yet).
-The rows below come from the sign-off run of `.ci/run` on a fresh clone of commit f5d6d86 (97 minutes
-on 8 cores, with an empty HOME), which printed every figure at the corners named.
+The notch, notch_mismatch and pole_radius rows come from the sign-off run of `.ci/run` on a fresh
+clone of commit 4887f3f, the circuit with the copies on the memory capacitors. That run had not
+ended when these figures were written, so the other rows still come from the sign-off run of
+`.ci/run` on a fresh clone of commit f5d6d86 (97 minutes on 8 cores, with an empty HOME), the
+circuit before the copies moved. The settling bench's cells carry no copies, and its figures in
+the run of 4887f3f equal those of f5d6d86 at the three corners that it had read.
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
@@ -64,9 +68,9 @@ on 8 cores, with an empty HOME), which printed every figure at the corners named
 | function_typical, function | at most 0.5 dB | 1.74, 2.00 and 1.93 dB (tt, ss hot, ff), warm-started at the mid codes; no figure at ss cold, where the run stopped on 'timestep too small' at 2.62 us | modulator bench | schematic |
 | power | at most 7 mW | 6.50 mW at tt_1p20V_27C: resonator 1 3.72 mW, resonator 2 1.56 mW, bias and dump 0.39 mW, comparator 0.19 mW, input 0.11 mW, DACs 0.11 mW, digital 0.41 mW | modulator bench | schematic |
 | simulation_cost (own) | at most 400000 | 1321222 device evaluations a period (869 Newton iterations, 1521 devices) with gear integration | modulator bench | schematic |
-| notch | at most 0.3 % | after calibration on transistors, the worse resonator at 0.158 % (tt, trim 18, balance 6), 0.702 % (ss cold, trim 15, balance 2), 0.893 % (ss hot, trim 6, balance 15, its top code) and 0.031 % (ff, trim 14, balance 9), so the row fails at both slow corners | ringing bench | schematic |
-| notch_mismatch | at most 0.3 % | no figure on sample 1, where the run stopped on 'timestep too small' at 3.52 us; 1.237, 2.109, 1.512 and 0.472 % on samples 2 to 5 at tt_1p20V_27C, where the searches ended on trim codes 9, 10, 20 and 14, so the row fails | ringing bench | schematic |
-| pole_radius | at least 0.99 | 0.962, 0.947, 0.935 and 0.979 (tt, ss cold, ss hot, ff), the smaller of the two resonators' radii at the calibrated codes | ringing bench | schematic |
+| notch | at most 0.3 % | after calibration on transistors, the worse resonator at 0.070 % (tt, trim 17, balance 7), 0.265 % (ss cold, trim 16, balance 7) and 0.088 % (ff, trim 12, balance 11); no figure at ss hot, where the run stopped on 'timestep too small' at 4.62 us, in the balance search, so the row fails there | ringing bench | schematic |
+| notch_mismatch | at most 0.3 % | 1.179, 1.254, 2.046 and 1.693 % on samples 1 to 4 at tt_1p20V_27C, where the trim searches ended on codes 9, 8, 8 and 19 against 17 without mismatch, so the row fails; sample 5 had not ended | ringing bench | schematic |
+| pole_radius | at least 0.99 | 0.960, 0.952 and 0.975 (tt, ss cold, ff), the smaller of the two resonators' radii at the calibrated codes; no figure at ss hot | ringing bench | schematic |
 
 The input stage delivers 0.66634, 0.66597, 0.66514 and 0.66670 of the source current to bus 1
 (tt, ss cold, ss hot, ff; input bench), and starts from supply ramps of 20 ns and 2 us at every
@@ -77,7 +81,7 @@ In the sign-off run of 1379554, with memory gate resistors of 8 kohm a unit, the
 (26.683 uA against 26.667 uA), about 1.3 dB from resonator radii near 0.96 in an ideal loop, and a
 rest that is not found; about 0.2 dB of it followed the integration method (2.18 dB with
 trapezoidal integration on the circuit before the memory switch moved into its well, 1.99 dB with
-gear, by hand). The 1.74 dB of the present circuit is not split yet. The modulator bench stopped on
+gear, by hand). The 1.74 dB of the circuit of f5d6d86 is not split yet. The modulator bench stopped on
 'timestep too small' at ss_1p08V_m20C, so the function row has no figure there.
 That sign-off run ended SIGNOFF OPEN: every row that
 failed is listed in `signoff/pending` with its attempts and best figure, as is every open part.
@@ -210,6 +214,16 @@ gate near 0.58 V at the slow corners left a switch with its well at vdd at 37 ko
 PMOS of the switch's size in the same well takes the other side's amplifier output, so that the
 switch's drain junction does not kick the held gate when the output is parked. Each memory gate
 therefore needs a well of its own in the layout, tapped on the gate net.
+
+The cell's gate pins are its memory capacitors' nodes, behind the gate resistors, and every copy
+hangs there. A copy's gate then adds to the capacitor and never loads the regulation loop's fast
+node. That matters because the copies on a second integrator, its feedback copy with the trim
+divider and its output copy, carry 195 fingers of gate in resonator 2 and 262 in resonator 1:
+ten times a k = 1 memory transistor and three times a k = 4 one.
+With the copies on the memory gates, the difference between the two resonators' notches at the
+mid codes moved by 3.1 % of fs/4 over the corners, beyond the balance's reach; with the copies on
+the capacitors it moves by 0.6 % (whole circuit rung alone at fixed codes, by hand; Design
+failures, "Calibrated notch off at both slow corners with the faster gate network").
 
 Each memory pair has its own common-mode loop. Each memory gate has a sensing pair of its own
 against vcm, 4 uA a k, so the two pairs balance at the mean of the gates at any difference
