@@ -197,7 +197,9 @@ names where each figure comes from. For the notch after calibration, with and wi
 and the pole radius, CI is the sign-off run of `.ci/run` on a fresh clone of commit 4887f3f, the
 circuit with the copies on the memory capacitors. That run had not ended when this sheet was
 written, so for every other row CI is the sign-off run of commit f5d6d86, the circuit before the
-copies moved. Hand runs are single `signoff sim` runs.
+copies moved. The present circuit differs from 4887f3f only in resonator 2's divider rest legs
+(22 fingers in place of 24, for its trim span at ss_1p08V_85C). Hand runs are single `signoff
+sim` runs.
 
 .. list-table:: Conditions
    :header-rows: 1
@@ -268,8 +270,8 @@ copies moved. Hand runs are single `signoff sim` runs.
      - schematic
      - CI
    * - notch after calibration under mismatch
-     - mismatch samples 1 to 4 at tt_1p20V_27C; sample 5 had not ended
-     - 1.179, 1.254, 2.046, 1.693 % (fails)
+     - mismatch samples 1 to 5 at tt_1p20V_27C
+     - 1.179, 1.254, 2.046, 1.693, 0.253 % (fails)
      - 0.3 % max
      - schematic
      - CI

@@ -951,7 +951,11 @@ Calibrated notch off at both slow corners with the faster gate network
   tt_1p20V_27C, ss_1p08V_m20C and ff_1p32V_m20C (balance 7, 7 and 11). At ss_1p08V_85C the
   ringing bench stops on 'timestep too small' in the balance search, so that corner has no figure
   yet; rung at the mid codes there, the two resonators sit at -1.301 and -1.315 % of fs/4.
+  The move narrowed resonator 2's trim span at ss_1p08V_85C to 5.99 % (trim2 bench), so that
+  resonator's divider rest legs went from 24 to 22 fingers, which widens its trim step by 1.7 %:
+  6.10 % there.
 :Run: The ringing bench's whole circuit with static code sources in place of notch_cal, each
   resonator rung alone from one kick at the mid codes, 0.5 ns maximum step, at the four corners
   on f5d6d86 and with the copies moved, and at ss_1p08V_85C with the centres re-set (by hand); the model's copy-gain deck at tt_1p20V_27C and
-  ss_1p08V_85C (by hand); trim benches at tt_1p20V_27C (by hand); ringing bench in the sign-off run of 4887f3f
+  ss_1p08V_85C (by hand); trim benches at tt_1p20V_27C, and trim2 at ss_1p08V_85C and ff_1p32V_m20C on 4887f3f and at
+  ss_1p08V_85C with 22 rest fingers (by hand); ringing bench in the sign-off run of 4887f3f

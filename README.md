@@ -52,7 +52,10 @@ clone of commit 4887f3f, the circuit with the copies on the memory capacitors. T
 ended when these figures were written, so the other rows still come from the sign-off run of
 `.ci/run` on a fresh clone of commit f5d6d86 (97 minutes on 8 cores, with an empty HOME), the
 circuit before the copies moved. The settling bench's cells carry no copies, and its figures in
-the run of 4887f3f equal those of f5d6d86 at the three corners that it had read.
+the run of 4887f3f equal those of f5d6d86 at the three corners that it had read. The present
+circuit differs from 4887f3f only in resonator 2's divider rest legs, 22 fingers in place of 24,
+because the move had left that resonator's trim span at 5.99 % at ss_1p08V_85C; with 22 it is
+6.10 % there (trim2 bench, signoff sim by hand).
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
@@ -69,7 +72,7 @@ the run of 4887f3f equal those of f5d6d86 at the three corners that it had read.
 | power | at most 7 mW | 6.50 mW at tt_1p20V_27C: resonator 1 3.72 mW, resonator 2 1.56 mW, bias and dump 0.39 mW, comparator 0.19 mW, input 0.11 mW, DACs 0.11 mW, digital 0.41 mW | modulator bench | schematic |
 | simulation_cost (own) | at most 400000 | 1321222 device evaluations a period (869 Newton iterations, 1521 devices) with gear integration | modulator bench | schematic |
 | notch | at most 0.3 % | after calibration on transistors, the worse resonator at 0.070 % (tt, trim 17, balance 7), 0.265 % (ss cold, trim 16, balance 7) and 0.088 % (ff, trim 12, balance 11); no figure at ss hot, where the run stopped on 'timestep too small' at 4.62 us, in the balance search, so the row fails there | ringing bench | schematic |
-| notch_mismatch | at most 0.3 % | 1.179, 1.254, 2.046 and 1.693 % on samples 1 to 4 at tt_1p20V_27C, where the trim searches ended on codes 9, 8, 8 and 19 against 17 without mismatch, so the row fails; sample 5 had not ended | ringing bench | schematic |
+| notch_mismatch | at most 0.3 % | 1.179, 1.254, 2.046, 1.693 and 0.253 % on samples 1 to 5 at tt_1p20V_27C, where the trim searches ended on codes 9, 8, 8, 19 and 12 against 17 without mismatch, so the row fails | ringing bench | schematic |
 | pole_radius | at least 0.99 | 0.960, 0.952 and 0.975 (tt, ss cold, ff), the smaller of the two resonators' radii at the calibrated codes; no figure at ss hot | ringing bench | schematic |
 
 The input stage delivers 0.66634, 0.66597, 0.66514 and 0.66670 of the source current to bus 1
