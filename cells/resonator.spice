@@ -1,7 +1,7 @@
 .subckt resonator inp inn outp outn t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb
 + bal0 bal1 bal2 bal3 bal0b bal1b bal2b bal3b balh balhb clr clrb
 + p1 p1b p2 p2b p1e p1eb p2e p2eb pg pgb vcm vbj vbc vba vbl vbt dump vdd vss k=1 nff=20 nmean=10 nffd=4 nffj=4
-+ nfb=41 ntrim=4 nrest=22 centre=6 nfbm=10 nfbd=4 nfbj=9 nout=20 nom=2 nod=2 noj=10
++ nfb=41 ntrim=4 nrest=24 centre=6 nfbm=10 nfbd=4 nfbj=9 nout=20 nom=2 nod=2 noj=10
 
 * first integrator: a1 takes the input bus in phase 1, b1 returns its state in phase 1
 xa1 inp inn a1op a1on g1p g1n q1p q1n q1p q1n cma1 cma1 p1 p1b p1e p1eb p2 p2b pg pgb clr clrb vcm vbj vbc vba vbl vbt dump vdd vss memcell k={k}

@@ -197,9 +197,8 @@ names where each figure comes from. For the notch after calibration, with and wi
 and the pole radius, CI is the sign-off run of `.ci/run` on a fresh clone of commit 4887f3f, the
 circuit with the copies on the memory capacitors. That run had not ended when this sheet was
 written, so for every other row CI is the sign-off run of commit f5d6d86, the circuit before the
-copies moved. The present circuit differs from 4887f3f only in resonator 2's divider rest legs
-(22 fingers in place of 24, for its trim span at ss_1p08V_85C). Hand runs are single `signoff
-sim` runs.
+copies moved. On 4887f3f resonator 2's trim span is 5.99 % at ss_1p08V_85C (hand run), under
+its 6 % limit. Hand runs are single `signoff sim` runs.
 
 .. list-table:: Conditions
    :header-rows: 1

@@ -951,9 +951,9 @@ Calibrated notch off at both slow corners with the faster gate network
   tt_1p20V_27C, ss_1p08V_m20C and ff_1p32V_m20C (balance 7, 7 and 11). At ss_1p08V_85C the
   ringing bench stops on 'timestep too small' in the balance search, so that corner has no figure
   yet; rung at the mid codes there, the two resonators sit at -1.301 and -1.315 % of fs/4.
-  The move narrowed resonator 2's trim span at ss_1p08V_85C to 5.99 % (trim2 bench), so that
-  resonator's divider rest legs went from 24 to 22 fingers, which widens its trim step by 1.7 %:
-  6.10 % there.
+  The move narrowed resonator 2's trim span at ss_1p08V_85C to 5.99 % (trim2 bench), under its
+  6 %. With that resonator's divider rest legs at 22 fingers in place of 24, which widens its trim
+  step by 1.7 %, it was 6.10 % there; that change is not yet in the circuit.
 :Run: The ringing bench's whole circuit with static code sources in place of notch_cal, each
   resonator rung alone from one kick at the mid codes, 0.5 ns maximum step, at the four corners
   on f5d6d86 and with the copies moved, and at ss_1p08V_85C with the centres re-set (by hand); the model's copy-gain deck at tt_1p20V_27C and

@@ -53,16 +53,16 @@ xfb1_balance_half g4p g4n fb1_balance_half_p fb1_balance_half_n off off off off 
 
 * resonator 2 feedback copy at the mid codes, trim 0 and 31, half-step leg on
 xfb2_mid g1p g1n fb2_mid_p fb2_mid_n off off off off on on on on on off off on
-+ off off off on on on on off off on vba vbc vdd 0 fbcopy nfb=41 ntrim=4 nrest=22 centre=6
++ off off off on on on on off off on vba vbc vdd 0 fbcopy nfb=41 ntrim=4 nrest=24 centre=6
 + nfbm=10 nfbd=4 nfbj=9
 xfb2_trim0 g1p g1n fb2_trim0_p fb2_trim0_n off off off off off on on on on on off on
-+ off off off on on on on off off on vba vbc vdd 0 fbcopy nfb=41 ntrim=4 nrest=22 centre=6
++ off off off on on on on off off on vba vbc vdd 0 fbcopy nfb=41 ntrim=4 nrest=24 centre=6
 + nfbm=10 nfbd=4 nfbj=9
 xfb2_trim31 g1p g1n fb2_trim31_p fb2_trim31_n on on on on on off off off off off off on
-+ off off off on on on on off off on vba vbc vdd 0 fbcopy nfb=41 ntrim=4 nrest=22 centre=6
++ off off off on on on on off off on vba vbc vdd 0 fbcopy nfb=41 ntrim=4 nrest=24 centre=6
 + nfbm=10 nfbd=4 nfbj=9
 xfb2_half g1p g1n fb2_half_p fb2_half_n off off off off on on on on on off on off
-+ off off off on on on on off off on vba vbc vdd 0 fbcopy nfb=41 ntrim=4 nrest=22 centre=6
++ off off off on on on on off off on vba vbc vdd 0 fbcopy nfb=41 ntrim=4 nrest=24 centre=6
 + nfbm=10 nfbd=4 nfbj=9
 
 * feedforward copies, crossed as in the resonator, and output copies

@@ -52,10 +52,10 @@ clone of commit 4887f3f, the circuit with the copies on the memory capacitors. T
 ended when these figures were written, so the other rows still come from the sign-off run of
 `.ci/run` on a fresh clone of commit f5d6d86 (97 minutes on 8 cores, with an empty HOME), the
 circuit before the copies moved. The settling bench's cells carry no copies, and its figures in
-the run of 4887f3f equal those of f5d6d86 at the three corners that it had read. The present
-circuit differs from 4887f3f only in resonator 2's divider rest legs, 22 fingers in place of 24,
-because the move had left that resonator's trim span at 5.99 % at ss_1p08V_85C; with 22 it is
-6.10 % there (trim2 bench, signoff sim by hand).
+the run of 4887f3f equal those of f5d6d86 at the three corners that it had read. The move left
+resonator 2's trim span at 5.99 % at ss_1p08V_85C (trim2 bench, signoff sim by hand), under the
+trim_span row's 6 %; 22 divider rest fingers in place of 24 gave 6.10 % there by hand, and are
+not yet in the circuit (`signoff/pending`).
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
