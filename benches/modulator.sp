@@ -32,10 +32,10 @@ vbias vdd vdd_bias 0
 * digital supply, reference current, clock through 50 ohm, reset
 vddd vddd 0 pwl(0 0 200n {vdd_digital})
 iref vdd ref pwl(0 0 100n 10u)
-* the clock's idle half carries time points through the comparator's decision window, because at
-* the run's time-step tolerance the simulator otherwise steps across the latch's regeneration and
-* takes a decision that its inputs do not give
-vclk clks 0 pwl(0 0 0.1n {vdd_digital} 12.5n {vdd_digital} 12.6n 0 15.5n 0 16n 0 16.5n 0 17n 0 17.5n 0 18n 0 18.5n 0 19n 0 19.5n 0 20n 0 20.5n 0 21n 0 21.5n 0 22n 0 25n 0) r=0
+* clock with 100 ps edges; the run's 0.5 ns maximum step carries time points through the
+* comparator's decision window, where a 1 ns step crosses the latch's regeneration and takes
+* decisions that its inputs do not give
+vclk clks 0 pwl(0 0 0.1n {vdd_digital} 12.5n {vdd_digital} 12.6n 0 25n 0) r=0
 rclk clks clk 50
 vrst rstn 0 pwl(0 0 {trelease-0.1n} 0 {trelease} {vdd_digital})
 vtest test 0 0
@@ -66,9 +66,9 @@ xcal clk rstn vout test test_sel warmin low low low low high low low low high
 .save v(xdut.xd1.gap) v(xdut.xd1.gan) v(xdut.xd1.gbp) v(xdut.xd1.gbn) v(xdut.gzp) v(xdut.gzn)
 * gear integration and 1 tohm from every node to ground (a picoampere at a volt). with trapezoidal
 * integration the newton iteration failed at a vanishing step at the slow corners, at points that
-* moved with any small change of the circuit
-.option method=gear rshunt=1e12
-.tran 0.1n {tend} 0 1n uic
+* moved with any small change of the circuit. chgtol 1e-13 c as on the ringing bench
+.option method=gear rshunt=1e12 chgtol=1e-13
+.tran 0.1n {tend} 0 0.5n uic
 
 .control
 set num_threads=1

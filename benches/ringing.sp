@@ -9,10 +9,10 @@ ringing: whole circuit, start-up calibration, then each resonator rung alone wit
 vdd vdd 0 pwl(0 0 200n {vdd})
 vddd vddd 0 pwl(0 0 200n {vdd_digital})
 iref vdd ref pwl(0 0 100n 10u)
-* the clock's idle half carries time points through the comparator's decision window, because at
-* the run's time-step tolerance the simulator otherwise steps across the latch's regeneration and
-* takes a decision that its inputs do not give
-vclk clks 0 pwl(0 0 0.1n {vdd_digital} 12.5n {vdd_digital} 12.6n 0 15.5n 0 16n 0 16.5n 0 17n 0 17.5n 0 18n 0 18.5n 0 19n 0 19.5n 0 20n 0 20.5n 0 21n 0 21.5n 0 22n 0 25n 0) r=0
+* clock with 100 ps edges; the run's 0.5 ns maximum step carries time points through the
+* comparator's decision window, where a 1 ns step crosses the latch's regeneration and takes
+* decisions that its inputs do not give
+vclk clks 0 pwl(0 0 0.1n {vdd_digital} 12.5n {vdd_digital} 12.6n 0 25n 0) r=0
 rclk clks clk 50
 vrst rstn 0 pwl(0 0 312.4n 0 312.5n {vdd_digital})
 
@@ -34,9 +34,14 @@ xcal clk rstn vout test test_sel 0 0 0 0 0 0 0 0 0 0 t0 t1 t2 t3 t4 half bal0 ba
 
 .save v(done) v(kick) v(test) v(t0) v(t1) v(t2) v(t3) v(t4) v(bal0) v(bal1) v(bal2) v(bal3)
 .save v(xdut.xr1.g2p) v(xdut.xr1.g2n) v(xdut.xr2.g2p) v(xdut.xr2.g2n)
-* 1 tohm from every node to ground, a picoampere at a volt, as on the modulator bench
-.option rshunt=1e12
-.tran 0.1n 8.4u 0 1n uic
+* 1 tohm from every node to ground, a picoampere at a volt, as on the modulator bench. chgtol
+* 1e-13 c (0.1 pf at 1 v) is the charge below which the time-step control's tolerance stops
+* shrinking, so femtofarad nodes no longer set the step between edges. over the first 1.5 us at
+* tt_1p20V_27C it took 25 % fewer newton iterations than the default with the forced decision
+* points, and left resonator 2 within 0.26 mv of a run at a 0.1 ns maximum step, where the
+* default had left it within 0.44 mv (of 36 mv), with the same 46 decisions
+.option rshunt=1e12 chgtol=1e-13
+.tran 0.1n 8.4u 0 0.5n uic
 
 .control
 set num_threads=1

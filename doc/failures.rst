@@ -959,3 +959,35 @@ Calibrated notch off at both slow corners with the faster gate network
   on f5d6d86 and with the copies moved, and at ss_1p08V_85C with the centres re-set (by hand); the model's copy-gain deck at tt_1p20V_27C and
   ss_1p08V_85C (by hand); trim benches at tt_1p20V_27C, and trim2 at ss_1p08V_85C and ff_1p32V_m20C on 4887f3f and at
   ss_1p08V_85C with 22 rest fingers (by hand); ringing bench in the sign-off run of 4887f3f
+
+Sign-off run past CI's two hours
+--------------------------------
+
+:Symptom: The sign-off run of 4887f3f did not end within CI's 120 minutes. In a `.ci/run` of the
+  same commit on this machine, with other runs sharing it part of the time, its ringing runs took
+  about 79 minutes each and its modulator runs about 46; the nine ringing runs (four corners and
+  five mismatch samples) put two in series on one core, with the modulator, settling, model and
+  trim benches after them.
+:Cause: The whole-circuit decks spent most of their time points on settings, not on the circuit.
+  The clock source's points every 0.5 ns through the comparator's decision window were
+  breakpoints, and after each one the simulator cuts the step to a tenth of the gap, so the window
+  took about 90 of the 141 time points of a period. Between edges the step was held by the
+  charge on femtofarad nodes, under ngspice's default charge floor of 1e-14 C.
+:Fix: The clock source has its edges only, and the runs take a maximum step of 0.5 ns, which
+  still carries time points through the decision window (at 1 ns, with no forced points, 7 of 46
+  decisions differed from a run at a 0.1 ns maximum step), and a charge floor of 1e-13 C. Over
+  the first 1.5 us of the ringing deck at tt_1p20V_27C this took 28896 Newton iterations against
+  38544, with the same 46 decisions as the 0.1 ns run, and left resonator 2 within 0.26 mV of it
+  where the old deck was 0.44 mV off (of 36 mV). A floor of 3e-13 C or 1e-12 C saved 8 % more but
+  moved the state by 1.7 to 2.2 mV and, at 3e-13 C, changed a decision; abstol and vntol raised
+  tenfold saved 2 %; xtrtol 40 changed nothing; reltol 2e-3 cost more. The modulator bench (gear)
+  costs 851616 device evaluations a period at tt_1p20V_27C, against 1323126, and a run took 25
+  minutes with seven runs sharing the machine; a ringing run took 40 minutes. The ringing bench
+  stays trapezoidal: with gear its runs had not ended after 41 minutes with four sharing the
+  machine. On the new settings the ringing bench stops on 'timestep too small' at both slow
+  corners in the calibration (4.49 us at ss_1p08V_m20C, 4.00 us at ss_1p08V_85C), where before it
+  stopped at ss_1p08V_85C only; see 'Time-step stops of the whole circuit at the slow corners'.
+:Run: The ringing deck of signoff sim at 4887f3f for tt_1p20V_27C cut to 1.5 us, by hand, in
+  eighteen variants (forced points or none; maximum step 0.1, 0.5 and 1 ns; charge floor,
+  tolerances, gear); the modulator bench at tt_1p20V_27C and both slow corners and the ringing
+  bench at the four corners with the new settings, trapezoidal and gear (signoff sim, by hand).

@@ -155,7 +155,9 @@ The cost is counted as Newton iterations a clock period times PSP devices, from 
 | first circuit | 1271 | 1615 | 2.05 million | modulator deck by hand at tt_1p20V_27C, 8 periods after start-up |
 | circuit with the common-mode latch | 1184 | 513 | 0.61 million | modulator bench at tt_1p20V_27C, whole run of 178 periods |
 | circuit with the common-mode limit cycle | 1204 | 514 | 0.62 million | modulator bench at tt_1p20V_27C in the sign-off run, whole run of 178 periods |
-| committed circuit | 1387 | 656 | 0.91 million | modulator bench at tt_1p20V_27C in the sign-off run of 81f4d62, whole run |
+| telescopic cell, converting | 1387 | 656 | 0.91 million | modulator bench at tt_1p20V_27C in the sign-off run of 81f4d62, whole run |
+| regulated input node, forced decision points, gear | 1521 | 870 | 1.32 million | modulator bench at tt_1p20V_27C in the sign-off run of 4887f3f, whole run |
+| committed circuit and benches | 1521 | 560 | 0.85 million | modulator bench at tt_1p20V_27C, signoff sim by hand on the committed benches, whole run |
 
 Most of the gain came from one cause. ngspice cuts trtol to 1 for the whole circuit as soon as an
 XSPICE device is present, so the co-simulated logic's bridges made every whole-circuit deck three
@@ -165,13 +167,23 @@ outputs that reach no pin did the rest. The ringing bench (7 us) now finishes wi
 30-minute limit at some corners with thirteen whole-circuit runs sharing 8 cores, and two
 mismatch samples reach the limit. A whole `.ci/run` on a fresh clone of that circuit took 44 minutes on 8 cores.
 
-The committed circuit costs more for four reasons: the comparator's decision window now carries
+The circuit before the present benches cost more for four reasons: the comparator's decision window now carries
 time points (25 % more Newton iterations in a hand run), the feedback copies' legs and regulation
 and the comparator's trim add 183 devices, the loop now converts, so every state moves, and the
 modulator bench integrates with gear (1.32 million device evaluations a period against 1.00
 million with trapezoidal integration), because trapezoidal runs stopped on 'timestep too small'
 at the slow corners. The ringing bench (8.4 us, a cold start of 254 cycles and two rings of 24
 samples, about 336 million device evaluations) has a 90-minute time-out.
+
+The sign-off run of 4887f3f did not end within CI's two hours. The whole-circuit benches' clock
+no longer carries forced points through the comparator's decision window: each was a breakpoint,
+after which the simulator cuts the step to a tenth of the gap, and together they took about 90 of
+the 141 time points of a period. The runs take a 0.5 ns maximum step instead, which still carries
+the decisions (at 1 ns they go wrong), and a charge floor (chgtol) of 1e-13 C, so that femtofarad
+nodes no longer hold the step between edges. Over the first 1.5 us of the ringing deck at
+tt_1p20V_27C this takes 25 % fewer Newton iterations, with the same decisions as a run at a
+0.1 ns maximum step and a resonator state closer to that run's than before (Design failures,
+"Sign-off run past CI's two hours").
 
 The model bench adds about 20 minutes a corner on one core, run at the four corners. Its two
 memory-cell transfer decks take 13 of those minutes, about 30 million device evaluations each
