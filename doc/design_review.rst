@@ -155,8 +155,9 @@ that covers each. A run marked planned comes with the part named beside it.
      - serious
      - The logic's XSPICE bridges had cut trtol to 1 for the whole circuit; xtrtol keeps the
        decks' tolerance. A 1 ns maximum step, a shorter clock generator, unbuffered unused logic
-       outputs, and a warm-started modulator bench of 128 kept samples. 0.61 million a period now,
-       above the 0.4 million row.
+       outputs, and a warm-started modulator bench of 128 kept samples. The whole-circuit
+       benches take a 0.5 ns maximum step and a 1e-13 C charge floor in place of forced decision
+       points: 0.85 million a period, above the 0.4 million row.
      - simulation_cost row (modulator bench prints its iterations, devices and evaluations a
        period); README records the cost and the CI time
    * - B2

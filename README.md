@@ -46,6 +46,21 @@ unknown output bit.
 
 ## Results
 
+The sign-off run of `.ci/run` on a fresh clone of commit 7cf48bb (no forced decision points, a
+0.5 ns maximum step and a 1e-13 C charge floor on the whole-circuit benches; empty HOME) ended
+its rows in 110 minutes on 8 cores with 22 of 32 items passed. Its figures: notch after
+calibration 0.205 % (tt, trim 16, balance 9) and 0.120 % (ff, trim 13, balance 10), no figure at
+either slow corner, where the ringing bench stopped on 'timestep too small' at 4.49 us and
+4.00 us; mismatch samples 1.154, 1.448, 2.075, 1.682 and 0.141 %; gain error 1.81, 0.965, 2.06 and
+2.09 dB (tt, ss cold, ss hot, ff); power 6.46 mW; 851616 device evaluations a period; IM3
+-59.39, -56.77, -59.61 and -58.80 dBc, now met at every corner; SNR 48.9, 48.9, 48.1 and
+47.9 dB; model agreement 0.54, 0.67, 0.65 and 0.34 %; trim_centre 0.028 % and balance_centre
+0.011 %; resonator 2's trim span 6.40, 6.28, 5.99 and 6.51 %. Its fault stage ran the memory
+capacitor fault on the settling bench at four corners for over 18 minutes, past CI's two hours,
+so that fault is now caught by the trim_centre row (69.9 % against 0.3 %, trim2 bench at
+tt_1p20V_27C, by hand), one run of about 10 minutes. The table below keeps the figures of the
+earlier runs that it names.
+
 Figures come from the schematic netlists with the kit's device models (no layout is drawn yet).
 The notch, notch_mismatch and pole_radius rows come from the sign-off run of `.ci/run` on a fresh
 clone of commit 4887f3f, the circuit with the copies on the memory capacitors. That run had not
