@@ -987,6 +987,10 @@ Sign-off run past CI's two hours
   machine. On the new settings the ringing bench stops on 'timestep too small' at both slow
   corners in the calibration (4.49 us at ss_1p08V_m20C, 4.00 us at ss_1p08V_85C), where before it
   stopped at ss_1p08V_85C only; see 'Time-step stops of the whole circuit at the slow corners'.
+  The sign-off run of 7cf48bb then ended its rows in 110 minutes, and its fault stage re-ran the
+  settling bench at four corners for the memory capacitor fault for over 18 minutes more. That
+  fault is now caught by the trim_centre row, one trim2 run at tt_1p20V_27C (69.9 % against
+  0.3 %, by hand); the settling row still gates every build.
 :Run: The ringing deck of signoff sim at 4887f3f for tt_1p20V_27C cut to 1.5 us, by hand, in
   eighteen variants (forced points or none; maximum step 0.1, 0.5 and 1 ns; charge floor,
   tolerances, gear); the modulator bench at tt_1p20V_27C and both slow corners and the ringing
