@@ -1,7 +1,7 @@
 copies: feedforward, feedback and output copies on memory-transistor stand-ins, outputs held at v_in
 .param vdd=1.2 vin=0.40
-.param nfb4=108 ntrim4=12 nrest4=26 centre4=0 nfbm4=10 nfbd4=4 nfbj4=24
-.param nfb1=41 ntrim1=4 nrest1=24 centre1=6 nfbm1=10 nfbd1=4 nfbj1=9
+.param nfb4=108 ntrim4=12 nrest4=26 centre4=-3 nfbm4=10 nfbd4=4 nfbj4=24
+.param nfb1=41 ntrim1=4 nrest1=24 centre1=-4 nfbm1=10 nfbd1=4 nfbj1=9
 
 * supplies, one a block
 vanalog vdd 0 {vdd}

@@ -52,7 +52,7 @@ xin inp inn bus1p bus1n vddd p1 dump ib1 vdd vddd 0 input
 xr1 bus1p bus1n r1p r1n t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b 0 vddd
 + bal0 bal1 bal2 bal3 bal0b bal1b bal2b bal3b 0 vddd clear clearb
 + p1 p1b p2 p2b p1e p1eb p2e p2eb pg pgb vcm vbj vbc vba vbl vbt dump vdd 0 resonator k=4 nff=120 nmean=10 nffd=4 nffj=24
-+ nfb=108 ntrim=12 nrest=26 centre=0 nfbm=10 nfbd=4 nfbj=24 nout=10 nom=2 nod=2 noj=5
++ nfb=108 ntrim=12 nrest=26 centre=-3 nfbm=10 nfbd=4 nfbj=24 nout=10 nom=2 nod=2 noj=5 cff=181 cfb=274
 * the delay delivers into the dump, which stands at v_in as resonator 2's input bus would
 xd1 r1p r1n dump dump clear clearb p1 p1b p2 p2b p1e p1eb p2e p2eb pg pgb vcm vbj vbc vba vbl vbt dump vdd 0 delay k=1
 xdac1 0 0 kick 0 p1 bus1p bus1n dump ib3 vdd vddd 0 dac step=2.66667

@@ -41,7 +41,7 @@ xd1 r1p r1n bus2p bus2n clear1 clear1b p1 p1b p2 p2b p1e p1eb p2e p2eb pg pgb vc
 xr2 bus2p bus2n r2p r2n t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b 0 vddd
 + 0 0 0 vddd vddd vddd vddd 0 0 vddd clear2 clear2b
 + p1 p1b p2 p2b p1e p1eb p2e p2eb pg pgb vcm vbj vbc vba vbl vbt dump vdd 0 resonator k=1 nff=20 nmean=10 nffd=4 nffj=4
-+ nfb=41 ntrim=4 nrest=24 centre=6 nfbm=10 nfbd=4 nfbj=9 nout=20 nom=2 nod=2 noj=10
++ nfb=41 ntrim=4 nrest=24 centre=-4 nfbm=10 nfbd=4 nfbj=9 nout=20 nom=2 nod=2 noj=10 cff=42 cfb=165
 xdac2 0 0 kick 0 p1 bus2p bus2n dump ib4 vdd vddd 0 dac step=1 kick_size=1
 * the last half delay delivers into the dump in place of the comparator
 xz r2p r2n dump dump gzp gzn rzp rzn rzp rzn cmz cmz p1 p1b p1e p1eb p2 p2b pg pgb clear2 clear2b vcm vbj vbc vba vbl vbt dump vdd 0 memcell k=1

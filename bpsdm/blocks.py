@@ -208,7 +208,7 @@ def memory_cell(header, netlist, folder, k, runner=run_ngspice):
 
 # feedback copy sizes of each resonator as in the whole circuit: the copy's fingers nfb, its trim
 # source ntrim, the rest legs nrest of its divider and their lean centre
-FEEDBACK_SIZES = {"fb1": (108, 12, 26, 0), "fb2": (41, 4, 24, 6)}
+FEEDBACK_SIZES = {"fb1": (108, 12, 26, -3), "fb2": (41, 4, 24, -4)}
 
 # copied cell's k, trim code, balance code and the two half-step legs. A feedback copy sinks nfb
 # fingers and ntrim more through a divider of 94 + nrest fingers, whose trim legs (2 to 32 fingers)

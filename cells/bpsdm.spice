@@ -34,13 +34,13 @@ xin iinp iinn bus1p bus1n mute p1 dump ib1 vdd_input vddd vss input
 xr1 bus1p bus1n r1p r1n t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb
 + bal0 bal1 bal2 bal3 bal0b bal1b bal2b bal3b balh balhb clear1 clear1b
 + p1 p1b p2 p2b p1e p1eb p2e p2eb pg pgb vcm vbj vbc vba vbl vbt dump vdd_res1 vss resonator k=4 nff=120 nmean=10 nffd=4 nffj=24
-+ nfb=108 ntrim=12 nrest=26 centre=0 nfbm=10 nfbd=4 nfbj=24 nout=10 nom=2 nod=2 noj=5
++ nfb=108 ntrim=12 nrest=26 centre=-3 nfbm=10 nfbd=4 nfbj=24 nout=10 nom=2 nod=2 noj=5 cff=181 cfb=274
 xd1 r1p r1n bus2p bus2n clear1 clear1b p1 p1b p2 p2b p1e p1eb p2e p2eb pg pgb vcm vbj vbc vba vbl vbt dump vdd_res2 vss delay k=1
 * resonator 2 has the same legs, its balance held at the mid code
 xr2 bus2p bus2n r2p r2n t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb
 + vss vss vss vddd vddd vddd vddd vss vss vddd clear2 clear2b
 + p1 p1b p2 p2b p1e p1eb p2e p2eb pg pgb vcm vbj vbc vba vbl vbt dump vdd_res2 vss resonator k=1 nff=20 nmean=10 nffd=4 nffj=4
-+ nfb=41 ntrim=4 nrest=24 centre=6 nfbm=10 nfbd=4 nfbj=9 nout=20 nom=2 nod=2 noj=10
++ nfb=41 ntrim=4 nrest=24 centre=-4 nfbm=10 nfbd=4 nfbj=9 nout=20 nom=2 nod=2 noj=10 cff=42 cfb=165
 
 * last half delay, read by the comparator half a period early
 xz r2p r2n zp zn gzp gzn rzp rzn rzp rzn cmz cmz p1 p1b p1e p1eb p2 p2b pg pgb clear2 clear2b vcm vbj vbc vba vbl vbt dump vdd_res2 vss memcell k=1

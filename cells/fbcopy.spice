@@ -1,5 +1,5 @@
 .subckt fbcopy gp gn outp outn t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb
-+ bal0 bal1 bal2 bal3 bal0b bal1b bal2b bal3b balh balhb vba vbc vdd vss nfb=41 ntrim=4 nrest=24 centre=6
++ bal0 bal1 bal2 bal3 bal0b bal1b bal2b bal3b balh balhb vba vbc vdd vss nfb=41 ntrim=4 nrest=24 centre=-4
 + nfbm=10 nfbd=4 nfbj=9
 
 * trim source and divider

@@ -1,16 +1,22 @@
-.subckt memcell inp inn outp outn gp gn ap an bp bn cm cmg ps psb pe peb ph phb pg pgb clr clrb vcm vbj vbc vba vbl vbt dump vdd vss k=1
+.subckt memcell inp inn outp outn gp gn ap an bp bn cm cmg ps psb pe peb ph phb pg pgb clr clrb vcm vbj vbc vba vbl vbt dump vdd vss k=1 ccopy=0
 
 * memory pair
 * the pins gp and gn are the memory capacitors' nodes, behind the gate resistors: the copies hang
 * there, so their gates add to the capacitor alone and never load the regulation loop's fast gate
-* node, whatever the cell drives. the copies on resonator 2's second integrator carry ten times
-* its quarter-scale cell's own gate
+* node, whatever the cell drives. ccopy is the copies' gate capacitance on each pin in ff, and the
+* capacitor gives up as much, so every cell holds on the same total whatever it carries: the slow
+* closed-loop pole is at c(r + 1/gm1), and resonator 2's second integrator carries 165 ff of copy
+* gates against the 174 ff of its unit capacitor
+.param cunit=174                                              $ ff of a 14 x 8.2 um capacitor at tt_1p20V_27C
+.param carea={114.8*(k - ccopy/cunit)}                        $ um2 left for the capacitor
+.param capw={min(14, sqrt(carea))*1u}                         $ square once under 14 um a side
+.param capl={carea/min(14, sqrt(carea))*1u}
 xm1p dp gtp vss vss sg13_lv_nmos w={3u*k} l=1u ng={20*k}      $ 0.15 um fingers, 1 um long: at 0.5 um its gds took 2 % through the switches' drop
 xm1n dn gtn vss vss sg13_lv_nmos w={3u*k} l=1u ng={20*k}
 xrgp gtp gp vss rppd w={0.5u*k} l=10.5u                       $ about 5.6 kohm a unit: a zero below the crossing, which the bus pole alone left at 50 degrees, and low enough that the slow pole c(r + 1/gm1) lets the first sample after a full-scale step settle within 0.3 % at every corner
-xcgp gp vss cap_cmim w=14u l={8.2u*k}                         $ 0.18 pf a unit: the slow closed-loop pole is at c(r + 1/gm1), so more leaves a tail in the held sample
+xcgp gp vss cap_cmim w={capw} l={capl}                         $ 0.18 pf a unit with the copies' gates: the slow closed-loop pole is at c(r + 1/gm1), so more leaves a tail in the held sample
 xrgn gtn gn vss rppd w={0.5u*k} l=10.5u
-xcgn gn vss cap_cmim w=14u l={8.2u*k}
+xcgn gn vss cap_cmim w={capw} l={capl}
 
 * bias source, three quarters of j
 xmjp jp vbj vdd vdd sg13_lv_pmos w={15u*k} l=1u ng={3*k}      $ 5 um fingers, the unit of every bias copy

@@ -1,14 +1,18 @@
 .subckt resonator inp inn outp outn t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb
 + bal0 bal1 bal2 bal3 bal0b bal1b bal2b bal3b balh balhb clr clrb
 + p1 p1b p2 p2b p1e p1eb p2e p2eb pg pgb vcm vbj vbc vba vbl vbt dump vdd vss k=1 nff=20 nmean=10 nffd=4 nffj=4
-+ nfb=41 ntrim=4 nrest=24 centre=6 nfbm=10 nfbd=4 nfbj=9 nout=20 nom=2 nod=2 noj=10
++ nfb=41 ntrim=4 nrest=24 centre=-4 nfbm=10 nfbd=4 nfbj=9 nout=20 nom=2 nod=2 noj=10 cff=42 cfb=165
+
+* cff and cfb: the gate capacitance in ff that the copies put on each gate pin of a1 (the feedforward
+* copy) and of a2 (the feedback copy with its legs, and the output copy), read by ac at the operating
+* point at tt_1p20V_27C (within 5 % at the other corners); each cell's capacitor gives up as much
 
 * first integrator: a1 takes the input bus in phase 1, b1 returns its state in phase 1
-xa1 inp inn a1op a1on g1p g1n q1p q1n q1p q1n cma1 cma1 p1 p1b p1e p1eb p2 p2b pg pgb clr clrb vcm vbj vbc vba vbl vbt dump vdd vss memcell k={k}
+xa1 inp inn a1op a1on g1p g1n q1p q1n q1p q1n cma1 cma1 p1 p1b p1e p1eb p2 p2b pg pgb clr clrb vcm vbj vbc vba vbl vbt dump vdd vss memcell k={k} ccopy={cff}
 xb1 a1op a1on inp inn h1p h1n s1p s1n s1p s1n cmb1 cmb1 p2 p2b p2e p2eb p1 p1b pg pgb clr clrb vcm vbj vbc vba vbl vbt dump vdd vss memcell k={k}
 
 * second integrator: a2 takes the feedforward copy in phase 2
-xa2 bus2p bus2n a2op a2on g2p g2n q2p q2n q2p q2n cma2 cma2 p2 p2b p2e p2eb p1 p1b pg pgb clr clrb vcm vbj vbc vba vbl vbt dump vdd vss memcell k={k}
+xa2 bus2p bus2n a2op a2on g2p g2n q2p q2n q2p q2n cma2 cma2 p2 p2b p2e p2eb p1 p1b pg pgb clr clrb vcm vbj vbc vba vbl vbt dump vdd vss memcell k={k} ccopy={cfb}
 xb2 a2op a2on bus2p bus2n h2p h2n s2p s2n s2p s2n cmb2 cmb2 p1 p1b p1e p1eb p2 p2b pg pgb clr clrb vcm vbj vbc vba vbl vbt dump vdd vss memcell k={k}
 
 * feedforward copy of a1, crossed so the loop closes negative

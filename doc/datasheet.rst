@@ -193,12 +193,11 @@ Electrical characteristics
 --------------------------
 
 Transistor figures are from the schematic netlists with estimated wire loads. The run column
-names where each figure comes from. For the notch after calibration, with and without mismatch,
-and the pole radius, CI is the sign-off run of `.ci/run` on a fresh clone of commit 4887f3f, the
-circuit with the copies on the memory capacitors. That run had not ended when this sheet was
-written, so for every other row CI is the sign-off run of commit f5d6d86, the circuit before the
-copies moved. On 4887f3f resonator 2's trim span is 5.99 % at ss_1p08V_85C (hand run), under
-its 6 % limit. Hand runs are single `signoff sim` runs.
+names where each figure comes from. Hand runs are single `signoff sim` runs on the circuit as
+committed, whose memory capacitors give up the copies' gate capacitance; they give every figure
+that this moves: settling, the trim codes, the notch and the pole radius. CI is the sign-off run
+of `.ci/run` on a fresh clone of commit 7cf48bb, the circuit before that change, for the rows
+that it does not touch or that were not run again by hand.
 
 .. list-table:: Conditions
    :header-rows: 1
@@ -238,97 +237,96 @@ its 6 % limit. Hand runs are single `signoff sim` runs.
      - Run
    * - power, both supplies
      - tt_1p20V_27C, converting
-     - 6.50 mW
+     - 6.46 mW
      - 7 mW max
      - schematic
      - CI
    * - in-band gain error
-     - -6 dBFS at 10.02 MHz, warm start at the mid codes, tt, ss hot, ff; ss cold stopped on a
-       time step
-     - 1.74, 2.00, 1.93 dB
+     - -6 dBFS at 10.02 MHz, warm start at the mid codes, tt, ss cold, ss hot, ff
+     - 1.81, 0.965, 2.06, 2.09 dB (fails)
      - 0.5 dB max
      - schematic
      - CI
    * - peak SNR in 200 kHz
      - tt, ss cold, ss hot, ff, peak at -1 dBFS
-     - 43.83, 44.14, 44.02, 42.88 dB
+     - 48.9, 48.91, 48.05, 47.89 dB (fails)
      - 60 dB min
      - model
      - CI
    * - IM3
      - two -10 dBFS tones at 9.97 and 10.01 MHz, tt, ss cold, ss hot, ff
-     - -54.45, -53.69, -57.15, -53.91 dBc (fails at tt, ss cold and ff)
+     - -59.39, -56.77, -59.61, -58.80 dBc
      - -55 dBc max
      - model
      - CI
    * - notch after calibration
-     - worse resonator at the codes that notch_cal reaches, tt, ss cold, ff; ss hot stopped on a
+     - worse resonator at the codes that notch_cal reaches, tt, ss hot, ff; ss cold stopped on a
        time step
-     - 0.070, 0.265, 0.088 % (no figure at ss hot)
+     - 0.0103, 0.0733, 0.111 % (no figure at ss cold)
      - 0.3 % max
      - schematic
-     - CI
+     - hand
    * - notch after calibration under mismatch
      - mismatch samples 1 to 5 at tt_1p20V_27C
-     - 1.179, 1.254, 2.046, 1.693, 0.253 % (fails)
+     - 1.154, 1.448, 2.075, 1.682, 0.141 % (fails)
      - 0.3 % max
      - schematic
      - CI
    * - shared trim, resonator 2's notch at codes 0, 16 and 31
      - tt_1p20V_27C, balance at the mid code
-     - -3.59, -0.223, +3.00 % of fs/4 (span 6.58 %, 0.212 % a code)
+     - -3.40, -0.047, +3.16 % of fs/4 (span 6.56 %; 6.61, 6.37, 6.46 % at ss cold, ss hot, ff)
      - span 6 % min
      - schematic
-     - CI
+     - hand
    * - shared trim, resonator 1's notch at codes 0, 16 and 31
      - tt_1p20V_27C, balance at the mid code
-     - -3.39, +0.140, +3.47 % of fs/4 (span 6.85 %, 0.221 % a code)
+     - -3.53, -0.012, +3.31 % of fs/4 (span 6.84 %; 6.86, 6.82, 6.87 % at ss cold, ss hot, ff)
      - span 6 % min
      - schematic
-     - CI
+     - hand
    * - balance, resonator 1's notch at codes 0 and 15
      - tt_1p20V_27C, trim at the mid code
-     - -1.63, +1.69 % of fs/4 (span 3.32 %)
+     - -1.77, +1.53 % of fs/4 (span 3.31 %; 3.32, 3.30, 3.32 % at ss cold, ss hot, ff)
      - span 3 % min
      - schematic
-     - CI
+     - hand
    * - resonator pole radius
-     - smaller of the two at the calibrated codes, tt, ss cold, ff; ss hot stopped on a time step
-     - 0.960, 0.952, 0.975
+     - smaller of the two at the calibrated codes, tt, ss hot, ff; ss cold stopped on a time step
+     - 0.961, 0.935, 0.976 (fails)
      - 0.99 min
      - schematic
-     - CI
+     - hand
    * - memory-cell settling error
      - first held sample against the settled one, read over the 0.3 ns before the loading cell's
        memory switch opens, worst of steps 0 to +-FS, across the range and +-FS to 0 from a
-       steered source into a loading cell; resonator 1's cell (k = 4) at +-60 uA a side and the
-       k = 1 cell of the delay, resonator 2 and the last half delay at +-18 uA a side; tt, ss
-       cold, ss hot, ff
-     - 0.070, 0.172, 0.096, 0.056 %
+       steered source into a loading cell; each integrator's cell with the copies on its gate
+       pins, resonator 1's (k = 4) at +-60 uA a side and resonator 2's (k = 1) at +-18 uA a
+       side; tt, ss cold, ss hot, ff
+     - 0.079, 0.123, 0.110, 0.070 %
      - 0.3 % max
      - schematic
-     - CI
+     - hand
    * - memory-cell settling error, memory pair
      - the same samples read from the cell's own memory pair late in hold, tt, ss cold, ss hot, ff
-     - 0.059, 0.260, 0.105, 0.041 %
+     - 0.042, 0.259, 0.156, 0.058 %
      - 0.3 % max
      - schematic
-     - CI
+     - hand
    * - memory-cell static error
-     - resonator 1's cell after its -FS to +FS step, tt, ss cold, ss hot, ff
-     - 1.319, 1.083, 2.026, 0.825 %
+     - resonator 1's second integrator after its -FS to +FS step, tt, ss cold, ss hot, ff
+     - 1.364, 1.094, 2.122, 1.020 % (fails)
      - 0.3 % max
      - schematic
-     - CI
+     - hand
    * - regulation phase margin
      - four corners
-     - 61.3 deg min
+     - 61.28 deg min
      - 60 deg min
      - schematic
      - CI
    * - common-mode loop phase margin
      - four corners
-     - 91.1 deg min
+     - 91.16 deg min
      - 60 deg min
      - schematic
      - CI
@@ -346,7 +344,7 @@ its 6 % limit. Hand runs are single `signoff sim` runs.
      - logic bench
    * - calibrated codes against the best
      - tt, ss cold, ss hot, ff
-     - 1, 0, 0, 0 LSB
+     - 0, 0, 1, 0 LSB
      - 1 LSB max
      - model with the logic
      - CI

@@ -50,8 +50,8 @@ that covers each. A run marked planned comes with the part named beside it.
      - Resonator 1's first integrator peaks at 4.5 full scales.
      - serious
      - 2/3 scaling of resonator 1 (input and DAC 2/3, feedback 4/3, feedforward 3/2); the
-       settling bench steps a resonator 1 cell (k = 4) by 60 uA a side and a k = 1 cell by
-       18 uA a side, from zero and across the range.
+       settling bench steps resonator 1's cells (k = 4) by 60 uA a side and resonator 2's
+       (k = 1) by 18 uA a side, from zero and across the range.
      - settling row; modulator bench prints each cell's peak
    * - 7
      - A full-step kick drives resonator 2 past half its bias inside the read window, and
@@ -388,17 +388,18 @@ that covers each. A run marked planned comes with the part named beside it.
        near 0.4 V.
      - serious
      - V_in is set by a memory-transistor replica on a kit resistor, 0.34 to 0.43 V over the
-       corners, and the regulated NMOS cascode is gone. The least margin is still negative at
-       every corner (-0.024 V at ss_1p08V_m20C to -0.112 V at ss_1p08V_85C), in the amplifier
-       device at 0.5 J and in the common-mode sensing devices; open.
-     - settling bench margins at 0.5 J and 1.5 J at every corner
+       corners, and the regulated NMOS cascode is gone. At the operating point of a static cell at
+       1.5 J and 0.5 J the least margin over its devices is -0.031, +0.064, -0.034 and -0.029 V
+       (tt, ss cold, ss hot, ff; holdcap bench, by hand), still negative at three corners; open.
+     - holdcap bench margins at 0.5 J and 1.5 J at every corner
    * - E2
      - A 0.1 J amplifier cannot make the loop both stable and fast.
      - serious
      - The amplifier's load is 0.25 J, and a series resistor of 5.6 kohm a unit on a 0.18 pF gate
        capacitor gives the loop a zero: 61.3 to 65.1 degrees with the bus loaded by its holding
-       cell, copies and switches. Read as the loading cell samples, both cell sizes settle within
-       0.3 % at every corner (at most 0.17 %, and 0.26 % from the memory pair).
+       cell, copies and switches. The capacitor gives up the copies' gates on its node, so each
+       integrator's cell with its copies settles within 0.3 % at every corner (at most 0.123 %,
+       and 0.259 % from the memory pair).
      - regulation_stability row (loops bench); settling and settling_held rows
    * - E3
      - A holding cell whose amplifier stays biased loads the bus.

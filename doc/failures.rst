@@ -995,3 +995,53 @@ Sign-off run past CI's two hours
   eighteen variants (forced points or none; maximum step 0.1, 0.5 and 1 ns; charge floor,
   tolerances, gear); the modulator bench at tt_1p20V_27C and both slow corners and the ringing
   bench at the four corners with the new settings, trapezoidal and gear (signoff sim, by hand).
+
+Memory cells slowed by the copies on their capacitors
+-----------------------------------------------------
+
+:Symptom: With each integrator's memory cell carrying the copies that the resonators hang on its
+  gate pins, the first held sample after a full-scale step was 1.754 % short for resonator 2's
+  second integrator at tt_1p20V_27C (1.763 % from the memory pair), against 0.3 %; resonator 1's
+  second integrator read 0.298 % there. The settling bench read cells with nothing on those pins,
+  at 0.070 to 0.172 %.
+:Cause: Since the copies moved onto the memory capacitors' nodes, their gates add to C in the
+  cell's slow closed-loop pole C(R + 1/gm1), for which the gate resistor and the 0.18 pF a unit
+  were sized. By ac at the operating point at tt_1p20V_27C the copies put 165 fF on each gate pin
+  of resonator 2's second integrator, against its 174 fF capacitor and 28 fF of memory gate;
+  274 fF on resonator 1's second integrator (against 4 x 174 fF), and 181 and 42 fF on the first
+  integrators. The same figures lie within 5 % at the other corners.
+:Fix: Each memory capacitor gives up the copies' gate capacitance (the cell's ccopy, set in the
+  resonator from those figures), so every cell holds on the bare cell's total: within 0.16 % at
+  tt_1p20V_27C (hold_capacitance row), and -9.5 to +12.7 % at the other corners, where the kit's
+  capacitor moves and the copies' gates do not. Resonator 2's second integrator keeps a 2.4 um
+  square of 9 fF. The settling bench reads all four integrators' cells with their copies, each in
+  a slice of its own bias, dump and clock generator. With the four cells and their loads on one
+  bias block and one dump, the cells with the capacitors so cut read 0.271, 0.346, 0.338 and
+  0.321 % (tt, ss cold, ss hot, ff); one cell alone with its copies at ss_1p08V_85C read 0.047 %
+  (0.139 % from the memory pair), so most of that came from the other cells' steps on the shared
+  lines, not from the cell. In slices with a bias block and dump each and one clock generator,
+  the worst first samples are 0.079, 0.123, 0.110 and 0.070 % (tt, ss cold, ss hot, ff), and
+  0.042, 0.259, 0.156 and 0.058 % from the memory pair. Better settling raised both notches at the
+  mid codes, by 1.0 % for
+  resonator 2 and 0.32 % for resonator 1 at tt_1p20V_27C, and the feedback copies' centres went
+  from 6 to -4 and from 0 to -3 counts.
+:Run: Settling bench with the loaded cells on the circuit before the change at tt_1p20V_27C, and
+  on one bias block at the four corners after it; a deck of resonator 2's second integrator alone
+  at ss_1p08V_85C, with its copies, without them, and with the gate resistor at 0.7 and 0.5 of
+  its value (no gain); capacitance decks (ac at the operating point) at the four corners; the
+  settling bench in slices at the four corners (all signoff sim by hand on the committed circuit).
+
+Resonator 2's trim span short at ss_1p08V_85C
+---------------------------------------------
+
+:Symptom: Resonator 2's notch spanned 5.99 % from trim code 0 to 31 at ss_1p08V_85C (-4.70 to
+  +1.29 % of fs/4), under the trim_span row's 6 %, after the copies moved onto the memory
+  capacitors; it held at the other corners.
+:Cause: With the copies' gates on its capacitor, resonator 2's second integrator settled slowly
+  (1.754 % short at tt_1p20V_27C). When only the memory capacitors changed (previous entry), with the
+  divider and centres as they were, the span there rose to 6.54 %, so the slow cell, not the
+  divider, had narrowed it; the hand-run change to 22 rest legs (6.10 %) is not taken.
+:Fix: The settling repair above. With the capacitors giving up the copies' gates and the centres
+  re-set, the span is 6.56, 6.61, 6.37 and 6.46 % (tt, ss cold, ss hot, ff).
+:Run: trim2 bench at the four corners, and at ss_1p08V_85C before the centres moved (6.54 %)
+  (signoff sim by hand).

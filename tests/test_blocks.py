@@ -177,10 +177,10 @@ def test_small_signal_holding_offset_fails(tmp_path, header, netlist):
 # copies
 
 def test_nominal_ratios():
-    assert blocks.divider("fb1") == (108, 12, 120, 0)
-    assert blocks.divider("fb2") == (41, 4, 118, 12)
-    assert blocks.nominal_ratio("fb1_mid") == pytest.approx((108 + 12 * 6 / 120) / 80, rel=1e-12)
-    assert blocks.nominal_ratio("fb2_half") == pytest.approx((41 + 4 * 16 / 118) / 20, rel=1e-12)
+    assert blocks.divider("fb1") == (108, 12, 120, -6)
+    assert blocks.divider("fb2") == (41, 4, 118, -8)
+    assert blocks.nominal_ratio("fb1_mid") == pytest.approx(108 / 80, rel=1e-12)
+    assert blocks.nominal_ratio("fb2_half") == pytest.approx((41 - 4 * 4 / 118) / 20, rel=1e-12)
     assert blocks.nominal_ratio("fb1_trim31") - blocks.nominal_ratio("fb1_trim0") == pytest.approx(12 * 124 / 120 / 80)
     assert blocks.nominal_ratio("fb1_balance15") > blocks.nominal_ratio("fb1_balance0")
     assert blocks.nominal_ratio("ff1") == -1.5

@@ -49,7 +49,7 @@ vga2p ha2p 0 0.6
 vga2n ha2n 0 0.6
 vca2 cmga2 0 0.6
 xfb ha2p ha2n bus1p bus1n off off off off on on on on on off off on
-+ off off off on on on on off off on vba vbc vdd 0 fbcopy nfb=108 ntrim=12 nrest=26 centre=0
++ off off off on on on on off off on vba vbc vdd 0 fbcopy nfb=108 ntrim=12 nrest=26 centre=-3
 + nfbm=10 nfbd=4 nfbj=24
 cw1p bus1p 0 20f
 cw1n bus1n 0 20f

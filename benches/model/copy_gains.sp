@@ -30,39 +30,39 @@ ro1n o1n dump 100k
 * resonator 1 feedback copy at the mid codes, trim 0 and 31, half-step leg on, balance 0 and 15,
 * balance half-step leg on
 xfb1_mid g4p g4n fb1_mid_p fb1_mid_n off off off off on on on on on off off on
-+ off off off on on on on off off on vba vbc vdd 0 fbcopy nfb=108 ntrim=12 nrest=26 centre=0
++ off off off on on on on off off on vba vbc vdd 0 fbcopy nfb=108 ntrim=12 nrest=26 centre=-3
 + nfbm=10 nfbd=4 nfbj=24
 xfb1_trim0 g4p g4n fb1_trim0_p fb1_trim0_n off off off off off on on on on on off on
-+ off off off on on on on off off on vba vbc vdd 0 fbcopy nfb=108 ntrim=12 nrest=26 centre=0
++ off off off on on on on off off on vba vbc vdd 0 fbcopy nfb=108 ntrim=12 nrest=26 centre=-3
 + nfbm=10 nfbd=4 nfbj=24
 xfb1_trim31 g4p g4n fb1_trim31_p fb1_trim31_n on on on on on off off off off off off on
-+ off off off on on on on off off on vba vbc vdd 0 fbcopy nfb=108 ntrim=12 nrest=26 centre=0
++ off off off on on on on off off on vba vbc vdd 0 fbcopy nfb=108 ntrim=12 nrest=26 centre=-3
 + nfbm=10 nfbd=4 nfbj=24
 xfb1_half g4p g4n fb1_half_p fb1_half_n off off off off on on on on on off on off
-+ off off off on on on on off off on vba vbc vdd 0 fbcopy nfb=108 ntrim=12 nrest=26 centre=0
++ off off off on on on on off off on vba vbc vdd 0 fbcopy nfb=108 ntrim=12 nrest=26 centre=-3
 + nfbm=10 nfbd=4 nfbj=24
 xfb1_balance0 g4p g4n fb1_balance0_p fb1_balance0_n off off off off on on on on on off off on
-+ off off off off on on on on off on vba vbc vdd 0 fbcopy nfb=108 ntrim=12 nrest=26 centre=0
++ off off off off on on on on off on vba vbc vdd 0 fbcopy nfb=108 ntrim=12 nrest=26 centre=-3
 + nfbm=10 nfbd=4 nfbj=24
 xfb1_balance15 g4p g4n fb1_balance15_p fb1_balance15_n off off off off on on on on on off off on
-+ on on on on off off off off off on vba vbc vdd 0 fbcopy nfb=108 ntrim=12 nrest=26 centre=0
++ on on on on off off off off off on vba vbc vdd 0 fbcopy nfb=108 ntrim=12 nrest=26 centre=-3
 + nfbm=10 nfbd=4 nfbj=24
 xfb1_balance_half g4p g4n fb1_balance_half_p fb1_balance_half_n off off off off on on on on on off off on
-+ off off off on on on on off on off vba vbc vdd 0 fbcopy nfb=108 ntrim=12 nrest=26 centre=0
++ off off off on on on on off on off vba vbc vdd 0 fbcopy nfb=108 ntrim=12 nrest=26 centre=-3
 + nfbm=10 nfbd=4 nfbj=24
 
 * resonator 2 feedback copy at the mid codes, trim 0 and 31, half-step leg on
 xfb2_mid g1p g1n fb2_mid_p fb2_mid_n off off off off on on on on on off off on
-+ off off off on on on on off off on vba vbc vdd 0 fbcopy nfb=41 ntrim=4 nrest=24 centre=6
++ off off off on on on on off off on vba vbc vdd 0 fbcopy nfb=41 ntrim=4 nrest=24 centre=-4
 + nfbm=10 nfbd=4 nfbj=9
 xfb2_trim0 g1p g1n fb2_trim0_p fb2_trim0_n off off off off off on on on on on off on
-+ off off off on on on on off off on vba vbc vdd 0 fbcopy nfb=41 ntrim=4 nrest=24 centre=6
++ off off off on on on on off off on vba vbc vdd 0 fbcopy nfb=41 ntrim=4 nrest=24 centre=-4
 + nfbm=10 nfbd=4 nfbj=9
 xfb2_trim31 g1p g1n fb2_trim31_p fb2_trim31_n on on on on on off off off off off off on
-+ off off off on on on on off off on vba vbc vdd 0 fbcopy nfb=41 ntrim=4 nrest=24 centre=6
++ off off off on on on on off off on vba vbc vdd 0 fbcopy nfb=41 ntrim=4 nrest=24 centre=-4
 + nfbm=10 nfbd=4 nfbj=9
 xfb2_half g1p g1n fb2_half_p fb2_half_n off off off off on on on on on off on off
-+ off off off on on on on off off on vba vbc vdd 0 fbcopy nfb=41 ntrim=4 nrest=24 centre=6
++ off off off on on on on off off on vba vbc vdd 0 fbcopy nfb=41 ntrim=4 nrest=24 centre=-4
 + nfbm=10 nfbd=4 nfbj=9
 
 * feedforward copies, crossed as in the resonator, and output copies

@@ -46,78 +46,50 @@ unknown output bit.
 
 ## Results
 
-The sign-off run of `.ci/run` on a fresh clone of commit 7cf48bb (no forced decision points, a
-0.5 ns maximum step and a 1e-13 C charge floor on the whole-circuit benches; empty HOME) ended
-its rows in 110 minutes on 8 cores with 22 of 32 items passed. Its figures: notch after
-calibration 0.205 % (tt, trim 16, balance 9) and 0.120 % (ff, trim 13, balance 10), no figure at
-either slow corner, where the ringing bench stopped on 'timestep too small' at 4.49 us and
-4.00 us; mismatch samples 1.154, 1.448, 2.075, 1.682 and 0.141 %; gain error 1.81, 0.965, 2.06 and
-2.09 dB (tt, ss cold, ss hot, ff); power 6.46 mW; 851616 device evaluations a period; IM3
--59.39, -56.77, -59.61 and -58.80 dBc, now met at every corner; SNR 48.9, 48.9, 48.1 and
-47.9 dB; model agreement 0.54, 0.67, 0.65 and 0.34 %; trim_centre 0.028 % and balance_centre
-0.011 %; resonator 2's trim span 6.40, 6.28, 5.99 and 6.51 %. Its fault stage ran the memory
-capacitor fault on the settling bench at four corners for over 18 minutes, past CI's two hours,
-so that fault is now caught by the trim_centre row (69.9 % against 0.3 %, trim2 bench at
-tt_1p20V_27C, by hand), one run of about 10 minutes. The table below keeps the figures of the
-earlier runs that it names.
-
 Figures come from the schematic netlists with the kit's device models (no layout is drawn yet).
-The notch, notch_mismatch and pole_radius rows come from the sign-off run of `.ci/run` on a fresh
-clone of commit 4887f3f, the circuit with the copies on the memory capacitors. That run had not
-ended when these figures were written, so the other rows still come from the sign-off run of
-`.ci/run` on a fresh clone of commit f5d6d86 (97 minutes on 8 cores, with an empty HOME), the
-circuit before the copies moved. The settling bench's cells carry no copies, and its figures in
-the run of 4887f3f equal those of f5d6d86 at the three corners that it had read. The move left
-resonator 2's trim span at 5.99 % at ss_1p08V_85C (trim2 bench, signoff sim by hand), under the
-trim_span row's 6 %; 22 divider rest fingers in place of 24 gave 6.10 % there by hand, and are
-not yet in the circuit (`signoff/pending`).
+Each memory capacitor now gives up the gate capacitance of the copies that hang on its node (see
+"Memory cell"). Every figure that this moves comes from `signoff sim` runs by hand on the circuit
+as committed ("hand" below): the settling and holdcap benches, the trim benches and the ringing
+bench at the four corners, and the model bench at tt_1p20V_27C. The other figures come from the
+sign-off run of `.ci/run` on a fresh clone of commit 7cf48bb ("7cf48bb"), the circuit before
+that change, which ended its rows in 110 minutes on 8 cores with an empty HOME; the mismatch
+samples and the modulator bench were not run again on the present circuit.
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
-| settling | at most 0.3 % | 0.070, 0.172, 0.096 and 0.056 % (tt, ss cold, ss hot, ff), the worst first sample read over the 0.3 ns before the loading cell's memory switch opens, for steps from 0 to +-FS, across the range and from +-FS to 0 of resonator 1's cell (k = 4, +-60 uA a side) and the k = 1 cell (+-18 uA a side) | settling bench | schematic |
-| settling_held (own) | at most 0.3 % | 0.059, 0.260, 0.105 and 0.041 % (tt, ss cold, ss hot, ff), the same samples read from the cell's own memory pair late in hold; the worst is the k = 1 cell's step from zero at ss_1p08V_m20C | settling bench | schematic |
-| trim_span, trim_span_resonator1, balance_span (own) | at least 6 %, 6 %, 3 % | resonator 2 6.58, 6.86, 6.40 and 6.50 %, resonator 1 6.85, 6.89, 6.83 and 6.89 %, balance 3.32, 3.33, 3.30 and 3.33 % (tt, ss cold, ss hot, ff) | trim1, trim2 benches | schematic |
-| trim_centre, balance_centre (own) | at most 0.3 % at tt_1p20V_27C | resonator 2 at 0.223 % and resonator 1 at 0.140 % of fs/4 at the mid codes (magnitudes) | trim1, trim2 benches | schematic |
-| input_startup (own) | 0.95 to 1.05 | 1.0000, 1.0000, 1.0000, 0.99999 (tt, ss cold, ss hot, ff) | startup bench | schematic |
-| settling_step (own) | at most 0.05 % | every settling reading within 0.015 % of the same run at half the maximum time step | settling bench | schematic |
-| regulation_stability | at least 60 deg | 62.7, 61.3, 65.1 and 64.8 deg (tt, ss cold, ss hot, ff), the grounded-gate loop with the bus as loaded, in and out of phase | loops bench | schematic |
-| cmfb_stability | at least 60 deg | 94.2, 93.9, 96.0 and 91.1 deg | loops bench | schematic |
-| static_error (own) | at most 0.3 % | 1.319 %, 1.083 %, 2.026 %, 0.825 % (tt, ss cold, ss hot, ff), resonator 1's cell at the end of its -FS to +FS step | settling bench | schematic |
-| function_typical, function | at most 0.5 dB | 1.74, 2.00 and 1.93 dB (tt, ss hot, ff), warm-started at the mid codes; no figure at ss cold, where the run stopped on 'timestep too small' at 2.62 us | modulator bench | schematic |
-| power | at most 7 mW | 6.50 mW at tt_1p20V_27C: resonator 1 3.72 mW, resonator 2 1.56 mW, bias and dump 0.39 mW, comparator 0.19 mW, input 0.11 mW, DACs 0.11 mW, digital 0.41 mW | modulator bench | schematic |
-| simulation_cost (own) | at most 400000 | 1321222 device evaluations a period (869 Newton iterations, 1521 devices) with gear integration | modulator bench | schematic |
-| notch | at most 0.3 % | after calibration on transistors, the worse resonator at 0.070 % (tt, trim 17, balance 7), 0.265 % (ss cold, trim 16, balance 7) and 0.088 % (ff, trim 12, balance 11); no figure at ss hot, where the run stopped on 'timestep too small' at 4.62 us, in the balance search, so the row fails there | ringing bench | schematic |
-| notch_mismatch | at most 0.3 % | 1.179, 1.254, 2.046, 1.693 and 0.253 % on samples 1 to 5 at tt_1p20V_27C, where the trim searches ended on codes 9, 8, 8, 19 and 12 against 17 without mismatch, so the row fails | ringing bench | schematic |
-| pole_radius | at least 0.99 | 0.960, 0.952 and 0.975 (tt, ss cold, ff), the smaller of the two resonators' radii at the calibrated codes; no figure at ss hot | ringing bench | schematic |
+| settling | at most 0.3 % | 0.079, 0.123, 0.110 and 0.070 % (tt, ss cold, ss hot, ff), the worst first sample read over the 0.3 ns before the loading cell's memory switch opens, for steps from 0 to +-FS, across the range and from +-FS to 0 of each integrator's cell with the copies on its gate pins: resonator 1's (k = 4, +-60 uA a side) and resonator 2's (k = 1, +-18 uA a side), each in a slice with its own bias block and dump | settling bench, hand | schematic |
+| settling_held (own) | at most 0.3 % | 0.042, 0.259, 0.156 and 0.058 %, the same samples read from the cell's own memory pair late in hold | settling bench, hand | schematic |
+| settling_step (own) | at most 0.05 % | every settling reading within 0.038 % of the same run at half the maximum time step | settling bench, hand | schematic |
+| hold_capacitance (own) | at most 2 % at tt_1p20V_27C | 0.157 %: every integrator's cell with its copies within that of a bare cell's 880 fF (k = 4) and 230 fF (k = 1) on each memory-capacitor node; -9.5 to +12.7 % at the other corners, where the kit's capacitor moves | holdcap bench, hand | schematic |
+| static_error (own) | at most 0.3 % | 1.364, 1.094, 2.122 and 1.020 % (tt, ss cold, ss hot, ff), resonator 1's second integrator at the end of its -FS to +FS step, so the row fails | settling bench, hand | schematic |
+| trim_span, trim_span_resonator1, balance_span (own) | at least 6 %, 6 %, 3 % | resonator 2 6.56, 6.61, 6.37 and 6.46 %, resonator 1 6.84, 6.86, 6.82 and 6.87 %, balance 3.31, 3.32, 3.30 and 3.32 % (tt, ss cold, ss hot, ff) | trim1, trim2 benches, hand | schematic |
+| trim_centre, balance_centre (own) | at most 0.3 % at tt_1p20V_27C | resonator 2 at -0.047 % and resonator 1 at -0.012 % of fs/4 at the mid codes | trim1, trim2 benches, hand | schematic |
+| notch | at most 0.3 % | after calibration on transistors, the worse resonator at 0.0103 % (tt, trim 16, balance 8), 0.0733 % (ss hot, trim 11, balance 15) and 0.111 % (ff); no figure at ss cold, where the run stopped on 'timestep too small' at 5.81 us, so the row fails there | ringing bench, hand | schematic |
+| notch_mismatch | at most 0.3 % | 1.154, 1.448, 2.075, 1.682 and 0.141 % on samples 1 to 5 at tt_1p20V_27C, so the row fails | ringing bench, 7cf48bb | schematic |
+| pole_radius (own) | at least 0.99 | 0.961, 0.935 and 0.976 (tt, ss hot, ff), the smaller of the two resonators' radii at the calibrated codes, so the row fails; no figure at ss cold | ringing bench, hand | schematic |
+| regulation_stability | at least 60 deg | 62.26, 61.28, 64.61 and 64.28 deg (tt, ss cold, ss hot, ff), the grounded-gate loop with the bus as loaded, in and out of phase, on cells that carry no copies | loops bench, 7cf48bb | schematic |
+| cmfb_stability | at least 60 deg | 94.25, 93.97, 96.07 and 91.16 deg | loops bench, 7cf48bb | schematic |
+| input_startup (own) | 0.95 to 1.05 | 1.0 at every corner | startup bench, 7cf48bb | schematic |
+| function_typical, function | at most 0.5 dB | 1.81, 0.965, 2.06 and 2.09 dB (tt, ss cold, ss hot, ff), warm-started at the mid codes, so both rows fail | modulator bench, 7cf48bb | schematic |
+| power | at most 7 mW | 6.46 mW at tt_1p20V_27C | modulator bench, 7cf48bb | schematic |
+| simulation_cost (own) | at most 400000 | 851616 device evaluations a period (559.9 Newton iterations, 1521 devices) with gear integration, so the row fails | modulator bench, 7cf48bb | schematic |
+| model_agreement | at most 0.1 % | 0.212 % at tt (hand); 0.67, 0.65 and 0.34 % at ss cold, ss hot and ff (7cf48bb), so the row fails | model bench | model and schematic |
+| calibration_cycles | at most 400 | 254 at every corner | model bench, hand and 7cf48bb | model with the logic |
+| calibration_code | at most 1 LSB | 0 at tt (hand); 0, 1 and 0 at ss cold, ss hot and ff (7cf48bb) | model bench | model with the logic |
+| snr | at least 60 dB | 48.86 dB at tt (hand); 48.91, 48.05 and 47.89 dB at ss cold, ss hot and ff (7cf48bb), peak at -1 dBFS, so the row fails | model bench | model |
+| im3 | at most -55 dBc | -59.64 dBc at tt (hand); -56.77, -59.61 and -58.80 dBc at ss cold, ss hot and ff (7cf48bb) | model bench | model |
+| logic_bench | 0 | 0 failures outside the 13 listed misses | logic bench, 7cf48bb | RTL |
+| logic_reset | 0 | 0 unknown outputs | logic bench, 7cf48bb | RTL |
+| flow_drc, flow_antenna | 0 | 0 and 0 | flow bench, 7cf48bb | routed notch_cal |
+| setup_slow, hold_slow | at least 0 ns | 17.01 ns and 0.341 ns | flow bench, 7cf48bb | routed notch_cal, slow Liberty, 5 % derate |
+| setup_fast, hold_fast | at least 0 ns | 18.64 ns and 0.111 ns | flow bench, 7cf48bb | routed notch_cal, fast Liberty, 5 % derate |
 
-The input stage delivers 0.66634, 0.66597, 0.66514 and 0.66670 of the source current to bus 1
-(tt, ss cold, ss hot, ff; input bench), and starts from supply ramps of 20 ns and 2 us at every
-corner with its supply current equal to its operating point's (input_startup row, startup bench).
-The dump node stays within 6.7 mV over the kept record of the modulator bench at tt_1p20V_27C.
-In the sign-off run of 1379554, with memory gate resistors of 8 kohm a unit, the gain error of
-1.88 dB at tt_1p20V_27C split into 0.01 dB from the input share, under 0.01 dB from the DAC step
-(26.683 uA against 26.667 uA), about 1.3 dB from resonator radii near 0.96 in an ideal loop, and a
-rest that is not found; about 0.2 dB of it followed the integration method (2.18 dB with
-trapezoidal integration on the circuit before the memory switch moved into its well, 1.99 dB with
-gear, by hand). The 1.74 dB of the circuit of f5d6d86 is not split yet. The modulator bench stopped on
-'timestep too small' at ss_1p08V_m20C, so the function row has no figure there.
-That sign-off run ended SIGNOFF OPEN: every row that
-failed is listed in `signoff/pending` with its attempts and best figure, as is every open part.
-
-The model, logic and flow rows come from the same sign-off run of f5d6d86.
-
-| Row | Limit | Figure | Run | Source |
-|---|---|---|---|---|
-| model_agreement | at most 0.1 % | 0.179 %, 0.181 %, 0.427 %, 0.165 % (tt, ss cold, ss hot, ff) | model bench | model and schematic |
-| calibration_cycles | at most 400 | 254 at every corner | model bench | model with the logic |
-| calibration_code | at most 1 LSB | 0, 0, 1 and 0 (tt, ss cold, ss hot, ff) | model bench | model with the logic |
-| snr | at least 60 dB | 43.83, 44.14, 44.02 and 42.88 dB (tt, ss cold, ss hot, ff), peak at -1 dBFS; thermal noise estimated from .noise | model bench | model |
-| im3 | at most -55 dBc | -54.45, -53.69, -57.15 and -53.91 dBc (tt, ss cold, ss hot, ff), failing at every corner but ss_1p08V_85C | model bench | model |
-| logic_bench | 0 | 0 failures outside the 13 listed misses | logic bench | RTL |
-| logic_reset | 0 | 0 unknown outputs over 42 resets | logic bench | RTL |
-| flow_drc, flow_antenna | 0 | 0 and 0 | flow bench | routed notch_cal |
-| setup_slow, hold_slow | at least 0 ns | 17.01 ns and 0.341 ns | flow bench | routed notch_cal, slow Liberty, 5 % derate |
-| setup_fast, hold_fast | at least 0 ns | 18.64 ns and 0.111 ns | flow bench | routed notch_cal, fast Liberty, 5 % derate |
+Every row that fails is listed in `signoff/pending` with its attempts and best figure, as is
+every open part. The input stage delivers 0.66634, 0.66597, 0.66514 and 0.66670 of the source
+current to bus 1 (tt, ss cold, ss hot, ff; input bench). In the sign-off run of 1379554 the gain
+error of 1.88 dB at tt_1p20V_27C split into 0.01 dB from the input share, under 0.01 dB from the
+DAC step, about 1.3 dB from resonator radii near 0.96 in an ideal loop, and a rest that is not
+found; about 0.2 dB of it follows the integration method.
 
 ## Sign-off
 
@@ -200,6 +172,15 @@ tt_1p20V_27C this takes 25 % fewer Newton iterations, with the same decisions as
 0.1 ns maximum step and a resonator state closer to that run's than before (Design failures,
 "Sign-off run past CI's two hours").
 
+The settling bench reads four cells under test with their copies, each in a slice with its own
+bias block and dump and one clock generator for all, in two transients at reltol 1e-4 and
+trtol 1. It took 36.5 minutes at ss_1p08V_85C with about ten runs sharing the 8 cores (by hand,
+before its static cell moved to the holdcap bench), so it has a 60-minute time-out. Its maximum
+step does not set its cost: over its first 500 ns at tt_1p20V_27C, maximum steps of 0.2, 0.4 and
+0.8 ns took 54019, 52085 and 51334 Newton iterations. The memory-capacitor fault is caught by
+the hold_capacitance row, an ac run of seconds, where the trim_centre row took a ten-minute run
+after the whole sign-off run.
+
 The model bench adds about 20 minutes a corner on one core, run at the four corners. Its two
 memory-cell transfer decks take 13 of those minutes, about 30 million device evaluations each
 (94000 Newton iterations over 316 devices), the comparator deck 13 million, and the transistor
@@ -249,7 +230,16 @@ The cell's gate pins are its memory capacitors' nodes, behind the gate resistors
 hangs there. A copy's gate then adds to the capacitor and never loads the regulation loop's fast
 node. That matters because the copies on a second integrator, its feedback copy with the trim
 divider and its output copy, carry 195 fingers of gate in resonator 2 and 262 in resonator 1:
-ten times a k = 1 memory transistor and three times a k = 4 one.
+ten times a k = 1 memory transistor and three times a k = 4 one. By ac at the operating point at
+tt_1p20V_27C they put 165 fF on each gate pin of resonator 2's second integrator, against its
+174 fF capacitor, 274 fF on resonator 1's second integrator, and 181 and 42 fF on the first
+integrators. Each cell's capacitor gives up as much (the cell's parameter ccopy), so every cell
+holds on the bare cell's total and keeps its slow pole C(R + 1/gm1) and its sampled noise: within
+0.16 % at tt_1p20V_27C (hold_capacitance row) and -9.5 to +12.7 % at the other corners, where the
+kit's capacitor moves and the copies' gates do not. Resonator 2's second integrator keeps a
+2.4 um square of 9 fF. With the copies on uncut capacitors, that cell's first sample after a
+full-scale step was 1.754 % short at tt_1p20V_27C (Design failures, "Memory cells slowed by the
+copies on their capacitors").
 With the copies on the memory gates, the difference between the two resonators' notches at the
 mid codes moved by 3.1 % of fs/4 over the corners, beyond the balance's reach; with the copies on
 the capacitors it moves by 0.6 % (whole circuit rung alone at fixed codes, by hand; Design
