@@ -193,11 +193,9 @@ Electrical characteristics
 --------------------------
 
 Transistor figures are from the schematic netlists with estimated wire loads. The run column
-names where each figure comes from. Hand runs are single `signoff sim` runs on the circuit as
-committed, whose memory capacitors give up the copies' gate capacitance; they give every figure
-that this moves: settling, the trim codes, the notch and the pole radius. CI is the sign-off run
-of `.ci/run` on a fresh clone of commit 7cf48bb, the circuit before that change, for the rows
-that it does not touch or that were not run again by hand.
+names where each figure comes from. CI is the sign-off run of `.ci/run` on a fresh clone of
+commit 6b387a7, whose memory capacitors give up the copies' gate capacitance. Hand runs are single
+`signoff sim` runs.
 
 .. list-table:: Conditions
    :header-rows: 1
@@ -237,25 +235,25 @@ that it does not touch or that were not run again by hand.
      - Run
    * - power, both supplies
      - tt_1p20V_27C, converting
-     - 6.46 mW
+     - 6.47 mW
      - 7 mW max
      - schematic
      - CI
    * - in-band gain error
      - -6 dBFS at 10.02 MHz, warm start at the mid codes, tt, ss cold, ss hot, ff
-     - 1.81, 0.965, 2.06, 2.09 dB (fails)
+     - 1.76, 0.594, 1.97, 2.08 dB (fails)
      - 0.5 dB max
      - schematic
      - CI
    * - peak SNR in 200 kHz
      - tt, ss cold, ss hot, ff, peak at -1 dBFS
-     - 48.9, 48.91, 48.05, 47.89 dB (fails)
+     - 48.86, 48.99, 48.07, 47.91 dB (fails)
      - 60 dB min
      - model
      - CI
    * - IM3
      - two -10 dBFS tones at 9.97 and 10.01 MHz, tt, ss cold, ss hot, ff
-     - -59.39, -56.77, -59.61, -58.80 dBc
+     - -59.64, -57.02, -60.23, -58.73 dBc
      - -55 dBc max
      - model
      - CI
@@ -265,10 +263,10 @@ that it does not touch or that were not run again by hand.
      - 0.0103, 0.0733, 0.111 % (no figure at ss cold)
      - 0.3 % max
      - schematic
-     - hand
+     - CI
    * - notch after calibration under mismatch
      - mismatch samples 1 to 5 at tt_1p20V_27C
-     - 1.154, 1.448, 2.075, 1.682, 0.141 % (fails)
+     - 1.105, 1.334, 2.055, 1.613, 0.112 % (fails)
      - 0.3 % max
      - schematic
      - CI
@@ -277,50 +275,50 @@ that it does not touch or that were not run again by hand.
      - -3.40, -0.047, +3.16 % of fs/4 (span 6.56 %; 6.61, 6.37, 6.46 % at ss cold, ss hot, ff)
      - span 6 % min
      - schematic
-     - hand
+     - CI
    * - shared trim, resonator 1's notch at codes 0, 16 and 31
      - tt_1p20V_27C, balance at the mid code
      - -3.53, -0.012, +3.31 % of fs/4 (span 6.84 %; 6.86, 6.82, 6.87 % at ss cold, ss hot, ff)
      - span 6 % min
      - schematic
-     - hand
+     - CI
    * - balance, resonator 1's notch at codes 0 and 15
      - tt_1p20V_27C, trim at the mid code
      - -1.77, +1.53 % of fs/4 (span 3.31 %; 3.32, 3.30, 3.32 % at ss cold, ss hot, ff)
      - span 3 % min
      - schematic
-     - hand
+     - CI
    * - resonator pole radius
      - smaller of the two at the calibrated codes, tt, ss hot, ff; ss cold stopped on a time step
      - 0.961, 0.935, 0.976 (fails)
      - 0.99 min
      - schematic
-     - hand
+     - CI
    * - memory-cell settling error
      - first held sample against the settled one, read over the 0.3 ns before the loading cell's
        memory switch opens, worst of steps 0 to +-FS, across the range and +-FS to 0 from a
        steered source into a loading cell; each integrator's cell with the copies on its gate
        pins, resonator 1's (k = 4) at +-60 uA a side and resonator 2's (k = 1) at +-18 uA a
        side; tt, ss cold, ss hot, ff
-     - 0.079, 0.123, 0.110, 0.070 %
+     - 0.071, 0.123, 0.110, 0.071 %
      - 0.3 % max
      - schematic
-     - hand
+     - CI
    * - memory-cell settling error, memory pair
      - the same samples read from the cell's own memory pair late in hold, tt, ss cold, ss hot, ff
-     - 0.042, 0.259, 0.156, 0.058 %
+     - 0.043, 0.259, 0.156, 0.058 %
      - 0.3 % max
      - schematic
-     - hand
+     - CI
    * - memory-cell static error
      - resonator 1's second integrator after its -FS to +FS step, tt, ss cold, ss hot, ff
-     - 1.364, 1.094, 2.122, 1.020 % (fails)
+     - 1.364, 1.094, 2.123, 1.020 % (fails)
      - 0.3 % max
      - schematic
-     - hand
+     - CI
    * - regulation phase margin
      - four corners
-     - 61.28 deg min
+     - 61.27 deg min
      - 60 deg min
      - schematic
      - CI
@@ -344,7 +342,7 @@ that it does not touch or that were not run again by hand.
      - logic bench
    * - calibrated codes against the best
      - tt, ss cold, ss hot, ff
-     - 0, 0, 1, 0 LSB
+     - 0, 0, 1, 1 LSB
      - 1 LSB max
      - model with the logic
      - CI

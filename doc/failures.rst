@@ -1020,8 +1020,8 @@ Memory cells slowed by the copies on their capacitors
   0.321 % (tt, ss cold, ss hot, ff); one cell alone with its copies at ss_1p08V_85C read 0.047 %
   (0.139 % from the memory pair), so most of that came from the other cells' steps on the shared
   lines, not from the cell. In slices with a bias block and dump each and one clock generator,
-  the worst first samples are 0.079, 0.123, 0.110 and 0.070 % (tt, ss cold, ss hot, ff), and
-  0.042, 0.259, 0.156 and 0.058 % from the memory pair. Better settling raised both notches at the
+  the worst first samples are 0.071, 0.123, 0.110 and 0.071 % (tt, ss cold, ss hot, ff), and
+  0.043, 0.259, 0.156 and 0.058 % from the memory pair (sign-off run of 6b387a7). Better settling raised both notches at the
   mid codes, by 1.0 % for
   resonator 2 and 0.32 % for resonator 1 at tt_1p20V_27C, and the feedback copies' centres went
   from 6 to -4 and from 0 to -3 counts.
@@ -1029,7 +1029,8 @@ Memory cells slowed by the copies on their capacitors
   on one bias block at the four corners after it; a deck of resonator 2's second integrator alone
   at ss_1p08V_85C, with its copies, without them, and with the gate resistor at 0.7 and 0.5 of
   its value (no gain); capacitance decks (ac at the operating point) at the four corners; the
-  settling bench in slices at the four corners (all signoff sim by hand on the committed circuit).
+  settling bench in slices at the four corners (all signoff sim by hand), and the sign-off run
+  of `.ci/run` on a fresh clone of 6b387a7.
 
 Resonator 2's trim span short at ss_1p08V_85C
 ---------------------------------------------
@@ -1043,5 +1044,5 @@ Resonator 2's trim span short at ss_1p08V_85C
   divider, had narrowed it; the hand-run change to 22 rest legs (6.10 %) is not taken.
 :Fix: The settling repair above. With the capacitors giving up the copies' gates and the centres
   re-set, the span is 6.56, 6.61, 6.37 and 6.46 % (tt, ss cold, ss hot, ff).
-:Run: trim2 bench at the four corners, and at ss_1p08V_85C before the centres moved (6.54 %)
-  (signoff sim by hand).
+:Run: trim2 bench at ss_1p08V_85C before the centres moved (6.54 %, signoff sim by hand), and
+  at the four corners in the sign-off run of 6b387a7.

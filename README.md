@@ -46,50 +46,46 @@ unknown output bit.
 
 ## Results
 
-Figures come from the schematic netlists with the kit's device models (no layout is drawn yet).
-Each memory capacitor now gives up the gate capacitance of the copies that hang on its node (see
-"Memory cell"). Every figure that this moves comes from `signoff sim` runs by hand on the circuit
-as committed ("hand" below): the settling and holdcap benches, the trim benches and the ringing
-bench at the four corners, and the model bench at tt_1p20V_27C. The other figures come from the
-sign-off run of `.ci/run` on a fresh clone of commit 7cf48bb ("7cf48bb"), the circuit before
-that change, which ended its rows in 110 minutes on 8 cores with an empty HOME; the mismatch
-samples and the modulator bench were not run again on the present circuit.
+Figures come from the schematic netlists with the kit's device models (no layout is drawn yet),
+from the sign-off run of `.ci/run` on a fresh clone of commit 6b387a7 with an empty HOME, which
+ended SIGNOFF OPEN in 67.5 minutes on 8 cores (spec stage 24 of 33 items, 3998 s; faults passed).
+In that circuit each memory capacitor gives up the gate capacitance of the copies that hang on
+its node (see "Memory cell").
 
-| Row | Limit | Figure | Run | Source |
+| Row | Limit | Figure | Bench | Source |
 |---|---|---|---|---|
-| settling | at most 0.3 % | 0.079, 0.123, 0.110 and 0.070 % (tt, ss cold, ss hot, ff), the worst first sample read over the 0.3 ns before the loading cell's memory switch opens, for steps from 0 to +-FS, across the range and from +-FS to 0 of each integrator's cell with the copies on its gate pins: resonator 1's (k = 4, +-60 uA a side) and resonator 2's (k = 1, +-18 uA a side), each in a slice with its own bias block and dump | settling bench, hand | schematic |
-| settling_held (own) | at most 0.3 % | 0.042, 0.259, 0.156 and 0.058 %, the same samples read from the cell's own memory pair late in hold | settling bench, hand | schematic |
-| settling_step (own) | at most 0.05 % | every settling reading within 0.038 % of the same run at half the maximum time step | settling bench, hand | schematic |
-| hold_capacitance (own) | at most 2 % at tt_1p20V_27C | 0.157 %: every integrator's cell with its copies within that of a bare cell's 880 fF (k = 4) and 230 fF (k = 1) on each memory-capacitor node; -9.5 to +12.7 % at the other corners, where the kit's capacitor moves | holdcap bench, hand | schematic |
-| static_error (own) | at most 0.3 % | 1.364, 1.094, 2.122 and 1.020 % (tt, ss cold, ss hot, ff), resonator 1's second integrator at the end of its -FS to +FS step, so the row fails | settling bench, hand | schematic |
-| trim_span, trim_span_resonator1, balance_span (own) | at least 6 %, 6 %, 3 % | resonator 2 6.56, 6.61, 6.37 and 6.46 %, resonator 1 6.84, 6.86, 6.82 and 6.87 %, balance 3.31, 3.32, 3.30 and 3.32 % (tt, ss cold, ss hot, ff) | trim1, trim2 benches, hand | schematic |
-| trim_centre, balance_centre (own) | at most 0.3 % at tt_1p20V_27C | resonator 2 at -0.047 % and resonator 1 at -0.012 % of fs/4 at the mid codes | trim1, trim2 benches, hand | schematic |
-| notch | at most 0.3 % | after calibration on transistors, the worse resonator at 0.0103 % (tt, trim 16, balance 8), 0.0733 % (ss hot, trim 11, balance 15) and 0.111 % (ff); no figure at ss cold, where the run stopped on 'timestep too small' at 5.81 us, so the row fails there | ringing bench, hand | schematic |
-| notch_mismatch | at most 0.3 % | 1.154, 1.448, 2.075, 1.682 and 0.141 % on samples 1 to 5 at tt_1p20V_27C, so the row fails | ringing bench, 7cf48bb | schematic |
-| pole_radius (own) | at least 0.99 | 0.961, 0.935 and 0.976 (tt, ss hot, ff), the smaller of the two resonators' radii at the calibrated codes, so the row fails; no figure at ss cold | ringing bench, hand | schematic |
-| regulation_stability | at least 60 deg | 62.26, 61.28, 64.61 and 64.28 deg (tt, ss cold, ss hot, ff), the grounded-gate loop with the bus as loaded, in and out of phase, on cells that carry no copies | loops bench, 7cf48bb | schematic |
-| cmfb_stability | at least 60 deg | 94.25, 93.97, 96.07 and 91.16 deg | loops bench, 7cf48bb | schematic |
-| input_startup (own) | 0.95 to 1.05 | 1.0 at every corner | startup bench, 7cf48bb | schematic |
-| function_typical, function | at most 0.5 dB | 1.81, 0.965, 2.06 and 2.09 dB (tt, ss cold, ss hot, ff), warm-started at the mid codes, so both rows fail | modulator bench, 7cf48bb | schematic |
-| power | at most 7 mW | 6.46 mW at tt_1p20V_27C | modulator bench, 7cf48bb | schematic |
-| simulation_cost (own) | at most 400000 | 851616 device evaluations a period (559.9 Newton iterations, 1521 devices) with gear integration, so the row fails | modulator bench, 7cf48bb | schematic |
-| model_agreement | at most 0.1 % | 0.212 % at tt (hand); 0.67, 0.65 and 0.34 % at ss cold, ss hot and ff (7cf48bb), so the row fails | model bench | model and schematic |
-| calibration_cycles | at most 400 | 254 at every corner | model bench, hand and 7cf48bb | model with the logic |
-| calibration_code | at most 1 LSB | 0 at tt (hand); 0, 1 and 0 at ss cold, ss hot and ff (7cf48bb) | model bench | model with the logic |
-| snr | at least 60 dB | 48.86 dB at tt (hand); 48.91, 48.05 and 47.89 dB at ss cold, ss hot and ff (7cf48bb), peak at -1 dBFS, so the row fails | model bench | model |
-| im3 | at most -55 dBc | -59.64 dBc at tt (hand); -56.77, -59.61 and -58.80 dBc at ss cold, ss hot and ff (7cf48bb) | model bench | model |
-| logic_bench | 0 | 0 failures outside the 13 listed misses | logic bench, 7cf48bb | RTL |
-| logic_reset | 0 | 0 unknown outputs | logic bench, 7cf48bb | RTL |
-| flow_drc, flow_antenna | 0 | 0 and 0 | flow bench, 7cf48bb | routed notch_cal |
-| setup_slow, hold_slow | at least 0 ns | 17.01 ns and 0.341 ns | flow bench, 7cf48bb | routed notch_cal, slow Liberty, 5 % derate |
-| setup_fast, hold_fast | at least 0 ns | 18.64 ns and 0.111 ns | flow bench, 7cf48bb | routed notch_cal, fast Liberty, 5 % derate |
+| settling | at most 0.3 % | 0.071, 0.123, 0.110 and 0.071 % (tt, ss cold, ss hot, ff), the worst first sample read over the 0.3 ns before the loading cell's memory switch opens, for steps from 0 to +-FS, across the range and from +-FS to 0 of each integrator's cell with the copies on its gate pins: resonator 1's (k = 4, +-60 uA a side) and resonator 2's (k = 1, +-18 uA a side), each in a slice with its own bias block and dump | settling | schematic |
+| settling_held (own) | at most 0.3 % | 0.043, 0.259, 0.156 and 0.058 %, the same samples read from the cell's own memory pair late in hold; the worst is resonator 2's first integrator at ss_1p08V_m20C | settling | schematic |
+| settling_step (own) | at most 0.05 % | every settling reading within 0.019 % of the same run at half the maximum time step | settling | schematic |
+| hold_capacitance (own) | at most 2 % at tt_1p20V_27C | 0.157 %: every integrator's cell with its copies within that of a bare cell's 880 fF (k = 4) and 230 fF (k = 1) on each memory-capacitor node; -9.5 to +12.7 % at the other corners, where the kit's capacitor moves (by hand) | holdcap | schematic |
+| static_error (own) | at most 0.3 % | 1.364, 1.094, 2.123 and 1.020 % (tt, ss cold, ss hot, ff), resonator 1's second integrator at the end of its -FS to +FS step, so the row fails | settling | schematic |
+| trim_span, trim_span_resonator1, balance_span (own) | at least 6 %, 6 %, 3 % | resonator 2 6.56, 6.61, 6.37 and 6.46 %, resonator 1 6.84, 6.86, 6.82 and 6.87 %, balance 3.31, 3.32, 3.30 and 3.32 % (tt, ss cold, ss hot, ff) | trim1, trim2 | schematic |
+| trim_centre, balance_centre (own) | at most 0.3 % at tt_1p20V_27C | resonator 2 at -0.047 % and resonator 1 at -0.012 % of fs/4 at the mid codes | trim1, trim2 | schematic |
+| notch | at most 0.3 % | after calibration on transistors, the worse resonator at 0.0103 % (tt, trim 16, balance 8), 0.0733 % (ss hot, trim 11, balance 15) and 0.111 % (ff, trim 15, balance 9); no figure at ss cold, where the run stopped on 'timestep too small' at 5.81 us, so the row fails there | ringing | schematic |
+| notch_mismatch | at most 0.3 % | 1.105, 1.334, 2.055, 1.613 and 0.112 % on samples 1 to 5 at tt_1p20V_27C (trim codes 9, 7, 8, 18 and 13, against 16 without mismatch), so the row fails | ringing | schematic |
+| pole_radius (own) | at least 0.99 | 0.961, 0.935 and 0.976 (tt, ss hot, ff), the smaller of the two resonators' radii at the calibrated codes, so the row fails; no figure at ss cold | ringing | schematic |
+| regulation_stability | at least 60 deg | 62.25, 61.27, 64.61 and 64.27 deg (tt, ss cold, ss hot, ff), the grounded-gate loop with the bus as loaded, in and out of phase, on cells that carry no copies | loops | schematic |
+| cmfb_stability | at least 60 deg | 94.25, 93.97, 96.07 and 91.16 deg | loops | schematic |
+| input_startup (own) | 0.95 to 1.05 | 1.0000, 0.99999, 1.00001 and 0.99999 | startup | schematic |
+| function_typical, function | at most 0.5 dB | 1.757, 0.594, 1.968 and 2.075 dB (tt, ss cold, ss hot, ff), warm-started at the mid codes, so both rows fail | modulator | schematic |
+| power | at most 7 mW | 6.468 mW at tt_1p20V_27C | modulator | schematic |
+| simulation_cost (own) | at most 400000 | 852618 device evaluations a period (560.6 Newton iterations, 1521 devices) with gear integration, so the row fails | modulator | schematic |
+| model_agreement | at most 0.1 % | 0.212, 0.087, 0.407 and 0.260 % (tt, ss cold, ss hot, ff), so the row fails | model | model and schematic |
+| calibration_cycles | at most 400 | 254 at every corner | model | model with the logic |
+| calibration_code | at most 1 LSB | 0, 0, 1 and 1 | model | model with the logic |
+| snr | at least 60 dB | 48.86, 48.99, 48.07 and 47.91 dB, peak at -1 dBFS, so the row fails | model | model |
+| im3 | at most -55 dBc | -59.64, -57.02, -60.23 and -58.73 dBc | model | model |
+| logic_bench, logic_reset | 0 | 0 failures outside the 13 listed misses; 0 unknown outputs | logic | RTL |
+| flow_drc, flow_antenna | 0 | 0 and 0 | flow | routed notch_cal |
+| setup_slow, hold_slow | at least 0 ns | 17.01 ns and 0.341 ns | flow | routed notch_cal, slow Liberty, 5 % derate |
+| setup_fast, hold_fast | at least 0 ns | 18.64 ns and 0.111 ns | flow | routed notch_cal, fast Liberty, 5 % derate |
 
 Every row that fails is listed in `signoff/pending` with its attempts and best figure, as is
 every open part. The input stage delivers 0.66634, 0.66597, 0.66514 and 0.66670 of the source
-current to bus 1 (tt, ss cold, ss hot, ff; input bench). In the sign-off run of 1379554 the gain
-error of 1.88 dB at tt_1p20V_27C split into 0.01 dB from the input share, under 0.01 dB from the
-DAC step, about 1.3 dB from resonator radii near 0.96 in an ideal loop, and a rest that is not
-found; about 0.2 dB of it follows the integration method.
+current to bus 1 (tt, ss cold, ss hot, ff; input bench, sign-off run of f5d6d86). In the sign-off
+run of 1379554 the gain error of 1.88 dB at tt_1p20V_27C split into 0.01 dB from the input share,
+under 0.01 dB from the DAC step, about 1.3 dB from resonator radii near 0.96 in an ideal loop, and
+a rest that is not found; about 0.2 dB of it follows the integration method.
 
 ## Sign-off
 
@@ -144,7 +140,8 @@ The cost is counted as Newton iterations a clock period times PSP devices, from 
 | circuit with the common-mode limit cycle | 1204 | 514 | 0.62 million | modulator bench at tt_1p20V_27C in the sign-off run, whole run of 178 periods |
 | telescopic cell, converting | 1387 | 656 | 0.91 million | modulator bench at tt_1p20V_27C in the sign-off run of 81f4d62, whole run |
 | regulated input node, forced decision points, gear | 1521 | 870 | 1.32 million | modulator bench at tt_1p20V_27C in the sign-off run of 4887f3f, whole run |
-| committed circuit and benches | 1521 | 560 | 0.85 million | modulator bench at tt_1p20V_27C, signoff sim by hand on the committed benches, whole run |
+| no forced decision points, 1e-13 C charge floor | 1521 | 560 | 0.85 million | modulator bench at tt_1p20V_27C, signoff sim by hand on 7cf48bb, whole run |
+| memory capacitors giving up the copies' gates | 1521 | 561 | 0.85 million (852618) | modulator bench at tt_1p20V_27C in the sign-off run of 6b387a7, whole run |
 
 Most of the gain came from one cause. ngspice cuts trtol to 1 for the whole circuit as soon as an
 XSPICE device is present, so the co-simulated logic's bridges made every whole-circuit deck three
@@ -174,8 +171,9 @@ tt_1p20V_27C this takes 25 % fewer Newton iterations, with the same decisions as
 
 The settling bench reads four cells under test with their copies, each in a slice with its own
 bias block and dump and one clock generator for all, in two transients at reltol 1e-4 and
-trtol 1. It took 36.5 minutes at ss_1p08V_85C with about ten runs sharing the 8 cores (by hand,
-before its static cell moved to the holdcap bench), so it has a 60-minute time-out. Its maximum
+trtol 1. It took 30 to 32 minutes a corner in the sign-off run of 6b387a7, so it has a 60-minute
+time-out. In that run the ringing runs ended in about 25 minutes each, against 43 to 47 in the run
+of 7cf48bb, and the whole `.ci/run` in 67.5 minutes. Its maximum
 step does not set its cost: over its first 500 ns at tt_1p20V_27C, maximum steps of 0.2, 0.4 and
 0.8 ns took 54019, 52085 and 51334 Newton iterations. The memory-capacitor fault is caught by
 the hold_capacitance row, an ac run of seconds, where the trim_centre row took a ten-minute run
